@@ -1,0 +1,42 @@
+SHELL := /bin/bash
+# maeladderfilter: typical characterization (make) and everything CI runs (make check)
+
+CONFIG := signoff/maeladderfilter.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+PYTHON ?= python3
+CORNERS := ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: all typical test check corners crossings clean
+
+all: typical
+
+# ac, noise and im3 at the typical corner, schematic
+typical:
+	@for bench in ac noise im3; do \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits 0 on PASS and OPEN (every miss listed in signoff/pending)
+check: test
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) | tee build/signoff-run.log; \
+	  status=$${PIPESTATUS[0]}; \
+	  last=$$(tail -n 1 build/signoff-run.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last"; exit 1;; esac; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+
+# the ac bench at the other corners, outside CI
+corners:
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) ac --corner $$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build

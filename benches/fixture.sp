@@ -1,0 +1,11 @@
+* supply, bias, device under test and load, shared by the decks
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vss vss 0 0
+ibias vdd ibias 10u
+vtune vtune 0 0.9
+xdut vdd vss vtune ibias inp inn outp outn vcm vrail vsense maeladderfilter
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* VSENSE tied to VRAIL through the loop bench's probe
+vprobe vsense vrail dc 0 ac 0

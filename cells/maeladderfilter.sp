@@ -1,0 +1,17 @@
+* maeladderfilter top level
+.include ladder_core.sp
+.include output_buffer.sp
+.include rail_regulator.sp
+.include bias_mirror.sp
+
+.subckt maeladderfilter VDD VSS VTUNE IBIAS INP INN OUTP OUTN VCM VRAIL VSENSE
+xbias VSS IBIAS vbn bias_mirror
+xreg VDD VSS VTUNE VSENSE VRAIL vbn rail_regulator
+xcore VRAIL VSS INP INN n3p n3n VCM ladder_core
+xbuf VRAIL VSS n3p n3n OUTP OUTN output_buffer
+
+* estimated wire loads
+cwrail VRAIL VSS 200f
+cw3p n3p VSS 20f
+cw3n n3n VSS 20f
+.ends maeladderfilter

@@ -1,0 +1,160 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and who were given only the specification and the plan. Their findings,
+and the cases from a second reading of the plan, are kept here with the fix
+that was made and the test or run that now covers each one. Rows marked
+*corners* are covered by the corner work that follows the first landing at
+the typical corner. No limit of the specification was eased for any fix.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - N3 scaled by 2 with a unity buffer puts the in-band gain at 0.00 dB,
+       the upper edge of its window, and a residual node conductance of -1%
+       of G lifts it to +0.13 dB.
+     - high
+     - Gain centred near -1 dB. N3 is scaled by 2 and the buffer is an
+       80-finger cell into 82-finger diode loads, which with the cell's own
+       output conductance gives about -0.7 dB. Every node keeps a residual
+       conductance of zero or more. The -3 dB point is taken against the
+       gain at 10 MHz.
+     - ac bench: gain_10m_db and residual_n1_pct to residual_n3_pct, with
+       rows of our own that hold each residual at zero or more. function
+       bench: pass_db. All five corners are run; the corner spread is
+       *corners*.
+   * - 2
+     - Tuning holds G/C, so the inversion level falls at cold and the tones
+       grow against n UT. A design at -40 dBc at typical reaches -33.7 dBc
+       fast and cold.
+     - high
+     - IM3 budgeted at -45 dBc at typical, both temperatures at each process
+       extreme. The unit inverter bench reports a3/a1 of the differential
+       current at each corner's tuned rail.
+     - im3 bench at all five corners; inverter bench (unit_a3_over_a1).
+   * - 3
+     - At 1.14 V and a 1.00 V rail the pass gate reaches only VTUNE less the
+       pair's VGS, so the pass device grows large and the OTA's gain and slew
+       rate drop.
+     - medium
+     - Pair inputs shifted down by matched rppd dividers of 2/3, tail of
+       50 uA, pass device sized at ss and -20 C. Error held to 5 mV.
+     - regulator_dc sweep of VTUNE from 0.80 to 1.00 V at ss, 1.14 V, -20 C
+       and 85 C; loop bench; function startup_ns; our own rail_error row.
+   * - 4
+     - N3 carries the drains of two cells, the gates of two half cells and
+       the buffer input against only C3, about 77 to 94% of it at a unit of
+       1.6 GHz.
+     - medium
+     - Unit of L = 0.2 um with gm/(2 pi C) of 2.3 GHz at the tuned rail,
+       N3 scaled by 2 and the buffer sized from N3's share.
+     - inverter bench (gm, Cg, Cd); ac bench parasitic_n1_pct to
+       parasitic_n3_pct; extracted shares with the layout.
+   * - 5
+     - Half cells of a 40-finger gm_a need 6.5 fingers of gm_c, and gm_n
+       steps of 2.5% of G are too coarse.
+     - medium
+     - Unit of G/80: full cells 80:28:26, half cells 40:14:13. gm_n is a
+       quarter-width unit, 0.31% of G a step.
+     - tests/test_cells.py reads the finger counts; ac bench residuals.
+   * - 6
+     - Near the zero-temperature-coefficient bias the temperature slope of
+       the tuned rail changes sign, so slow and hot can need more rail than
+       slow and cold.
+     - medium
+     - Five corners, each process extreme at both temperatures. The other
+       crossings are run once before the corners close.
+     - ac and im3 at the crossings, *corners*.
+   * - 7
+     - Half the single-ended capacitance less the parasitic gives a negative
+       C1 and a short C2.
+     - low
+     - Floating capacitor (C - Cpar)/2, with P-to-N parasitics counted twice.
+     - ac bench, tuned rail near the middle of the window at typical, and
+       each node's parasitic share.
+   * - 8
+     - The top level tied VSENSE to VRAIL inside, so the loop bench could not
+       insert its probe.
+     - low
+     - VRAIL and VSENSE are ports of the top level; the benches tie them.
+     - loop bench.
+   * - 9
+     - A search that stops where the gain crosses -3 dB absolute reads
+       200 MHz where the true -3 dB point, below a passband of -0.37 dB, is
+       205.8 MHz.
+     - high
+     - f-3dB is taken 3 dB below the gain at 10 MHz in the search and in the
+       measurement.
+     - tests/test_measure.py, an ideal RC behind a 2:1 divider.
+   * - 10
+     - ngspice's fft pads the 250 ns record, so clean tones read -10 to
+       -15 dBc at the product bins.
+     - medium
+     - IM3 in Python on exactly 2^k samples of the 250 ns window, after at
+       least 100 ns of settling, rectangular window.
+     - tests/test_measure.py: a clean two-tone reads below -100 dBc and a
+       record of the wrong length fails.
+   * - 11
+     - At G = 6 mS the noise was 9.2 nV/rtHz at typical, and 85 C adds
+       about 9%.
+     - medium
+     - G of about 8 mS.
+     - noise bench at all five corners.
+   * - 12
+     - The sigma of the offset's magnitude reads about a third low.
+     - low
+     - offset_mv is printed signed.
+     - offset bench, 30 mismatch samples.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The estimated corner spread of the tuned rail is 0.27 V against a
+       window of 0.20 V, and the rail is the only tuning control.
+     - high
+     - The case holds. The inverter bench shows a wider spread than the
+       estimate (see Sizing). Open: a static trim of the node capacitances
+       (MIM segments switched by MOS devices at all three nodes) is planned
+       with the corner work, and stays on the pending list until then.
+     - inverter bench and ac bench at all five corners; rail_window and
+       cutoff rows.
+   * - 14
+     - The rows that the specification binds on the extracted core are
+       judged only on the schematic, so wiring that adds 5% to the node
+       capacitance could push the rail out of its window unseen.
+     - high
+     - Not built yet. The drawn core gets a configuration of kind analog of
+       its own that runs the ac bench on the top level with the extracted
+       core at every corner, with the same limits, and the model is compared
+       with that netlist.
+     - pending list (ladder_core-layout).
+   * - 15
+     - No row fails when the regulator's output differs from the tuning pin,
+       so a search that is free to raise VTUNE above 1.00 V hides a weak
+       loop.
+     - medium
+     - The tuning search is bounded to 0.80 to 1.00 V, and the ac bench
+       reports the worst rail error at the tuned point and with the pin at
+       1.00 V, held to 5 mV by a row of our own.
+     - ac bench, rail_error row.

@@ -1,0 +1,26 @@
+"""Idle power, start-up time and tone transfer of the function bench."""
+
+import argparse
+import sys
+
+from measure import MeasurementError, function_figures, print_figures, read_transient, run_folder, spice_time
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--data", default="function.txt",
+                        help="data file in the run folder (default function.txt)")
+    parser.add_argument("--tones-at", type=spice_time, required=True,
+                        help="time the 20 and 600 MHz tones start, such as 1000n")
+    arguments = parser.parse_args()
+
+    try:
+        names = ["vemf", "vdiff", "vrail", "vocm", "power"]
+        time, *vectors = read_transient(run_folder() / arguments.data, names)
+        print_figures(function_figures(time, *vectors, tones_at=arguments.tones_at))
+    except MeasurementError as error:
+        sys.exit(f"function_post: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,24 @@
+"""Worst third-order product of the im3 bench, tones at 60 and 64 MHz."""
+
+import argparse
+import sys
+
+from measure import MeasurementError, im3_dbc, print_figures, read_transient, run_folder, spice_time
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--data", default="im3.txt", help="data file in the run folder (default im3.txt)")
+    parser.add_argument("--tones-at", type=spice_time,
+                        help="time the tones start, such as 20n (default the first point of the record)")
+    arguments = parser.parse_args()
+
+    try:
+        time, source, output = read_transient(run_folder() / arguments.data, ["vemf", "vdiff"])
+        print_figures({"im3_dbc": im3_dbc(time, source, output, tones_at=arguments.tones_at)})
+    except MeasurementError as error:
+        sys.exit(f"im3_post: {error}")
+
+
+if __name__ == "__main__":
+    main()

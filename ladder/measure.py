@@ -1,0 +1,325 @@
+"""Measurements on the data files that the testbenches write with ngspice wrdata."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+WINDOW = 250e-9
+SETTLING = 100e-9
+IDLE = 100e-9
+STARTUP_BAND = 5e-3
+
+# A dec sweep holds a little less than its nominal density, because ngspice
+# stretches the step to land on the stop frequency. 20 points a decade keep
+# the interpolated -3 dB frequency of a third-order Butterworth within 0.5%.
+MINIMUM_POINTS_PER_DECADE = 20
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# Reading
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read_wrdata(path, scale):
+    """Read a file written with wr_singlescale and wr_vecnames into {name: vector}.
+
+    The first line holds the vector names and every other line one point, the
+    scale first. ngspice 45 writes a complex vector as two adjacent columns
+    under the same name, real part then imaginary part, and a real vector as
+    one column.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasurementError(f"{path}: empty file")
+
+    names = lines[0].split()
+    if not names or names[0] != scale:
+        raise MeasurementError(f"{path}: header must start with '{scale}', found {lines[0].strip()!r}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path} line {number}: {len(fields)} fields "
+                                   f"where the header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path} line {number}: cannot parse {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasurementError(f"{path} line {number}: value is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: {len(rows)} data lines, at least 2 needed")
+    table = np.array(rows)
+
+    # pair complex columns
+    vectors = {}
+    column = 0
+    while column < len(names):
+        name = names[column]
+        if name in vectors:
+            raise MeasurementError(f"{path}: vector {name} appears twice (is wr_singlescale set?)")
+        if column + 1 < len(names) and names[column + 1] == name:
+            vectors[name] = table[:, column] + 1j * table[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = table[:, column]
+            column += 1
+    return vectors
+
+
+def pick(vectors, path, name, complex_valued=False):
+    if name not in vectors:
+        raise MeasurementError(f"{path}: no vector {name}")
+    vector = vectors[name]
+    if np.iscomplexobj(vector) != complex_valued:
+        kind = "complex (two columns)" if complex_valued else "real (one column)"
+        raise MeasurementError(f"{path}: vector {name} must be {kind}")
+    return vector
+
+
+def read_ac(path):
+    vectors = read_wrdata(path, "frequency")
+    return pick(vectors, path, "frequency"), pick(vectors, path, "vdiff", complex_valued=True)
+
+
+def read_transient(path, names):
+    vectors = read_wrdata(path, "time")
+    return [pick(vectors, path, name) for name in ["time", *names]]
+
+
+def spice_time(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)s?", text.strip())
+    if not match:
+        raise ValueError(f"not a time: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+# Frequency response
+
+def gain_db(response):
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0):
+        raise MeasurementError("the response is exactly zero at some frequency")
+    return 20 * np.log10(magnitude)
+
+
+def check_sweep(frequency):
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequencies must be positive and increasing")
+    steps = np.diff(np.log10(frequency))
+    step = (math.log10(frequency[-1]) - math.log10(frequency[0])) / (len(frequency) - 1)
+    if np.max(np.abs(steps - step)) > 1e-3 * step:
+        raise MeasurementError("the sweep is not evenly spaced in log frequency (a dec sweep is expected)")
+    if round(1 / step) < MINIMUM_POINTS_PER_DECADE:
+        raise MeasurementError(f"{1 / step:.1f} points a decade, at least {MINIMUM_POINTS_PER_DECADE} needed")
+
+
+def gain_db_at(frequency, response, at):
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"{at / 1e6:g} MHz is outside the sweep")
+    return float(np.interp(math.log10(at), np.log10(frequency), gain_db(response)))
+
+
+def cutoff(frequency, response, reference=10e6, drop=3.0):
+    """Frequency where the gain first falls drop dB below its value at reference."""
+    gain = gain_db(response)
+    target = gain_db_at(frequency, response, reference) - drop
+
+    below = np.flatnonzero(gain <= target)
+    if below.size == 0:
+        raise MeasurementError(f"the gain never falls {drop:g} dB below its value at {reference / 1e6:g} MHz")
+    index = below[0]
+    if index == 0:
+        raise MeasurementError(f"the gain is already {drop:g} dB down at the start of the sweep")
+
+    # interpolate in dB against log frequency
+    low, high = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    fraction = (target - gain[index - 1]) / (gain[index] - gain[index - 1])
+    return float(10 ** (low + fraction * (high - low)))
+
+
+def ac_figures(frequency, response):
+    check_sweep(frequency)
+    passband = gain_db_at(frequency, response, 10e6)
+    return {
+        "gain_10m_db": passband,
+        "f3db_mhz": cutoff(frequency, response) / 1e6,
+        "atten_600m_db": passband - gain_db_at(frequency, response, 600e6),
+    }
+
+
+# Sampled records
+
+def uniform_step(time):
+    if len(time) < 2:
+        raise MeasurementError("the record has fewer than 2 points")
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if step <= 0:
+        raise MeasurementError("time does not increase")
+
+    # wrdata rounds the times to its printed digits, so allow 1% of a step
+    deviation = np.max(np.abs(np.diff(time) - step))
+    if deviation > 0.01 * step:
+        raise MeasurementError(f"the time step is not uniform (off by up to {deviation:.3g} s against "
+                               f"{step:.6g} s), so linearize the vectors before wrdata")
+    return step
+
+
+def coherent_window(time, duration=WINDOW, earliest=None):
+    """Slice of the last duration of the record, 2^k samples with the end point dropped."""
+    step = uniform_step(time)
+    count = round(duration / step)
+    if abs(count * step - duration) > 1e-3 * step:
+        raise MeasurementError(f"{duration * 1e9:g} ns is not a whole number of steps of {step:.6g} s")
+    if count < 2 or count & (count - 1):
+        raise MeasurementError(f"the {duration * 1e9:g} ns window holds {count} samples, not a power of two")
+    if len(time) < count + 1:
+        raise MeasurementError(f"the record is shorter than the {duration * 1e9:g} ns window")
+
+    start = len(time) - 1 - count
+    if earliest is not None and time[start] < earliest - 1e-3 * step:
+        raise MeasurementError(f"the window starts at {time[start] * 1e9:.6g} ns, "
+                               f"before the end of settling at {earliest * 1e9:.6g} ns")
+    return slice(start, start + count)
+
+
+def spectrum(samples):
+    """Peak amplitude of each FFT bin, rectangular window."""
+    return 2 * np.abs(np.fft.rfft(samples)) / len(samples)
+
+
+def tone_bin(frequency, duration, count):
+    exact = frequency * duration
+    index = round(exact)
+    if abs(exact - index) > 1e-6:
+        raise MeasurementError(f"{frequency / 1e6:g} MHz does not fall on a bin "
+                               f"of the {duration * 1e9:g} ns window")
+    if not 0 < index < count // 2:
+        raise MeasurementError(f"{frequency / 1e6:g} MHz is above the Nyquist frequency of the record")
+    return index
+
+
+def check_source_tone(source, index, frequency):
+    if source[index] < 0.1 * np.max(source[1:]):
+        raise MeasurementError(f"the source has no tone at {frequency / 1e6:g} MHz")
+
+
+def ratio_db(numerator, denominator):
+    if numerator == 0 or denominator == 0:
+        raise MeasurementError("a zero amplitude cannot be taken in dB")
+    return float(20 * np.log10(numerator / denominator))
+
+
+# Two-tone linearity
+
+def im3_products(time, source, output, low=60e6, high=64e6, tones_at=None,
+                 duration=WINDOW, settling=SETTLING):
+    """Lower and upper third-order products in dBc, each against its nearer tone."""
+    if tones_at is None:
+        tones_at = time[0]
+    span = coherent_window(time, duration, earliest=tones_at + settling)
+    count = span.stop - span.start
+    source_amplitude = spectrum(source[span])
+    output_amplitude = spectrum(output[span])
+
+    tones = (low, high, 2 * low - high, 2 * high - low)
+    bins = {frequency: tone_bin(frequency, duration, count) for frequency in tones}
+    for frequency in (low, high):
+        check_source_tone(source_amplitude, bins[frequency], frequency)
+
+    lower = ratio_db(output_amplitude[bins[2 * low - high]], output_amplitude[bins[low]])
+    upper = ratio_db(output_amplitude[bins[2 * high - low]], output_amplitude[bins[high]])
+    return lower, upper
+
+
+def im3_dbc(time, source, output, **options):
+    return max(im3_products(time, source, output, **options))
+
+
+# Power-up and tone transfer
+
+def settling_time(time, signal, final, band=STARTUP_BAND, name="signal"):
+    """Time after which the signal stays within band of final to the end of the record."""
+    outside = np.abs(signal - final) > band
+    if outside[-1]:
+        raise MeasurementError(f"{name} never settles within {band * 1e3:g} mV of {final:.6g} V")
+    if not outside.any():
+        return float(time[0])
+
+    # interpolate the last exit from the band
+    last = np.flatnonzero(outside)[-1]
+    before = signal[last] - final
+    after = signal[last + 1] - final
+    edge = math.copysign(band, before)
+    fraction = (edge - before) / (after - before)
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def function_figures(time, source, output, rail, common_mode, power, tones_at,
+                     low=20e6, high=600e6, duration=WINDOW, settling=SETTLING, idle=IDLE):
+    step = uniform_step(time)
+    margin = 1e-3 * step
+    if abs(time[0]) > margin:
+        raise MeasurementError(f"the record starts at {time[0] * 1e9:.6g} ns, not at the supply ramp (t = 0)")
+    if tones_at - idle < time[0] - margin or tones_at > time[-1]:
+        raise MeasurementError(f"the {idle * 1e9:g} ns idle window before the tones "
+                               f"({tones_at * 1e9:.6g} ns) is not inside the record")
+
+    # idle window
+    quiet = (time >= tones_at - idle - margin) & (time < tones_at - margin)
+    power_mw = float(np.mean(power[quiet])) * 1e3
+    if power_mw <= 0:
+        raise MeasurementError(f"mean supply power is {power_mw:.6g} mW, "
+                               f"so the deck must write the power drawn from the supply")
+
+    # start-up
+    before = time < tones_at - margin
+    startup = max(settling_time(time[before], signal[before], float(np.mean(signal[quiet])), name=name)
+                  for name, signal in (("vrail", rail), ("vocm", common_mode)))
+    if startup > tones_at - idle + margin:
+        raise MeasurementError(f"start-up ends at {startup * 1e9:.6g} ns, inside the idle window, "
+                               f"so the tones must start later")
+
+    # tone transfer
+    span = coherent_window(time, duration, earliest=tones_at + settling)
+    count = span.stop - span.start
+    source_amplitude = spectrum(source[span])
+    output_amplitude = spectrum(output[span])
+    gains = {}
+    for frequency in (low, high):
+        index = tone_bin(frequency, duration, count)
+        check_source_tone(source_amplitude, index, frequency)
+        gains[frequency] = ratio_db(output_amplitude[index], source_amplitude[index])
+
+    return {
+        "power_mw": power_mw,
+        "startup_ns": startup * 1e9,
+        "pass_db": gains[low],
+        "reject_db": gains[low] - gains[high],
+    }

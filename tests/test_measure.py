@@ -1,0 +1,372 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ladder import measure
+from ladder.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+# im3 bench grid, 2^13 samples in 250 ns and 125 ns of settling
+IM3_STEP = 250e-9 / 8192
+IM3_TIME = np.arange(12289) * IM3_STEP
+
+# function bench grid, 2^12 samples in 250 ns, tones from 600 ns
+FUNCTION_STEP = 250e-9 / 4096
+FUNCTION_TIME = np.arange(16385) * FUNCTION_STEP
+TONES_AT = 600e-9
+
+
+def write_wrdata(path, scale, columns):
+    """Write vectors the way ngspice wrdata does, a complex vector as two columns."""
+    names, data = [scale], [columns.pop(scale)]
+    for name, vector in columns.items():
+        if np.iscomplexobj(vector):
+            names += [name, name]
+            data += [vector.real, vector.imag]
+        else:
+            names.append(name)
+            data.append(vector)
+    np.savetxt(path, np.column_stack(data), fmt="% .8e", header=" ".join(names), comments=" ")
+
+
+def run_post(script, folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, f"ladder/{script}", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(completed):
+    assert completed.returncode == 0, completed.stderr
+    values = {}
+    for line in completed.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def assert_fails(completed, message):
+    assert completed.returncode != 0
+    assert message in completed.stderr
+    assert completed.stdout == ""
+
+
+# Frequency response
+
+def rc_divider(corner, points_per_decade=50):
+    frequency = 1e6 * 10 ** (np.arange(int(3.3 * points_per_decade) + 1) / points_per_decade)
+    return frequency, 0.5 / (1 + 1j * frequency / corner)
+
+
+def rc_gain_db(frequency, corner):
+    return -20 * math.log10(2) - 10 * math.log10(1 + (frequency / corner) ** 2)
+
+
+def rc_cutoff(corner):
+    """Where an RC falls exactly 3 dB below its own gain at 10 MHz."""
+    return corner * math.sqrt(10 ** 0.3 * (1 + (10e6 / corner) ** 2) - 1)
+
+
+def test_rc_corner_behind_divider():
+    frequency, response = rc_divider(200e6)
+    result = measure.ac_figures(frequency, response)
+
+    assert result["f3db_mhz"] == pytest.approx(200, rel=1e-3)
+    assert result["f3db_mhz"] == pytest.approx(rc_cutoff(200e6) / 1e6, rel=5e-4)
+    assert result["gain_10m_db"] == pytest.approx(-6.02, abs=0.02)
+    assert result["gain_10m_db"] == pytest.approx(rc_gain_db(10e6, 200e6), abs=1e-6)
+    attenuation = rc_gain_db(10e6, 200e6) - rc_gain_db(600e6, 200e6)
+    assert result["atten_600m_db"] == pytest.approx(attenuation, abs=0.005)
+
+
+def test_cutoff_is_taken_against_10_mhz():
+    # A low corner makes the 10 MHz gain differ from the 1 MHz gain by 0.26 dB,
+    # which moves the -3 dB point by 6%.
+    frequency, response = rc_divider(40e6)
+    result = measure.ac_figures(frequency, response)
+
+    assert result["f3db_mhz"] == pytest.approx(rc_cutoff(40e6) / 1e6, rel=5e-4)
+    assert result["f3db_mhz"] > 42
+    assert result["gain_10m_db"] == pytest.approx(rc_gain_db(10e6, 40e6), abs=1e-6)
+
+
+def test_ngspice_rc_file_through_script(tmp_path):
+    (tmp_path / "ac.txt").write_text((CASES / "rc_divider_ac.txt").read_text())
+    result = figures(run_post("ac_post.py", tmp_path))
+
+    assert set(result) == {"gain_10m_db", "f3db_mhz", "atten_600m_db"}
+    assert result["f3db_mhz"] == pytest.approx(rc_cutoff(200e6) / 1e6, rel=1e-3)
+    assert result["gain_10m_db"] == pytest.approx(rc_gain_db(10e6, 200e6), abs=1e-3)
+    attenuation = rc_gain_db(10e6, 200e6) - rc_gain_db(600e6, 200e6)
+    assert result["atten_600m_db"] == pytest.approx(attenuation, abs=0.01)
+
+
+def test_response_that_never_falls_fails():
+    frequency, response = rc_divider(5e9)
+    with pytest.raises(MeasurementError, match="never falls"):
+        measure.ac_figures(frequency, response)
+
+
+def test_sparse_sweep_fails():
+    frequency, response = rc_divider(200e6, points_per_decade=10)
+    with pytest.raises(MeasurementError, match="points a decade"):
+        measure.ac_figures(frequency, response)
+
+
+def test_uneven_sweep_fails():
+    frequency, response = rc_divider(200e6)
+    with pytest.raises(MeasurementError, match="log frequency"):
+        measure.ac_figures(np.delete(frequency, 40), np.delete(response, 40))
+
+
+def test_real_response_fails(tmp_path):
+    frequency, response = rc_divider(200e6)
+    write_wrdata(tmp_path / "ac.txt", "frequency", {"frequency": frequency, "vdiff": np.abs(response)})
+    assert_fails(run_post("ac_post.py", tmp_path), "must be complex")
+
+
+# Two-tone linearity
+
+def two_tone(time, lower_dbc, upper_dbc, low=60e6, high=64e6):
+    # The output tones differ by 1 dB, so a product taken against the wrong tone reads 1 dB off.
+    source = 0.07 * (np.sin(2 * np.pi * low * time) + np.sin(2 * np.pi * high * time + 1.0))
+    low_tone, high_tone = 0.063, 0.063 * 10 ** (-1 / 20)
+    output = (0.004
+              + low_tone * np.sin(2 * np.pi * low * time - 0.3)
+              + high_tone * np.sin(2 * np.pi * high * time + 0.6)
+              + low_tone * 10 ** (lower_dbc / 20) * np.sin(2 * np.pi * (2 * low - high) * time + 2.0)
+              + high_tone * 10 ** (upper_dbc / 20) * np.sin(2 * np.pi * (2 * high - low) * time - 1.1)
+              + 1e-3 * np.sin(2 * np.pi * 2 * low * time))
+    return source, output
+
+
+@pytest.mark.parametrize("lower_dbc, upper_dbc", [(-42.0, -55.0), (-55.0, -42.0)])
+def test_worst_product_in_both_orders(tmp_path, lower_dbc, upper_dbc):
+    source, output = two_tone(IM3_TIME, lower_dbc, upper_dbc)
+
+    lower, upper = measure.im3_products(IM3_TIME, source, output)
+    assert lower == pytest.approx(lower_dbc, abs=0.01)
+    assert upper == pytest.approx(upper_dbc, abs=0.01)
+    assert measure.im3_dbc(IM3_TIME, source, output) == pytest.approx(-42.0, abs=0.01)
+
+    write_wrdata(tmp_path / "im3.txt", "time", {"time": IM3_TIME, "vemf": source, "vdiff": output})
+    assert figures(run_post("im3_post.py", tmp_path)) == pytest.approx({"im3_dbc": -42.0}, abs=0.01)
+
+
+def test_clean_two_tone_reads_below_minus_100(tmp_path):
+    source = 0.07 * (np.sin(2 * np.pi * 60e6 * IM3_TIME) + np.sin(2 * np.pi * 64e6 * IM3_TIME + 1.0))
+    output = 0.01 + 0.9 * source
+    assert measure.im3_dbc(IM3_TIME, source, output) < -100
+
+    write_wrdata(tmp_path / "im3.txt", "time", {"time": IM3_TIME, "vemf": source, "vdiff": output})
+    assert figures(run_post("im3_post.py", tmp_path))["im3_dbc"] < -100
+
+
+def test_record_of_wrong_length_fails(tmp_path):
+    # A 10 ps step puts 25000 samples in the window, which is not a power of two.
+    time = np.arange(36001) * 10e-12
+    source, output = two_tone(time, -50.0, -50.0)
+    with pytest.raises(MeasurementError, match="not a power of two"):
+        measure.im3_dbc(time, source, output)
+
+    write_wrdata(tmp_path / "im3.txt", "time", {"time": time, "vemf": source, "vdiff": output})
+    assert_fails(run_post("im3_post.py", tmp_path), "not a power of two")
+
+
+def test_non_uniform_record_fails(tmp_path):
+    time = IM3_TIME.copy()
+    time[9000] += 0.3 * IM3_STEP
+    source, output = two_tone(time, -50.0, -50.0)
+    with pytest.raises(MeasurementError, match="not uniform"):
+        measure.im3_dbc(time, source, output)
+
+    write_wrdata(tmp_path / "im3.txt", "time", {"time": time, "vemf": source, "vdiff": output})
+    assert_fails(run_post("im3_post.py", tmp_path), "not uniform")
+
+
+def test_short_settling_fails(tmp_path):
+    source, output = two_tone(IM3_TIME, -50.0, -50.0)
+    with pytest.raises(MeasurementError, match="window starts"):
+        measure.im3_dbc(IM3_TIME, source, output, tones_at=30e-9)
+
+    write_wrdata(tmp_path / "im3.txt", "time", {"time": IM3_TIME[3000:], "vemf": source[3000:],
+                                                "vdiff": output[3000:]})
+    assert_fails(run_post("im3_post.py", tmp_path), "window starts")
+    result = figures(run_post("im3_post.py", tmp_path, "--tones-at", "0n"))
+    assert result["im3_dbc"] == pytest.approx(-50, abs=0.01)
+
+
+def test_source_without_the_tones_fails():
+    source, output = two_tone(IM3_TIME, -50.0, -50.0, low=52e6, high=72e6)
+    with pytest.raises(MeasurementError, match="no tone at 60 MHz"):
+        measure.im3_dbc(IM3_TIME, source, output)
+
+
+# Missing and garbled files
+
+@pytest.mark.parametrize("script, arguments", [
+    ("ac_post.py", []),
+    ("im3_post.py", []),
+    ("function_post.py", ["--tones-at", "600n"]),
+])
+def test_missing_file_fails(tmp_path, script, arguments):
+    assert_fails(run_post(script, tmp_path, *arguments), "no such file")
+
+
+def test_garbled_file_fails_through_script(tmp_path):
+    (tmp_path / "ac.txt").write_text((CASES / "ac_garbled.txt").read_text())
+    assert_fails(run_post("ac_post.py", tmp_path), "line 7: cannot parse")
+
+
+def test_missing_run_folder_fails():
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    completed = subprocess.run([sys.executable, "ladder/ac_post.py"], cwd=ROOT, env=environment,
+                               capture_output=True, text=True, timeout=120)
+    assert_fails(completed, "SIGNOFF_DIR")
+
+
+GOOD = " time vemf vdiff\n 0.0e+00 1.0e-02 2.0e-02\n 1.0e-09 1.5e-02 2.5e-02\n 2.0e-09 1.2e-02 2.2e-02\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty file"),
+    (" frequency vemf vdiff\n 0.0 1.0 2.0\n 1.0 1.0 2.0\n", "header must start with 'time'"),
+    (GOOD.replace(" 1.5e-02 2.5e-02", " 1.5e-02"), "line 3: 2 fields"),
+    (GOOD.replace("2.5e-02", "2.5e-02 7.0e-03"), "line 3: 4 fields"),
+    (GOOD.replace("1.5e-02", "1.5e-0x"), "line 3: cannot parse"),
+    (GOOD.replace("1.5e-02", "nan"), "line 3: value is not finite"),
+    (GOOD.replace("\n 2.0e-09", "\n\n 2.0e-09"), "line 4: 0 fields"),
+    (GOOD + GOOD, "line 5: cannot parse"),
+    (" time vemf vdiff\n 0.0e+00 1.0e-02 2.0e-02\n", "at least 2 needed"),
+    (" time vemf time vdiff\n 0.0 1.0 0.0 2.0\n 1.0 1.0 1.0 2.0\n", "appears twice"),
+])
+def test_garbled_records_fail(tmp_path, text, message):
+    path = tmp_path / "im3.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        measure.read_transient(path, ["vemf", "vdiff"])
+
+
+def test_garbled_record_fails_through_script(tmp_path):
+    (tmp_path / "im3.txt").write_text(GOOD.replace("1.5e-02", "1.5e-0x"))
+    assert_fails(run_post("im3_post.py", tmp_path), "line 3: cannot parse")
+
+
+def test_missing_vector_fails(tmp_path):
+    (tmp_path / "im3.txt").write_text(GOOD.replace("vdiff", "vout"))
+    assert_fails(run_post("im3_post.py", tmp_path), "no vector vdiff")
+
+
+# Power-up and tone transfer
+
+def power_up(rail_tau=50e-9, common_mode_tau=30e-9, amplitude=0.07, pass_db=-1.0, stop_db=-30.0):
+    time = FUNCTION_TIME
+    on = time >= TONES_AT
+    late = np.where(on, time - TONES_AT, 0.0)
+    source = on * amplitude * (np.sin(2 * np.pi * 20e6 * late) + np.sin(2 * np.pi * 600e6 * late))
+    output = 0.002 + on * amplitude * (10 ** (pass_db / 20) * np.sin(2 * np.pi * 20e6 * late - 0.2)
+                                       + 10 ** (stop_db / 20) * np.sin(2 * np.pi * 600e6 * late + 2.5))
+    rail = 0.9 * (1 - np.exp(-time / rail_tau))
+    common_mode = 0.45 * (1 - np.exp(-time / common_mode_tau))
+    power = 9.4e-3 + 20e-3 * np.exp(-time / 20e-9) + 0.6e-3 * on
+    return time, source, output, rail, common_mode, power
+
+
+def exponential_settling(final, tau):
+    """When final (1 - exp(-t / tau)) comes within 5 mV of its mean over the idle window."""
+    start, stop = TONES_AT - 100e-9, TONES_AT
+    tail = final * tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau))
+    return tau * math.log(final / (5e-3 + tail)) * 1e9
+
+
+@pytest.mark.parametrize("amplitude", [0.07, 0.03])
+def test_function_known_record(tmp_path, amplitude):
+    record = power_up(amplitude=amplitude)
+    result = measure.function_figures(*record, tones_at=TONES_AT)
+
+    assert result["startup_ns"] == pytest.approx(exponential_settling(0.9, 50e-9), abs=0.01)
+    assert result["startup_ns"] == pytest.approx(259.5, abs=0.1)
+    assert result["power_mw"] == pytest.approx(9.4, abs=1e-6)
+    assert result["pass_db"] == pytest.approx(-1.0, abs=1e-3)
+    assert result["reject_db"] == pytest.approx(29.0, abs=1e-3)
+
+    names = ["time", "vemf", "vdiff", "vrail", "vocm", "power"]
+    write_wrdata(tmp_path / "function.txt", "time", dict(zip(names, record)))
+    result = figures(run_post("function_post.py", tmp_path, "--tones-at", "600n"))
+    assert result == pytest.approx({"power_mw": 9.4, "startup_ns": 259.5,
+                                    "pass_db": -1.0, "reject_db": 29.0}, abs=0.05)
+
+
+def test_function_common_mode_sets_startup():
+    result = measure.function_figures(*power_up(rail_tau=30e-9, common_mode_tau=70e-9), tones_at=TONES_AT)
+    assert result["startup_ns"] == pytest.approx(exponential_settling(0.45, 70e-9), abs=0.01)
+
+
+def test_function_late_excursion_counts():
+    time, source, output, rail, common_mode, power = power_up()
+    rail = rail + 0.01 * ((time >= 400e-9) & (time < 402e-9))
+    result = measure.function_figures(time, source, output, rail, common_mode, power, tones_at=TONES_AT)
+    assert result["startup_ns"] == pytest.approx(402, abs=FUNCTION_STEP * 1e9)
+
+
+def test_function_never_settles_fails(tmp_path):
+    time, source, output, rail, common_mode, power = power_up()
+    rail = rail + 0.02 * np.cos(2 * np.pi * 10e6 * time)
+    with pytest.raises(MeasurementError, match="vrail never settles"):
+        measure.function_figures(time, source, output, rail, common_mode, power, tones_at=TONES_AT)
+
+    names = ["time", "vemf", "vdiff", "vrail", "vocm", "power"]
+    write_wrdata(tmp_path / "function.txt", "time",
+                 dict(zip(names, (time, source, output, rail, common_mode, power))))
+    assert_fails(run_post("function_post.py", tmp_path, "--tones-at", "600n"), "vrail never settles")
+
+
+def test_function_disturbed_idle_window_fails():
+    time, source, output, rail, common_mode, power = power_up()
+    common_mode = common_mode + 0.01 * ((time >= 540e-9) & (time < 545e-9))
+    with pytest.raises(MeasurementError, match="inside the idle window"):
+        measure.function_figures(time, source, output, rail, common_mode, power, tones_at=TONES_AT)
+
+
+def test_function_tones_too_late_fails():
+    with pytest.raises(MeasurementError, match="window starts"):
+        measure.function_figures(*power_up(), tones_at=800e-9)
+
+
+def test_function_negative_power_fails():
+    time, source, output, rail, common_mode, power = power_up()
+    with pytest.raises(MeasurementError, match="power drawn"):
+        measure.function_figures(time, source, output, rail, common_mode, -power, tones_at=TONES_AT)
+
+
+def test_function_record_after_ramp_fails():
+    record = [vector[100:] for vector in power_up()]
+    with pytest.raises(MeasurementError, match="supply ramp"):
+        measure.function_figures(*record, tones_at=TONES_AT)
+
+
+def test_function_needs_tone_start(tmp_path):
+    completed = run_post("function_post.py", tmp_path)
+    assert completed.returncode != 0
+    assert "--tones-at" in completed.stderr
+
+
+@pytest.mark.parametrize("text, seconds", [
+    ("1000n", 1e-6),
+    ("1.5us", 1.5e-6),
+    ("2e-7", 2e-7),
+    ("600p", 6e-10),
+])
+def test_spice_time(text, seconds):
+    assert measure.spice_time(text) == pytest.approx(seconds)
+
+
+def test_spice_time_rejects_other_units():
+    with pytest.raises(ValueError):
+        measure.spice_time("10meg")
