@@ -1,7 +1,8 @@
 * third-order Butterworth gyrator ladder, node N3 scaled by 2
 .include transconductor.sp
+.include trim_bank.sp
 
-.subckt ladder_core VRAIL VSS INP INN OUTP OUTN VCM
+.subckt ladder_core VRAIL VSS INP INN OUTP OUTN VCM TRIM0 TRIM1 TRIM2
 * G = 80 unit fingers, about 8 mS at the tuned rail
 
 * input transconductor, outputs crossed for +G
@@ -21,10 +22,20 @@ xg32 OUTP OUTN n2p n2n VRAIL VSS transconductor_half
 * load termination at N3, half cell
 xt3 OUTP OUTN OUTP OUTN VRAIL VSS transconductor_half
 
-* node capacitors, floating, (C - Cpar)/2 with C = G/wc, 2G/wc, G/(2 wc)
-xc1 n1p n1n cap_cmim w=35u l=35u
-xc2 n2p n2n cap_cmim w=60u l=60u
-xc3 OUTP OUTN cap_cmim w=20u l=20u
+* Node capacitors. Each node is a fixed floating MIM and a binary trim bank a
+* side, all as shares of the node's capacitance at tt, C = G/wc, 2G/wc and
+* G/(2 wc) (5.91, 11.82 and 2.96 pF a side). A trim unit is 0.16 of it at
+* every node, so that one code scales the three nodes alike. The fixed part
+* brings each node to 0.61 of it with every trim bit off, the most that N3's
+* own parasitics (0.57) leave.
+xc1 n1p n1n cap_cmim w=22u l=22u
+xc2 n2p n2n cap_cmim w=42.5u l=42.5u
+xtrim1p n1p VSS TRIM0 TRIM1 TRIM2 trim_bank side=25u fingers=14
+xtrim1n n1n VSS TRIM0 TRIM1 TRIM2 trim_bank side=25u fingers=14
+xtrim2p n2p VSS TRIM0 TRIM1 TRIM2 trim_bank side=35.5u fingers=28
+xtrim2n n2n VSS TRIM0 TRIM1 TRIM2 trim_bank side=35.5u fingers=28
+xtrim3p OUTP VSS TRIM0 TRIM1 TRIM2 trim_bank side=17.7u fingers=7
+xtrim3n OUTN VSS TRIM0 TRIM1 TRIM2 trim_bank side=17.7u fingers=7
 
 * common mode for the source, replica of the trip point
 xrep VCM VCM VRAIL VSS inverter ng=8

@@ -1,0 +1,49 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix. Figures are
+from the schematic at the typical corner unless a corner is named.
+
+Rail ripple cost IM3
+--------------------
+
+With the first regulator (24 pF of rail decoupling) the im3 bench read
+-43.0 dBc, against -47.0 dBc with the rail held by an ideal source in a
+scratch run. The pseudo-differential inverters draw their even-order
+products from the rail as common-mode current. That current ripples the
+rail, and since gm follows the rail steeply (about 6/V at the tuned point),
+the ripple mixes with the tones. The decoupling was raised to 96 pF of MOS
+capacitance, which gave -44.6 dBc and left the loop at 83 deg of phase
+margin. The rest of the gap is at the tones' difference frequency (4 MHz),
+where only the loop gain helps.
+
+Negative residual conductance at fast and cold
+----------------------------------------------
+
+The first cut had 12 quarter-width fingers of negative resistance (gm_n)
+in every full cell. At ff_cold the ac bench read a residual conductance of
+-0.44% of G at N1, because gm/go is highest there and the cells' own output
+conductance is smallest. gm_n was cut to 10 fingers (5 in a half cell),
+which gives +1.8% at ff_cold and +4.8% at tt. The in-band gain at tt fell
+from -0.98 to -1.23 dB, and the buffer's diode loads were cut from 82 to 80
+fingers to bring it back to -1.02 dB.
+
+Buffer gain below the plan's ratio
+----------------------------------
+
+An 80-finger cell into 90-finger diode loads was expected to give
+-1.02 dB. The buffer's own output conductance (the drains of 224 fingers
+against the diode loads' gm) took the gain of the whole filter to
+-1.77 dB at a 0.9 V rail. The diode loads were cut to 82 and later to 80
+fingers (see above).
+
+Tuned rail out of the window at the slow and fast corners
+---------------------------------------------------------
+
+The rail alone cannot absorb the spread of the unit inverter's gm over the
+corners. At a 0.9 V rail the unit gm is 28 uS at ss_cold, 100 uS at tt and
+192 uS at ff_hot. The ac bench tunes to 200 MHz at tt (0.887 V), ss_hot
+(0.962 V) and ff_cold (0.804 V), but at ss_cold the pin reaches 1.00 V at
+153.5 MHz and at ff_hot it reaches 0.80 V at 308 MHz. Not fixed yet. A
+static trim of the node capacitances is planned with the corner work, and
+the rows stand on the pending list.
