@@ -6,8 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CORNERS := ss_cold ss_hot ff_cold ff_hot
+comma := ,
+space := $(empty) $(empty)
 
-.PHONY: all typical test check corners crossings clean
+.PHONY: all typical test check corners sizing clean
 
 all: typical
 
@@ -37,6 +39,10 @@ corners:
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) ac --corner $$corner || exit 1; \
 	done
+
+# the unit inverter bench at every corner, for the sizing and the model
+sizing:
+	signoff sim $(CONFIG) inverter --corner tt,$(subst $(space),$(comma),$(CORNERS))
 
 clean:
 	rm -rf build

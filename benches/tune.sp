@@ -1,6 +1,7 @@
-* Tuning search. The trim code is chosen with the pin at 0.90 V, as the code
-* whose -3 dB frequency is nearest 200 MHz. Then VTUNE is bisected within 0.80
-* to 1.00 V until f-3dB, taken 3 dB below the gain at 10 MHz, is 200 MHz.
+* Tuning search. The trim code is the largest, so the most capacitance and the
+* highest G, whose -3 dB frequency still reaches 200 MHz with the pin at
+* 0.96 V, or 0 where none does. Then VTUNE is bisected within 0.80 to 1.00 V
+* until f-3dB, taken 3 dB below the gain at 10 MHz, is 200 MHz.
 .control
 op
 let tune_supply = v(vdd)
@@ -8,8 +9,7 @@ set tune_supply = $&tune_supply
 destroy
 
 * trim code
-alter vtune dc = 0.9
-set tune_best = 1e9
+alter vtune dc = 0.96
 set trim_code = 0
 foreach tune_code 0 1 2 3 4 5 6 7
   let tune_bit0 = $tune_code % 2
@@ -23,9 +23,7 @@ foreach tune_code 0 1 2 3 4 5 6 7
   meas ac tune_g10 find tune_gain at=10e6
   let tune_limit = tune_g10 - 3
   meas ac tune_f3 when tune_gain=tune_limit fall=1
-  let tune_distance = abs(ln(tune_f3/200e6))
-  if tune_distance < $tune_best
-    set tune_best = $&tune_distance
+  if tune_f3 >= 200e6
     set trim_code = $tune_code
   end
   destroy

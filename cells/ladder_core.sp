@@ -3,7 +3,7 @@
 .include trim_bank.sp
 
 .subckt ladder_core VRAIL VSS INP INN OUTP OUTN VCM TRIM0 TRIM1 TRIM2
-* G = 80 unit fingers, about 8 mS at the tuned rail
+* G = 80 unit fingers, 7.4 mS at a 0.89 V rail at tt
 
 * input transconductor, outputs crossed for +G
 xgin INP INN n1n n1p VRAIL VSS transconductor_full
@@ -23,11 +23,11 @@ xg32 OUTP OUTN n2p n2n VRAIL VSS transconductor_half
 xt3 OUTP OUTN OUTP OUTN VRAIL VSS transconductor_half
 
 * Node capacitors. Each node is a fixed floating MIM and a binary trim bank a
-* side, all as shares of the node's capacitance at tt, C = G/wc, 2G/wc and
-* G/(2 wc) (5.91, 11.82 and 2.96 pF a side). A trim unit is 0.16 of it at
-* every node, so that one code scales the three nodes alike. The fixed part
-* brings each node to 0.61 of it with every trim bit off, the most that N3's
-* own parasitics (0.57) leave.
+* side, sized as shares of C = G/wc, 2G/wc and G/(2 wc) with G = 7.43 mS
+* (5.91, 11.82 and 2.96 pF a side). A trim unit is 0.16 of C at every node, so
+* that one code scales the three nodes alike. The fixed part brings each node
+* to 0.61 of C with every trim bit off, which is all that N3's own parasitics
+* (0.57 with wire loads) leave.
 xc1 n1p n1n cap_cmim w=22u l=22u
 xc2 n2p n2n cap_cmim w=42.5u l=42.5u
 xtrim1p n1p VSS TRIM0 TRIM1 TRIM2 trim_bank side=25u fingers=14
@@ -38,7 +38,7 @@ xtrim3p OUTP VSS TRIM0 TRIM1 TRIM2 trim_bank side=17.7u fingers=7
 xtrim3n OUTN VSS TRIM0 TRIM1 TRIM2 trim_bank side=17.7u fingers=7
 
 * common mode for the source, replica of the trip point
-xrep VCM VCM VRAIL VSS inverter ng=8
+xrep VCM VCM VRAIL VSS inverter ng=8       ; about 1.3 kohm, the source draws no DC current
 
 * estimated wire loads
 cw1p n1p VSS 40f

@@ -5,8 +5,8 @@
 * outputs crossed to undo the inversion
 xgm INP INN OUTN OUTP VRAIL VSS transconductor_full
 
-* diode loads, 80 fingers: with the residual output conductance
-* of the cell this gives a gain of about -0.7 dB
+* diode loads, 80 fingers: with the cell's residual output conductance
+* this puts the filter's gain at -1.0 dB at tt
 xlp OUTP OUTP VRAIL VSS inverter ng=80
 xln OUTN OUTN VRAIL VSS inverter ng=80
 

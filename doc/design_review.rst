@@ -26,10 +26,10 @@ Findings of the first review
        of G lifts it to +0.13 dB.
      - high
      - Gain centred near -1 dB. N3 is scaled by 2 and the buffer is an
-       80-finger cell into 82-finger diode loads, which with the cell's own
-       output conductance gives about -0.7 dB. Every node keeps a residual
-       conductance of zero or more. The -3 dB point is taken against the
-       gain at 10 MHz.
+       80-finger cell into 80-finger diode loads, which with the residual
+       conductances gives -1.00 dB at tt. Every node keeps a residual
+       conductance of zero or more (1.3 to 7.3% over the corners). The
+       -3 dB point is taken against the gain at 10 MHz.
      - ac bench: gain_10m_db and residual_n1_pct to residual_n3_pct, with
        rows of our own that hold each residual at zero or more. function
        bench: pass_db. All five corners are run; the corner spread is
@@ -48,8 +48,12 @@ Findings of the first review
        pair's VGS, so the pass device grows large and the OTA's gain and slew
        rate drop.
      - medium
-     - Pair inputs shifted down by matched rppd dividers of 2/3, tail of
-       50 uA, pass device sized at ss and -20 C. Error held to 5 mV.
+     - Pair inputs shifted down by matched rppd dividers of 2/3, a pair of
+       L = 2 um (in this kit its VGS is lower than at minimum length), a
+       tail of 50 uA and a 6000 um pass device. The error is at most 3.7 mV
+       at the tuned point and with the pin at 1.00 V, but a sweep of the
+       whole pin range reaches 6.4 mV at ss_hot with the pin at 0.80 V,
+       which is listed as open.
      - regulator_dc sweep of VTUNE from 0.80 to 1.00 V at ss, 1.14 V, -20 C
        and 85 C; loop bench; function startup_ns; our own rail_error row.
    * - 4
@@ -57,8 +61,9 @@ Findings of the first review
        the buffer input against only C3, about 77 to 94% of it at a unit of
        1.6 GHz.
      - medium
-     - Unit of L = 0.2 um with gm/(2 pi C) of 2.3 GHz at the tuned rail,
-       N3 scaled by 2 and the buffer sized from N3's share.
+     - Unit of L = 0.2 um with gm/(2 pi C) of 2.45 GHz at a 0.90 V rail at
+       tt, N3 scaled by 2. N3 is 41% device parasitics at tt (case 22 for
+       ss_cold).
      - inverter bench (gm, Cg, Cd); ac bench parasitic_n1_pct to
        parasitic_n3_pct; extracted shares with the layout.
    * - 5
@@ -120,6 +125,13 @@ Findings of the first review
 Cases from the second reading
 -----------------------------
 
+The first three of these cases (13 to 15) come from a second reading of the
+plan. The trim that fixes case 13 changed the architecture, so it was
+reviewed in the same way, by a reviewer who had no part in it and was given
+the specification, the plan and a description of the change. That reviewer
+checked its numbers with scratch simulations of the unit inverter and a
+scaling model of the ladder. Its findings are cases 16 to 22.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 28 30
@@ -133,12 +145,12 @@ Cases from the second reading
      - The estimated corner spread of the tuned rail is 0.27 V against a
        window of 0.20 V, and the rail is the only tuning control.
      - high
-     - The case holds. The inverter bench shows a wider spread than the
-       estimate (see Sizing). Open: a static trim of the node capacitances
-       (MIM segments switched by MOS devices at all three nodes) is planned
-       with the corner work, and stays on the pending list until then.
-     - inverter bench and ac bench at all five corners; rail_window and
-       cutoff rows.
+     - The case holds, and the spread is wider than estimated (see Sizing):
+       without a trim, ss_cold stopped at 153.5 MHz with the pin at 1.00 V
+       and ff_hot at 308 MHz with the pin at 0.80 V. A static 3-bit trim of
+       all three node capacitances was added, with the code chosen by the
+       tuning search. Every corner now tunes, at 0.825 to 0.973 V.
+     - ac bench at all five corners: rail_window and cutoff, and trim_code.
    * - 14
      - The rows that the specification binds on the extracted core are
        judged only on the schematic, so wiring that adds 5% to the node
@@ -158,3 +170,65 @@ Cases from the second reading
        reports the worst rail error at the tuned point and with the pin at
        1.00 V, held to 5 mV by a row of our own.
      - ac bench, rail_error row.
+   * - 16
+     - A code chosen at one temperature does not hold the cut-off when the
+       temperature moves. The scaling model gives 216 MHz at tt and 85 C
+       with the pin at 0.80 V and a code chosen at -20 C.
+     - high
+     - Open. Every bench chooses the code at its own corner, so the trim
+       stands for a calibration at the operating temperature. A bench that
+       takes the code at 27 C and holds it at -20 C and 85 C comes with the
+       corner work, with G raised so that the slow corners keep their noise
+       margin.
+     - pending list (trim-hold).
+   * - 17
+     - The trim lowers C and so G at the slow corners, which eats the noise
+       margin. The estimate was 9.9 nV/rtHz at ss_hot with the code chosen
+       nearest 200 MHz at a 0.90 V pin, and the whole run read
+       10.16 nV/rtHz there.
+     - high
+     - The search now takes the largest code that still reaches 200 MHz
+       with the pin at 0.96 V, so the most G. ss_hot reads 9.37 nV/rtHz and
+       tt 7.31, for 11.9 mW at tt against 8.2 mW before. Raising G and every
+       C by 1.15 to 1.4 would restore the margin of the plan and is left to
+       the corner work.
+     - noise bench at all five corners.
+   * - 18
+     - With the trim, G and the inversion level vary by corner, so ss_cold
+       (code 0, a 0.97 V rail, the lowest inversion level) and not ff_cold
+       is the worst IM3 corner, near -37 dBc by estimate.
+     - medium
+     - The case holds. ss_cold reads -38.8 dBc, within the specification's
+       -36 dBc. IM3 is budgeted per corner in the corner work.
+     - im3 bench at all five corners.
+   * - 19
+     - The model as planned takes gm, go and C from the inverter bench only,
+       with no switch on-resistance or off capacitance and no code. At
+       ss_cold the seven off units leave about 4.5% of C, which would move
+       the predicted f-3dB by about 7%.
+     - medium
+     - Not built yet. The model takes the switches from a bench of their own
+       and the code from the ac bench.
+     - pending list (model).
+   * - 20
+     - The node capacitances were taken at G = 7.43 mS (5.91 pF at N1), the
+       first cut's G at its tuned rail, and not at the plan's 8 mS
+       (6.37 pF).
+     - low
+     - The design rests on the simulated G, so the sizes stand. Sizing says
+       which G the shares rest on.
+     - ac bench, tuned rail at every corner.
+   * - 21
+     - The trim banks hold about 46 pF of MIM, so the MIM area grows to
+       about 0.033 mm2 against the plan's 0.003 mm2.
+     - low
+     - Area is reported and not limited. It is measured when the core is
+       drawn.
+     - pending list (ladder_core-layout).
+   * - 22
+     - At ss_cold with code 0, N3 is 82% device capacitance, above the plan's
+       60% budget, and the nodes' ratio is skewed by about 5%.
+     - low
+     - The case holds. The 600 MHz attenuation there is 27.5 dB against a
+       limit of 24 dB. A smaller buffer input would let N3 take a fixed MIM.
+     - ac bench, parasitic_n3_pct and atten_600m_db at ss_cold.

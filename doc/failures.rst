@@ -42,8 +42,19 @@ Tuned rail out of the window at the slow and fast corners
 
 The rail alone cannot absorb the spread of the unit inverter's gm over the
 corners. At a 0.9 V rail the unit gm is 28 uS at ss_cold, 100 uS at tt and
-192 uS at ff_hot. The ac bench tunes to 200 MHz at tt (0.887 V), ss_hot
-(0.962 V) and ff_cold (0.804 V), but at ss_cold the pin reaches 1.00 V at
-153.5 MHz and at ff_hot it reaches 0.80 V at 308 MHz. Not fixed yet. A
-static trim of the node capacitances is planned with the corner work, and
-the rows stand on the pending list.
+192 uS at ff_hot. The ac bench tuned to 200 MHz at tt (0.887 V), ss_hot
+(0.962 V) and ff_cold (0.804 V), but at ss_cold the pin reached 1.00 V at
+153.5 MHz and at ff_hot it reached 0.80 V at 308 MHz. The node capacitances
+now carry a 3-bit binary trim that the tuning search sets, and every corner
+tunes at 0.825 to 0.973 V.
+
+Noise over the limit at ss_hot after the trim
+---------------------------------------------
+
+The first trim search took the code whose cut-off was nearest 200 MHz with
+the pin at 0.90 V. At ss_hot that was code 1, at a 0.91 V rail and a G of
+6.2 mS, and the noise bench read 10.16 nV/rtHz. Since the trim lowers C, it
+lowers the G that tunes to 200 MHz. The search now takes the largest code
+that still reaches 200 MHz with the pin at 0.96 V, which gives code 2 at
+0.948 V and 9.37 nV/rtHz at ss_hot, and code 5 at tt, where the power rose
+from 8.2 to 11.9 mW.

@@ -1,0 +1,155 @@
+Sizing
+======
+
+The unit inverter
+-----------------
+
+Every transconductor is built from one unit inverter, an sg13_lv NMOS and
+PMOS of one finger each, and the unit was chosen before the ladder was sized.
+The inverter bench (benches/inverter.sp) holds the unit's input and output at
+its own trip point on an ideal rail and reports gm, go, the gate and drain
+capacitance, gm/(2 pi (Cg + Cd)) and the third-order coefficient a3/a1 of a
+pseudo-differential pair's current (from a DC sweep of +-70 mV), for lengths
+of 0.13, 0.2, 0.3 and 0.5 um and rails of 0.80 to 1.00 V, and again at the
+corner's tuned rail. The tables below come from ``make sizing`` (the
+inverter bench through ``signoff sim`` at all five corners, schematic), with
+0.8 um NMOS and 1.6 um PMOS fingers.
+
+Typical corner, against length and rail:
+
+====== ====== ======== ======== ======== ======== ========== ===========
+L (um) rail   gm (uS)  go (uS)  Cg (fF)  Cd (fF)  ft (GHz)   a3/a1 (1/V2)
+====== ====== ======== ======== ======== ======== ========== ===========
+0.13   0.80   29.8     1.66     2.98     2.06     0.94       12.1
+0.13   0.90   74.4     4.31     3.15     2.05     2.27       4.78
+0.13   1.00   143.2    8.40     3.31     2.04     4.26       2.12
+0.20   0.80   51.0     2.18     4.06     2.06     1.33       5.14
+0.20   0.90   99.8     4.34     4.44     2.05     2.45       2.06
+0.20   1.00   161.8    6.98     4.70     2.05     3.81       0.91
+0.30   0.80   59.0     2.14     5.77     2.07     1.20       2.88
+0.30   0.90   101.7    3.71     6.32     2.06     1.93       1.16
+0.30   1.00   151.6    5.50     6.67     2.05     2.77       0.48
+0.50   0.80   52.6     1.60     9.22     2.07     0.74       1.75
+0.50   0.90   83.2     2.53     10.02    2.06     1.10       0.69
+0.50   1.00   117.2    3.55     10.53    2.06     1.48       0.26
+====== ====== ======== ======== ======== ======== ========== ===========
+
+We chose L = 0.2 um. It has the highest gm/(2 pi C) at every rail from
+0.85 V up (2.45 GHz at 0.90 V, against the 2.1 GHz that N3 needs), and its
+a3/a1 of 2 /V2 at 0.90 V puts a single pair near -42 dBc for the
+specification's tones before the ladder's own cancellation. At 0.13 um the
+gain gm/go falls to 17 and a3/a1 doubles, and at 0.3 um the speed falls to
+1.9 GHz. With a PMOS twice the NMOS width the trip point sits at 0.48 of the
+rail. The finger width sets G: 80 fingers of 0.8/1.6 um give about 8 mS at a
+0.9 V rail.
+
+The unit at L = 0.2 um over the corners:
+
+======== ====== ======== ======== ======== ==========
+Corner   rail   gm (uS)  go (uS)  ft (GHz) a3/a1
+======== ====== ======== ======== ======== ==========
+tt       0.80   51.0     2.18     1.33     5.14
+tt       0.90   99.8     4.34     2.45     2.06
+tt       1.00   161.8    6.98     3.81     0.91
+ss_cold  0.80   6.5      0.20     0.19     39.3
+ss_cold  0.90   28.4     0.93     0.78     13.6
+ss_cold  1.00   74.5     2.67     1.89     3.66
+ss_hot   0.80   36.5     1.64     0.99     5.63
+ss_hot   0.90   72.1     3.29     1.84     2.35
+ss_hot   1.00   118.8    5.36     2.91     1.09
+ff_cold  0.80   82.4     3.38     2.01     3.55
+ff_cold  0.90   150.1    6.25     3.49     1.42
+ff_cold  1.00   231.5    9.65     5.21     0.61
+ff_hot   0.80   132.7    6.79     3.13     0.99
+ff_hot   0.90   192.5    9.70     4.42     0.43
+ff_hot   1.00   258.4    12.93    5.81     0.14
+======== ====== ======== ======== ======== ==========
+
+At a 0.90 V rail the unit's gm spans 28 to 192 uS over the corners, a factor
+of 6.8, because the inverters sit near threshold (VGS is half the rail) and
+every threshold shift lands on the rail. The rail window of 0.80 to 1.00 V
+covers only a factor of about 3 at tt. This is why the node capacitances are
+trimmed (below).
+
+At each corner's tuned rail (the inverter bench runs the tuning search
+first, in the same ``make sizing`` run) the unit reads:
+
+======== ========== ======== ======== ======== ======== ==========
+Corner   rail (V)   gm (uS)  go (uS)  Cg (fF)  Cd (fF)  a3/a1
+======== ========== ======== ======== ======== ======== ==========
+tt       0.951      130.2    5.65     4.59     2.05     1.36
+ss_cold  0.973      59.9     2.11     4.08     2.07     5.01
+ss_hot   0.948      93.4     4.25     4.28     2.09     1.62
+ff_cold  0.893      144.5    6.02     4.80     2.03     1.52
+ff_hot   0.825      147.1    7.49     4.75     2.05     0.81
+======== ========== ======== ======== ======== ======== ==========
+
+The third-order coefficient is worst at ss_cold, where code 0 leaves the
+least capacitance and so the lowest G and inversion level, and that is the
+corner where the im3 bench reads its worst figure.
+
+The ladder
+----------
+
+G is 80 unit fingers. The gm_b and gm_c pairs are 28 and 26 fingers in a
+full cell and 14 and 13 in a half cell. gm_n is a quarter-width unit, 10 in a
+full cell and 5 in a half cell. Node N3 is scaled by 2, so its termination
+and the N3-to-N2 transconductor are half cells and C3 is G/(2 wc). The output
+buffer is a full cell into 80-finger diode-connected inverters, which with
+the residual output conductance gives a filter gain of -1.0 dB at tt.
+
+Each node is a fixed floating MIM and, on each side, a binary trim bank of
+1, 2 and 4 unit MIMs switched to VSS by NMOS switches from the pins TRIM0 to
+TRIM2. The shares below are of each node's capacitance at tt (G/wc, 2G/wc
+and G/(2 wc) with the first cut's G of 7.43 mS, that is 5.91, 11.82 and
+2.96 pF a side). Every trim unit is 0.16 of its node's capacitance, so one
+code scales all three nodes alike. With every bit off each node is 0.61 of
+it, which is what N3's own device parasitics (0.55 at tt) and wire loads
+leave, so N3 has no fixed MIM.
+
+===== ===================== =========================== ==================
+Node  fixed MIM (floating)  trim unit a side            switch a unit
+===== ===================== =========================== ==================
+N1    22 x 22 um, 0.73 pF   25 x 25 um, 0.94 pF         14 fingers of 5 um
+N2    42.5 x 42.5 um, 2.7 pF 35.5 x 35.5 um, 1.89 pF    28 fingers of 5 um
+N3    none                  17.7 x 17.7 um, 0.47 pF     7 fingers of 5 um
+===== ===================== =========================== ==================
+
+The switches are sized for R C of about 12 ps, 1.5% of a radian at 200 MHz,
+and when one is off its drain junction leaves about 4% of its unit in
+series.
+
+The tuning search of every testbench takes the largest trim code whose
+cut-off still reaches 200 MHz with the pin at 0.96 V (so the most
+capacitance and the highest G, for noise), or code 0 where none does, and
+then bisects the pin over 0.80 to 1.00 V. The code is thus chosen at the
+corner's own temperature.
+
+Tuned rail over the corners
+---------------------------
+
+From the whole ``signoff run`` of signoff/maeladderfilter.toml (schematic),
+the ac bench after the tuning search:
+
+======== ====== ========= ========= ======== ========== ============ ========
+Corner   code   rail (V)  f-3dB     gain at  600 MHz    G (mS)       f-3dB,
+                          (MHz)     10 MHz   atten.                  pin at
+                                    (dB)     (dB)                    1.00 V
+======== ====== ========= ========= ======== ========== ============ ========
+tt       5      0.951     200.0     -1.00    27.7       10.4         247
+ss_cold  0      0.973     200.0     -0.69    27.5       4.8          251
+ss_hot   2      0.948     200.0     -1.31    27.0       7.5          254
+ff_cold  7      0.893     200.0     -0.70    28.4       11.6         315
+ff_hot   7      0.825     200.0     -1.42    27.5       11.8         343
+======== ====== ========= ========= ======== ========== ============ ========
+
+Before the trim was added, the same bench tuned at tt (0.887 V), ss_hot
+(0.962 V) and ff_cold (0.804 V), while at ss_cold the pin stopped at 1.00 V
+with 153.5 MHz and at ff_hot it stopped at 0.80 V with 308 MHz (runs of
+``signoff sim ... ac`` at each corner, schematic, first cut).
+
+The device parasitics of each node, against the node's capacitance at the
+tuned G, are 23, 8 and 41% at tt, and 45, 15 and 82% at ss_cold, where code
+0 leaves only parasitics at N3. The residual conductance of N1 and N3 is
+2.6 to 7.3% of their terminations over the corners, and that of N2 1.3 to
+3.7% of G, all positive.
