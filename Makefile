@@ -15,9 +15,8 @@ all: typical
 
 # ac, noise and im3 at the typical corner, schematic
 typical:
-	@for bench in ac noise im3; do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	signoff sim $(CONFIG) ac noise im3 --corner tt
+	@cat "build/signoff/maeladderfilter.sim.ac+noise+im3/spec/table.md"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -38,4 +38,13 @@ xpass VOUT gate VDD VDD sg13_lv_pmos w=6000u l=0.2u ng=1200  ; 12 mA at VSG 0.56
 * the rail and costs IM3, so we take 96 pF, which still leaves about 80 deg at tt.
 xdecap VSS VOUT VSS VSS sg13_lv_nmos w=800u l=10u ng=80       ; 96 pF of inverted thin oxide
 
+* estimated wire loads
+cwreference reference_tap VSS 10f
+cwreferencemid reference_mid VSS 5f
+cwsense sense_tap VSS 10f
+cwsensemid sense_mid VSS 5f
+cwmirror mirror VSS 10f
+cwtail tail VSS 10f
+cwgate gate VSS 50f
+
 .ends
