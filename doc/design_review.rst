@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in
-it and who were given only the specification and the plan. Their findings,
-and the cases from a second reading of the plan, are kept here with the fix
-that was made and the test or run that now covers each one. Rows marked
+The architecture (*maeladderfilter architecture*) was reviewed before any
+design work, independently of its writing and from the specification and the
+architecture alone, by working concrete cases through it. Its findings, and
+the cases from a second reading of the architecture, are kept here with the
+fix that was made and the test or run that now covers each one. Rows marked
 *corners* are covered by the corner work that follows the first landing at
 the typical corner. No limit of the specification was eased for any fix.
 
@@ -125,12 +126,12 @@ Findings of the first review
 Cases from the second reading
 -----------------------------
 
-The first three of these cases (13 to 15) come from a second reading of the
-plan. The trim that fixes case 13 changed the architecture, so it was
-reviewed in the same way, by a reviewer who had no part in it and was given
-the specification, the plan and a description of the change. That reviewer
-checked its numbers with scratch simulations of the unit inverter and a
-scaling model of the ladder. Its findings are cases 16 to 22.
+Cases 13 to 15 come from a second reading of the architecture. The trim that
+fixes case 13 changed the architecture, so it was reviewed in the same way,
+from the specification, the architecture and a description of the change
+alone. The numbers of that review were checked with scratch simulations of
+the unit inverter and a scaling model of the ladder. Its findings are cases
+16 to 22.
 
 .. list-table::
    :header-rows: 1
@@ -146,10 +147,10 @@ scaling model of the ladder. Its findings are cases 16 to 22.
        window of 0.20 V, and the rail is the only tuning control.
      - high
      - The case holds, and the spread is wider than estimated (see Sizing):
-       without a trim, ss_cold stopped at 153.5 MHz with the pin at 1.00 V
+       without a trim, the schematic's ac bench stopped at 153.5 MHz at ss_cold with the pin at 1.00 V
        and ff_hot at 308 MHz with the pin at 0.80 V. A static 3-bit trim of
        all three node capacitances was added, with the code chosen by the
-       tuning search. Every corner now tunes, at 0.825 to 0.973 V.
+       tuning search. Every corner now tunes, at 0.825 to 0.973 V (schematic).
      - ac bench at all five corners: rail_window and cutoff, and trim_code.
    * - 14
      - The rows that the specification binds on the extracted core are
@@ -183,14 +184,14 @@ scaling model of the ladder. Its findings are cases 16 to 22.
      - pending list (trim-hold).
    * - 17
      - The trim lowers C and so G at the slow corners, which eats the noise
-       margin. The estimate was 9.9 nV/rtHz at ss_hot with the code chosen
-       nearest 200 MHz at a 0.90 V pin, and the whole run read
-       10.16 nV/rtHz there.
+       margin. A scaling estimate gave 9.9 nV/rtHz at ss_hot with the code chosen
+       nearest 200 MHz at a 0.90 V pin, and the whole signoff run read
+       10.16 nV/rtHz there (schematic).
      - high
      - The search now takes the largest code that still reaches 200 MHz
        with the pin at 0.96 V, so the most G. ss_hot reads 9.37 nV/rtHz and
-       tt 7.31, for 11.9 mW at tt against 8.2 mW before. Raising G and every
-       C by 1.15 to 1.4 would restore the margin of the plan and is left to
+       tt 7.31 (schematic), for 11.9 mW at tt against 8.2 mW before. Raising G and every
+       C by 1.15 to 1.4 would restore the architecture's noise margin and is left to
        the corner work.
      - noise bench at all five corners.
    * - 18
@@ -198,21 +199,21 @@ scaling model of the ladder. Its findings are cases 16 to 22.
        (code 0, a 0.97 V rail, the lowest inversion level) and not ff_cold
        is the worst IM3 corner, near -37 dBc by estimate.
      - medium
-     - The case holds. ss_cold reads -38.8 dBc, within the specification's
+     - The case holds. ss_cold reads -38.7 dBc (schematic), within the specification's
        -36 dBc. IM3 is budgeted per corner in the corner work.
      - im3 bench at all five corners.
    * - 19
      - The model as planned takes gm, go and C from the inverter bench only,
        with no switch on-resistance or off capacitance and no code. At
        ss_cold the seven off units leave about 4.5% of C, which would move
-       the predicted f-3dB by about 7%.
+       the predicted f-3dB by about 7% by estimate.
      - medium
      - Not built yet. The model takes the switches from a bench of their own
        and the code from the ac bench.
      - pending list (model).
    * - 20
      - The node capacitances were taken at G = 7.43 mS (5.91 pF at N1), the
-       first cut's G at its tuned rail, and not at the plan's 8 mS
+       first cut's G at its tuned rail, and not at the architecture's 8 mS
        (6.37 pF).
      - low
      - The design rests on the simulated G, so the sizes stand. Sizing says
@@ -220,15 +221,15 @@ scaling model of the ladder. Its findings are cases 16 to 22.
      - ac bench, tuned rail at every corner.
    * - 21
      - The trim banks hold about 46 pF of MIM, so the MIM area grows to
-       about 0.033 mm2 against the plan's 0.003 mm2.
+       about 0.033 mm2 against the architecture's 0.003 mm2.
      - low
      - Area is reported and not limited. It is measured when the core is
        drawn.
      - pending list (ladder_core-layout).
    * - 22
-     - At ss_cold with code 0, N3 is 82% device capacitance, above the plan's
+     - At ss_cold with code 0, N3 is 82% device capacitance, above the architecture's
        60% budget, and the nodes' ratio is skewed by about 5%.
      - low
-     - The case holds. The 600 MHz attenuation there is 27.5 dB against a
+     - The case holds. The 600 MHz attenuation there is 27.5 dB (schematic) against a
        limit of 24 dB. A smaller buffer input would let N3 take a fixed MIM.
      - ac bench, parasitic_n3_pct and atten_600m_db at ss_cold.

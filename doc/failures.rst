@@ -28,7 +28,7 @@ which gives +1.8% at ff_cold and +4.8% at tt. The in-band gain at tt fell
 from -0.98 to -1.23 dB, and the buffer's diode loads were cut from 82 to 80
 fingers to bring it back to -1.02 dB.
 
-Buffer gain below the plan's ratio
+Buffer gain below its finger ratio
 ----------------------------------
 
 An 80-finger cell into 90-finger diode loads was expected to give

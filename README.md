@@ -32,14 +32,14 @@ where the row holds at every corner.
 | -3 dB frequency | 194 to 206 MHz | 200.0 MHz | 199.97 MHz at ff_hot |
 | Gain at 10 MHz | -2.0 to 0.0 dB | -1.00 dB | -1.42 dB at ff_hot |
 | Attenuation at 600 MHz | at least 24 dB | 27.7 dB | 27.0 dB at ss_hot |
-| IM3, 60 and 64 MHz, 70 mV peak differential each | at most -36 dBc | -48.0 dBc | -38.8 dBc at ss_cold |
+| IM3, 60 and 64 MHz, 70 mV peak differential each | at most -36 dBc | -48.0 dBc | -38.7 dBc at ss_cold |
 | Input-referred noise at 50 MHz | at most 10 nV/rtHz | 7.31 nV/rtHz | 9.37 nV/rtHz at ss_hot |
 | Output offset, sigma of 30 mismatch samples | at most 10 mV | 3.29 mV | tt only |
 | Power, idle | at most 14 mW | 11.9 mW | tt only |
 | 20 MHz tone after power-up | -2.0 to 0.0 dB | -0.95 dB | -1.41 dB at ff_hot |
 | 600 MHz rejection after power-up | at least 24 dB | 28.0 dB | 27.1 dB at ss_hot |
-| Start-up | at most 1000 ns | 116 ns | 139 ns at ss_hot |
-| Regulator phase margin | at least 45 deg | 84.7 deg | 80.9 deg at ss_cold |
+| Start-up | at most 1000 ns | 116 ns | 138 ns at ss_hot |
+| Regulator phase margin | at least 45 deg | 84.6 deg | 80.8 deg at ss_cold |
 | Rail against the pin, tuned and at 1.00 V | at most 5 mV | 0.77 mV | 3.68 mV at ff_hot |
 
 What is not met or not built yet stands in signoff/pending, which every run
