@@ -1,6 +1,8 @@
-* Tuning search. The trim code is the largest, so the most capacitance and the
-* highest G, whose -3 dB frequency still reaches 200 MHz with the pin at
-* 0.96 V, or 0 where none does. Then VTUNE is bisected within 0.80 to 1.00 V
+* Tuning search, the calibration that the host runs. The trim code is the
+* smallest, so the least capacitance and the lowest G and power, whose -3 dB
+* frequency with the pin at 0.865 V is still at most 200 MHz, or 7 where none
+* is. Its pin then sits at 0.865 V or above, which leaves room for the rail to
+* fall when the part warms up. Then VTUNE is bisected within 0.80 to 1.00 V
 * until f-3dB, taken 3 dB below the gain at 10 MHz, is 200 MHz.
 .control
 op
@@ -9,9 +11,9 @@ set tune_supply = $&tune_supply
 destroy
 
 * trim code
-alter vtune dc = 0.96
-set trim_code = 0
-foreach tune_code 0 1 2 3 4 5 6 7
+alter vtune dc = 0.865
+set trim_code = 7
+foreach tune_code 7 6 5 4 3 2 1 0
   let tune_bit0 = $tune_code % 2
   let tune_bit1 = floor($tune_code/2) % 2
   let tune_bit2 = floor($tune_code/4)
@@ -23,7 +25,7 @@ foreach tune_code 0 1 2 3 4 5 6 7
   meas ac tune_g10 find tune_gain at=10e6
   let tune_limit = tune_g10 - 3
   meas ac tune_f3 when tune_gain=tune_limit fall=1
-  if tune_f3 >= 200e6
+  if tune_f3 <= 200e6
     set trim_code = $tune_code
   end
   destroy

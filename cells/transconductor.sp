@@ -14,8 +14,8 @@ xbn outn outp vdd vss inverter ng={nb}
 
 * negative resistance against the output conductance, quarter-width unit
 * so that one step is 0.31% of gm_a in a full cell
-xnp outp outn vdd vss inverter ng={nn} wn=0.2u wp=0.4u
-xnn outn outp vdd vss inverter ng={nn} wn=0.2u wp=0.4u
+xnp outp outn vdd vss inverter ng={nn} wn=0.35u wp=0.7u
+xnn outn outp vdd vss inverter ng={nn} wn=0.35u wp=0.7u
 .ends transconductor
 
 * full cell of transconductance G, 80 unit fingers
