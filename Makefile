@@ -6,10 +6,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CORNERS := ss_cold ss_hot ff_cold ff_hot
+CROSSING_BENCHES := ac im3 noise regulator_dc loop function cm_loop
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all typical test check corners sizing clean
+.PHONY: all typical test check corners crossings sizing clean
 
 all: typical
 
@@ -38,6 +39,13 @@ corners:
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) ac --corner $$corner || exit 1; \
 	done
+
+# The shortest bench of each block at the crossings of the specification's
+# ranges, outside CI. The crossings are corners of a scratch configuration.
+crossings:
+	$(PYTHON) signoff/crossings.py build/crossings.toml
+	set -o pipefail; signoff sim build/crossings.toml $(CROSSING_BENCHES) \
+	  --corner $$($(PYTHON) signoff/crossings.py --names) -j 2 --out build/crossings | tee build/crossings.log
 
 # the unit inverter bench at every corner, for the sizing and the model
 sizing:
