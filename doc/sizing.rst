@@ -153,3 +153,162 @@ tuned G, are 23, 8 and 41% at tt, and 45, 15 and 82% at ss_cold, where code
 0 leaves only parasitics at N3. The residual conductance of N1 and N3 is
 2.6 to 7.3% of their terminations over the corners, and that of N2 1.3 to
 3.7% of G, all positive.
+
+Tuning under mismatch
+---------------------
+
+Every part is calibrated on its own, so the tuning search must land each
+mismatch sample inside the rail window, and the in-band gain moves with the
+residual conductance of the nodes, which mismatch shifts. The ac_mismatch
+bench runs the search and one AC sweep in each of 30 fixed-seed mismatch
+samples at tt. Its rows (mismatch_rail, mismatch_cutoff and mismatch_gain)
+carry the specification's limits and must hold in every sample. The offset
+row is unchanged.
+
+The figures below come from ``signoff sim signoff/maeladderfilter.toml
+ac_mismatch --corner tt --samples 30`` on the schematic, with the unit of
+1.4/2.8 um.
+
+============================== ============ ======== ======== ======== ========
+Figure                         Limit        min      max      mean     sigma
+============================== ============ ======== ======== ======== ========
+Tuned rail (V)                 0.80 to 1.00 0.868    0.895    0.871    0.0064
+-3 dB frequency (MHz)          194 to 206   199.96   200.03   199.99   0.022
+Gain at 10 MHz (dB)            -2.0 to 0.0  -1.63    -0.99    -1.31    0.147
+Rail error, tuned point (mV)   no row       0.04     3.92     1.54     1.26
+============================== ============ ======== ======== ======== ========
+
+The search picked code 2 in 28 samples and code 3 in two (samples 28 and 29,
+at 0.894 and 0.895 V), so most of the rail's spread is that one code step.
+The trim rule keeps the pin at 0.865 V or above, which leaves the low end of
+the window far away. The gain is the figure to watch. Its sigma of 0.15 dB
+is small at tt, where the mean sits 0.69 dB above the lower limit, but ff_hot
+is at -1.73 dB nominal (ac bench, same design), which is only 1.8 sigma from
+-2.0 dB if the spread there is the same. The rail error is printed without a
+row. It is the regulator's offset, and the pin absorbs it at calibration.
+
+Common-mode stability
+---------------------
+
+For the common mode each gm_a pair inverts, while the cross-coupled gm_b and
+the diode-connected gm_c pairs load their node like diodes, about 0.7 gm_a
+per cell output with gm_n. So N1 to N2 and back is a positive loop through
+two inverting stages, and the nodes latch to the rails once its gain reaches
+1. A rough count gives G squared over the common-mode conductance of N1
+(three cell outputs and the termination's own input) times that of N2, near
+0.3.
+
+The cm_loop bench measures it directly. After the tuning search it builds a
+copy of the core's seven transconductors on copies of the tuned rail and the
+trip point, opens the N2-to-N1 path at the gates of xg21, and drives both
+sides of the break with the same 1 MHz stimulus. The loop gain is the ratio
+of the N2 voltage to the voltage at the gates. The gates draw next to no current
+at 1 MHz, so the voltage injection alone is accurate. The copy leaves out the node
+capacitors and the trim banks, which do nothing at that frequency, and a
+pytest (tests/test_benches.py) checks that its connections equal those of
+ladder_core.
+
+The N2-N3 loop stays closed, so the figure is the whole return ratio at the
+break, L12 / (1 - L23), and it reaches 1 exactly when L12 + L23 does. Every
+common-mode coupling between two nodes is an inverting pair and the nodes
+form a chain, so with the node capacitances to ground the common-mode poles
+are real. A loop gain below 1 at low frequency is then the condition for
+stability, and we hold it to 0.5 (cm_stability) at every corner.
+
+======== ====== ======== ===========
+Corner   code   rail (V) loop gain
+======== ====== ======== ===========
+tt       2      0.869    0.342
+ss_cold  0      0.962    0.363
+ss_hot   1      0.903    0.340
+ff_cold  6      0.873    0.343
+ff_hot   7      0.826    0.327
+======== ====== ======== ===========
+
+These come from ``signoff sim signoff/maeladderfilter.toml ac regulator_dc
+cm_loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` (schematic). Two scratch
+copies of the bench at tt looked further. With the N2-N3 loop opened as well,
+the N1-N2 loop alone read 0.254, which is the 0.2 to 0.3 of the hand
+estimate. A sweep of the bench itself kept the magnitude between 0.342 and
+0.344 up to 100 MHz, where the phase lags by 14 degrees, and at no more than
+0.431 up to 10 GHz. Above a few hundred MHz that sweep is only indicative,
+since the copy has no node capacitors and the injection is no longer exact,
+but it shows no peak that could reach 1.
+
+The crossings
+-------------
+
+The five corners pair slow transistors with 1.14 V and wcs passives, and
+fast ones with 1.32 V and bcs passives. ``make crossings`` runs the shortest
+bench of each block at the other combinations that the specification's
+ranges allow. signoff/crossings.py writes a scratch configuration,
+build/crossings.toml, that includes signoff/maeladderfilter.toml and adds
+the crossings as corners, and signoff sim runs ac, im3, noise,
+regulator_dc, loop, function and cm_loop on it, two at a time.
+
+============= ======= ===== ===== ======= ===========
+Corner        process VDD   temp  passives note
+============= ======= ===== ===== ======= ===========
+ss_cold       ss      1.14  -20   wcs     the corner itself
+ss_cold_bcs   ss      1.14  -20   bcs
+ff_hot_low    ff      1.14  85    bcs
+ff_hot_wcs    ff      1.32  85    wcs
+============= ======= ===== ===== ======= ===========
+
+The first ``make crossings`` on the present regulator (schematic) gave:
+
+=================================== ============ ======== =========== ========== ==========
+Row (bench)                         Limit        ss_cold  ss_cold_bcs ff_hot_low ff_hot_wcs
+=================================== ============ ======== =========== ========== ==========
+Trim code (ac)                      none         0        0           7          7
+rail_window (ac), V                 0.80 to 1.00 0.962    0.948       0.826      0.875
+cutoff (ac), MHz                    194 to 206   199.95   199.95      199.99     200.02
+inband_gain (ac), dB                -2.0 to 0.0  -0.81    -0.79       -1.73      -1.69
+stopband (ac), dB                   24           26.9     28.0        26.9       26.6
+im3 (im3), dBc                      -36          -38.1    -36.6       -47.6      -48.0
+noise (noise), nV/rtHz              10           7.02     7.38        5.98       5.58
+function (function), dB             -2.0 to 0.0  -0.59    -0.53       -1.71      -1.69
+rejection (function), dB            24           26.7     27.8        27.2       26.9
+startup (function), ns              1000         133      104         118        137
+power (function), mW                14 at tt     5.34     4.50        27.5       41.7
+regulator_stability (loop), deg     45           84.9     83.6        87.1       87.8
+rail_error (ac), mV                 5            1.51     1.93        11.7       7.72
+regulator_error (regulator_dc), mV  5            5.23     5.22        11.6       7.71
+regulator_headroom (regulator_dc)   0 mV         91.9     91.9        4.8        171
+least residual conductance (ac), %  0            1.81     1.75        4.80       4.66
+cm_stability (cm_loop)              0.5          0.363    0.364       0.327      0.329
+=================================== ============ ======== =========== ========== ==========
+
+These crossings miss a row:
+
+- ff_hot_low misses rail_error (11.7 mV) and regulator_error (11.6 mV). Both
+  are worst with the pin at 1.00 V, far above the tuned 0.826 V, where the
+  filter draws its largest current and only 0.14 V is left across the pass
+  device. The OTA pulls the pass gate down to 0.57 V, its reference-side
+  input device is left with 4.8 mV of saturation margin, and the error grows
+  from 1.4 mV with the pin at 0.80 V to 11.6 mV at 1.00 V. Near the tuned
+  point it is about 2.3 mV.
+- ff_hot_wcs misses the same two rows (7.72 and 7.71 mV), exactly as ff_hot
+  at 1.32 V does with bcs passives, so the passives play no part there.
+  The first cut read 3.68 mV at ff_hot, and the resized filter has doubled
+  it.
+- ss_cold and ss_cold_bcs miss regulator_error by 0.2 mV, which is the known
+  low OTA gain and stands in signoff/pending already.
+
+The power row holds at tt only, so its figures at the fast crossings are no
+miss. They show where the current goes, though, since ff_hot_wcs needs
+code 7 and a 0.875 V rail for 24.8 mS of G. IM3 at ss_cold_bcs meets its
+limit by 0.6 dB. The bcs MIM leaves code 0 with 10% less capacitance, so the
+search settles at a lower G and rail (7.3 mS at 0.948 V against 8.3 mS at
+0.962 V for ss_cold), where the inverters are deeper in weak inversion.
+
+The fast corners at low supply are now rows of our own, run at ff_cold and
+ff_hot with ``at = {vdd = 1.14}``: rail_error_fast_low_supply,
+regulator_error_fast_low_supply and regulator_headroom_fast_low_supply. On
+the present regulator ff_cold at 1.14 V reads 5.95 and 5.93 mV of error and
+112 mV of headroom (``signoff sim signoff/maeladderfilter.toml ac
+regulator_dc --corner ff_cold,ff_hot``, schematic), so the two error rows
+stand in signoff/pending until the new regulator meets them. Since
+``--corner`` puts the crossings in place of each row's corners, ``make
+crossings`` also runs these rows at every crossing, and ff_hot_wcs at 1.14 V
+reads 11.7 and 11.6 mV, as ff_hot_low does.

@@ -79,7 +79,12 @@ pending list.
     make check    # pytest, then signoff run on every configuration in signoff/
 
 `make sizing` runs the unit inverter bench at every corner and `make corners`
-runs the ac bench at the four corners other than tt. `.ci/run` installs what
+runs the ac bench at the four corners other than tt. `make crossings` runs
+the shortest bench of each block, two at a time, at the crossings of the
+specification's ranges (slow and cold with bcs passives, fast and hot at
+1.14 V or with wcs passives), from a scratch configuration that it writes
+to build/crossings.toml. Its figures are recorded in the Sizing document,
+under The crossings. `.ci/run` installs what
 the checks need and calls `make check`.
 
 ## Layout of the repository
