@@ -202,11 +202,11 @@ The cm_loop bench measures it directly. After the tuning search it builds a
 copy of the core's seven transconductors on copies of the tuned rail and the
 trip point, opens the N2-to-N1 path at the gates of xg21, and drives both
 sides of the break with the same 1 MHz stimulus. The loop gain is the ratio
-of the N2 voltage to the voltage at the gates. The gates draw next to no current
-at 1 MHz, so the voltage injection alone is accurate. The copy leaves out the node
-capacitors and the trim banks, which do nothing at that frequency, and a
-pytest (tests/test_benches.py) checks that its connections equal those of
-ladder_core.
+of the N2 voltage to the voltage at the gates. The gates draw next to no
+current at 1 MHz, so the voltage injection alone is accurate. The copy
+leaves out the node capacitors and the trim banks, which do nothing at that
+frequency, and a pytest (tests/test_benches.py) checks that its connections
+equal those of ladder_core.
 
 The N2-N3 loop stays closed, so the figure is the whole return ratio at the
 break, L12 / (1 - L23), and it reaches 1 exactly when L12 + L23 does. Every
@@ -246,38 +246,38 @@ build/crossings.toml, that includes signoff/maeladderfilter.toml and adds
 the crossings as corners, and signoff sim runs ac, im3, noise,
 regulator_dc, loop, function and cm_loop on it, two at a time.
 
-============= ======= ===== ===== ======= ===========
-Corner        process VDD   temp  passives note
-============= ======= ===== ===== ======= ===========
-ss_cold       ss      1.14  -20   wcs     the corner itself
-ss_cold_bcs   ss      1.14  -20   bcs
-ff_hot_low    ff      1.14  85    bcs
-ff_hot_wcs    ff      1.32  85    wcs
-============= ======= ===== ===== ======= ===========
+============= ======= ======= ======== ======== ==================
+Crossing      process VDD (V) temp (C) passives note
+============= ======= ======= ======== ======== ==================
+ss_cold       ss      1.14    -20      wcs      the corner itself
+ss_cold_bcs   ss      1.14    -20      bcs
+ff_hot_low    ff      1.14    85       bcs
+ff_hot_wcs    ff      1.32    85       wcs
+============= ======= ======= ======== ======== ==================
 
 The first ``make crossings`` on the present regulator (schematic) gave:
 
-=================================== ============ ======== =========== ========== ==========
-Row (bench)                         Limit        ss_cold  ss_cold_bcs ff_hot_low ff_hot_wcs
-=================================== ============ ======== =========== ========== ==========
-Trim code (ac)                      none         0        0           7          7
-rail_window (ac), V                 0.80 to 1.00 0.962    0.948       0.826      0.875
-cutoff (ac), MHz                    194 to 206   199.95   199.95      199.99     200.02
-inband_gain (ac), dB                -2.0 to 0.0  -0.81    -0.79       -1.73      -1.69
-stopband (ac), dB                   24           26.9     28.0        26.9       26.6
-im3 (im3), dBc                      -36          -38.1    -36.6       -47.6      -48.0
-noise (noise), nV/rtHz              10           7.02     7.38        5.98       5.58
-function (function), dB             -2.0 to 0.0  -0.59    -0.53       -1.71      -1.69
-rejection (function), dB            24           26.7     27.8        27.2       26.9
-startup (function), ns              1000         133      104         118        137
-power (function), mW                14 at tt     5.34     4.50        27.5       41.7
-regulator_stability (loop), deg     45           84.9     83.6        87.1       87.8
-rail_error (ac), mV                 5            1.51     1.93        11.7       7.72
-regulator_error (regulator_dc), mV  5            5.23     5.22        11.6       7.71
-regulator_headroom (regulator_dc)   0 mV         91.9     91.9        4.8        171
-least residual conductance (ac), %  0            1.81     1.75        4.80       4.66
-cm_stability (cm_loop)              0.5          0.363    0.364       0.327      0.329
-=================================== ============ ======== =========== ========== ==========
+===================================== ============== ======= =========== ========== ==========
+Row (bench)                           Limit          ss_cold ss_cold_bcs ff_hot_low ff_hot_wcs
+===================================== ============== ======= =========== ========== ==========
+Trim code (ac)                        none           0       0           7          7
+rail_window (ac), V                   0.80 to 1.00   0.962   0.948       0.826      0.875
+cutoff (ac), MHz                      194 to 206     199.95  199.95      199.99     200.02
+inband_gain (ac), dB                  -2.0 to 0.0    -0.81   -0.79       -1.73      -1.69
+stopband (ac), dB                     at least 24    26.9    28.0        26.9       26.6
+im3 (im3), dBc                        at most -36    -38.1   -36.6       -47.6      -48.0
+noise (noise), nV/rtHz                at most 10     7.02    7.38        5.98       5.58
+function (function), dB               -2.0 to 0.0    -0.59   -0.53       -1.71      -1.69
+rejection (function), dB              at least 24    26.7    27.8        27.2       26.9
+startup (function), ns                at most 1000   133     104         118        137
+power (function), mW                  at most 14, tt 5.34    4.50        27.5       41.7
+regulator_stability (loop), deg       at least 45    84.9    83.6        87.1       87.8
+rail_error (ac), mV                   at most 5      1.51    1.93        11.7       7.72
+regulator_error (regulator_dc), mV    at most 5      5.23    5.22        11.6       7.71
+regulator_headroom (regulator_dc), mV at least 0     91.9    91.9        4.8        171
+least residual conductance (ac), %    at least 0     1.81    1.75        4.80       4.66
+cm_stability (cm_loop)                at most 0.5    0.363   0.364       0.327      0.329
+===================================== ============== ======= =========== ========== ==========
 
 These crossings miss a row:
 
