@@ -181,11 +181,17 @@ Rail error, tuned point (mV)   no row       0.04     3.92     1.54     1.26
 The search picked code 2 in 28 samples and code 3 in two (samples 28 and 29,
 at 0.894 and 0.895 V), so most of the rail's spread is that one code step.
 The trim rule keeps the pin at 0.865 V or above, which leaves the low end of
-the window far away. The gain is the figure to watch. Its sigma of 0.15 dB
-is small at tt, where the mean sits 0.69 dB above the lower limit, but ff_hot
-is at -1.73 dB nominal (ac bench, same design), which is only 1.8 sigma from
--2.0 dB if the spread there is the same. The rail error is printed without a
-row. It is the regulator's offset, and the pin absorbs it at calibration.
+the window far away. The gain is the figure to watch. At tt its mean sits 0.69 dB above the
+lower limit, almost 5 sigma. ff_hot is at -1.73 dB without mismatch, and the
+same bench run there (``signoff sim signoff/maeladderfilter.toml ac_mismatch
+--corner ff_hot --samples 30``, schematic, outside the rows' corners) read
+-1.96 to -1.62 dB, a mean of -1.75 dB and a sigma of 0.09 dB. The worst
+sample is 0.04 dB inside the window, so the gain at the fast and hot corner
+wants more room. The rail (0.824 to 0.828 V) and the cut-off (199.96 to
+200.02 MHz) hold there with ease.
+
+The rail error is printed without a row. It is the regulator's offset, and
+the pin absorbs it at calibration.
 
 Common-mode stability
 ---------------------
