@@ -41,7 +41,7 @@ corners:
 	done
 
 # The shortest bench of each block at the crossings of the specification's
-# ranges, outside CI. The crossings are corners of a scratch configuration.
+# ranges, outside CI. It fails while any row misses at a crossing.
 crossings:
 	$(PYTHON) signoff/crossings.py build/crossings.toml
 	set -o pipefail; signoff sim build/crossings.toml $(CROSSING_BENCHES) \
