@@ -5,9 +5,9 @@ ibias vdd ibias 10u
 vtune vtune 0 0.9
 
 * trim code, set by the tuning search
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
+vtrim0 trim0 0 dc 0 pwl(0 0 1 0)
+vtrim1 trim1 0 dc 0 pwl(0 0 1 0)
+vtrim2 trim2 0 dc 0 pwl(0 0 1 0)
 xdut vdd vss vtune ibias inp inn outp outn vcm vrail vsense trim0 trim1 trim2 maeladderfilter
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p

@@ -17,6 +17,14 @@ op
 let supply = v(vdd)
 alter @vdd[pwl] = [ 0 0 20n $&supply ]
 
+* trim pins from logic on the same supply, so they ramp with it
+let trim_high = tune_bit0*supply
+alter @vtrim0[pwl] = [ 0 0 20n $&trim_high ]
+let trim_high = tune_bit1*supply
+alter @vtrim1[pwl] = [ 0 0 20n $&trim_high ]
+let trim_high = tune_bit2*supply
+alter @vtrim2[pwl] = [ 0 0 20n $&trim_high ]
+
 * 1500 ns is 24576 steps of 250 ns / 4096
 option method=gear reltol=1e-4
 tran 61.03515625p 1500n 0 50p
