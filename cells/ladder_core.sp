@@ -3,7 +3,7 @@
 .include trim_bank.sp
 
 .subckt ladder_core VRAIL VSS INP INN OUTP OUTN VCM TRIM0 TRIM1 TRIM2
-* G = 80 unit fingers, 7.4 mS at a 0.89 V rail at tt
+* G = 80 unit fingers of 1.4/2.8 um, 13 mS at a 0.89 V rail at tt
 
 * input transconductor, outputs crossed for +G
 xgin INP INN n1n n1p VRAIL VSS transconductor_full
@@ -23,8 +23,8 @@ xg32 OUTP OUTN n2p n2n VRAIL VSS transconductor_half
 xt3 OUTP OUTN OUTP OUTN VRAIL VSS transconductor_half
 
 * Node capacitors. Each node is a fixed floating MIM and a binary trim bank a
-* side, sized as shares of C = G/wc, 2G/wc and G/(2 wc) with G = 7.43 mS
-* (5.91, 11.82 and 2.96 pF a side). A trim unit is 0.16 of C at every node, so
+* side, sized as shares of C = G/wc, 2G/wc and G/(2 wc) with G = 13.0 mS
+* (10.3, 20.7 and 5.2 pF a side). A trim unit is 0.16 of C at every node, so
 * that one code scales the three nodes alike. The fixed part brings each node
 * to 0.61 of C with every trim bit off, which is all that N3's own parasitics
 * (0.57 with wire loads) leave.
