@@ -58,3 +58,34 @@ lowers the G that tunes to 200 MHz. The search now takes the largest code
 that still reaches 200 MHz with the pin at 0.96 V, which gives code 2 at
 0.948 V and 9.37 nV/rtHz at ss_hot, and code 5 at tt, where the power rose
 from 8.2 to 11.9 mW.
+
+A code held from 27 C missed the slow corners
+---------------------------------------------
+
+The first calibration took the largest code that reached 200 MHz with the
+pin at 0.96 V. A scratch sweep of every code at 27, -20 and 85 C (schematic,
+tuning search per code, unit of 0.8/1.6 um) showed that a code chosen at
+27 C cannot hold at ss. At 27 C the rule picks code 1 at 0.964 V, and at
+-20 C that code needs a 1.003 V rail. Code 0 holds (0.973 V cold), but at
+85 C it leaves G so low that the noise reads 11.2 nV/rtHz. At every process
+the rail moves about +45 mV from 27 to -20 C and -60 mV from 27 to 85 C at a
+fixed code, so the code must leave the pin between about 0.865 and 0.95 V at
+27 C.
+
+Two changes fixed it. The unit is 1.75 times wider (1.4/2.8 um fingers) and
+every node capacitor 1.75 times larger, so the rails of every code stay where
+they were while the noise falls by 1/sqrt(1.75). The search now takes the
+smallest code whose pin is at least 0.865 V, so tt runs at code 2 and a
+0.87 V rail and its power stays at 11.3 mW, where the old rule would have
+taken code 4 and about 17 mW at the new width. With the code held from 27 C
+the same sweep gives 8.64 nV/rtHz at ss and 85 C, and the ss rail at -20 C is
+0.962 V.
+
+In-band gain drifted low at the lower rails
+-------------------------------------------
+
+With the tuned rails lower at every corner, gm/go of the unit falls and the
+residual conductance of N1 grows to 9.6% of its termination at ff_hot. The
+gain there read -1.73 dB against -0.81 dB at ss_cold (ac bench, schematic).
+The buffer's diode loads were cut from 80 to 78 fingers, which gives
+-1.52 dB at ff_hot and -1.09 dB at tt.
