@@ -167,28 +167,29 @@ row is unchanged.
 
 The figures below come from ``signoff sim signoff/maeladderfilter.toml
 ac_mismatch --corner tt --samples 30`` on the schematic, with the unit of
-1.4/2.8 um.
+1.4/2.8 um and buffer loads of 78 fingers.
 
 ============================== ============ ======== ======== ======== ========
 Figure                         Limit        min      max      mean     sigma
 ============================== ============ ======== ======== ======== ========
 Tuned rail (V)                 0.80 to 1.00 0.868    0.895    0.871    0.0064
--3 dB frequency (MHz)          194 to 206   199.96   200.03   199.99   0.022
-Gain at 10 MHz (dB)            -2.0 to 0.0  -1.63    -0.99    -1.31    0.147
+-3 dB frequency (MHz)          194 to 206   199.96   200.04   200.00   0.021
+Gain at 10 MHz (dB)            -2.0 to 0.0  -1.41    -0.77    -1.10    0.147
 Rail error, tuned point (mV)   no row       0.04     3.92     1.54     1.26
 ============================== ============ ======== ======== ======== ========
 
 The search picked code 2 in 28 samples and code 3 in two (samples 28 and 29,
 at 0.894 and 0.895 V), so most of the rail's spread is that one code step.
 The trim rule keeps the pin at 0.865 V or above, which leaves the low end of
-the window far away. The gain is the figure to watch. At tt its mean sits 0.69 dB above the
-lower limit, almost 5 sigma. ff_hot is at -1.73 dB without mismatch, and the
-same bench run there (``signoff sim signoff/maeladderfilter.toml ac_mismatch
---corner ff_hot --samples 30``, schematic, outside the rows' corners) read
--1.96 to -1.62 dB, a mean of -1.75 dB and a sigma of 0.09 dB. The worst
-sample is 0.04 dB inside the window, so the gain at the fast and hot corner
-wants more room. The rail (0.824 to 0.828 V) and the cut-off (199.96 to
-200.02 MHz) hold there with ease.
+the window far away. The gain is the figure to watch. At tt its mean sits 0.90 dB above the
+lower limit, 6 sigma. ff_hot is at -1.52 dB without mismatch, so the same
+bench was run there too (``signoff sim signoff/maeladderfilter.toml
+ac_mismatch --corner ff_hot --samples 30``, schematic, outside the rows'
+corners). It read -1.75 to -1.40 dB, a mean of -1.53 dB and a sigma of
+0.09 dB, so the worst sample keeps 0.25 dB and the mean 5 sigma. Every
+sample took code 7, with the rail at 0.824 to 0.828 V and the cut-off at
+199.97 to 200.03 MHz. With the earlier buffer loads of 80 fingers the same
+run had read -1.96 dB in its worst sample.
 
 The rail error is printed without a row. It is the regulator's offset, and
 the pin absorbs it at calibration.
@@ -224,7 +225,7 @@ stability, and we hold it to 0.5 (cm_stability) at every corner.
 ======== ====== ======== ===========
 Corner   code   rail (V) loop gain
 ======== ====== ======== ===========
-tt       2      0.869    0.342
+tt       2      0.870    0.342
 ss_cold  0      0.962    0.363
 ss_hot   1      0.903    0.340
 ff_cold  6      0.873    0.343
@@ -268,20 +269,20 @@ Row (bench)                           Limit          ss_cold ss_cold_bcs ff_hot_
 ===================================== ============== ======= =========== ========== ==========
 Trim code (ac)                        none           0       0           7          7
 rail_window (ac), V                   0.80 to 1.00   0.962   0.948       0.826      0.875
-cutoff (ac), MHz                      194 to 206     199.95  199.95      199.99     200.02
-inband_gain (ac), dB                  -2.0 to 0.0    -0.81   -0.79       -1.73      -1.69
-stopband (ac), dB                     at least 24    26.9    28.0        26.9       26.6
-im3 (im3), dBc                        at most -36    -38.1   -36.6       -47.6      -48.0
-noise (noise), nV/rtHz                at most 10     7.02    7.38        5.98       5.58
-function (function), dB               -2.0 to 0.0    -0.59   -0.53       -1.71      -1.69
+cutoff (ac), MHz                      194 to 206     200.05  200.03      200.03     200.00
+inband_gain (ac), dB                  -2.0 to 0.0    -0.59   -0.57       -1.51      -1.47
+stopband (ac), dB                     at least 24    26.9    28.1        26.9       26.6
+im3 (im3), dBc                        at most -36    -37.6   -36.2       -48.7      -49.0
+noise (noise), nV/rtHz                at most 10     7.01    7.37        5.97       5.57
+function (function), dB               -2.0 to 0.0    -0.38   -0.32       -1.50      -1.48
 rejection (function), dB              at least 24    26.7    27.8        27.2       26.9
 startup (function), ns                at most 1000   133     104         118        137
-power (function), mW                  at most 14, tt 5.34    4.50        27.5       41.7
+power (function), mW                  at most 14, tt 5.34    4.50        27.4       41.7
 regulator_stability (loop), deg       at least 45    84.9    83.6        87.1       87.8
-rail_error (ac), mV                   at most 5      1.51    1.93        11.7       7.72
-regulator_error (regulator_dc), mV    at most 5      5.23    5.22        11.6       7.71
-regulator_headroom (regulator_dc), mV at least 0     91.9    91.9        4.8        171
-least residual conductance (ac), %    at least 0     1.81    1.75        4.80       4.66
+rail_error (ac), mV                   at most 5      1.51    1.93        11.7       7.70
+regulator_error (regulator_dc), mV    at most 5      5.23    5.22        11.6       7.70
+regulator_headroom (regulator_dc), mV at least 0     91.9    91.9        5.0        171
+least residual conductance (ac), %    at least 0     1.82    1.75        4.80       4.66
 cm_stability (cm_loop)                at most 0.5    0.363   0.364       0.327      0.329
 ===================================== ============== ======= =========== ========== ==========
 
@@ -291,27 +292,32 @@ These crossings miss a row:
   are worst with the pin at 1.00 V, far above the tuned 0.826 V, where the
   filter draws its largest current and only 0.14 V is left across the pass
   device. The OTA pulls the pass gate down to 0.57 V, its reference-side
-  input device is left with 4.8 mV of saturation margin, and the error grows
-  from 1.4 mV with the pin at 0.80 V to 11.6 mV at 1.00 V. Near the tuned
-  point it is about 2.3 mV.
-- ff_hot_wcs misses the same two rows (7.72 and 7.71 mV), exactly as ff_hot
-  at 1.32 V does with bcs passives, so the passives play no part there.
-  The first cut read 3.68 mV at ff_hot, and the resized filter has doubled
-  it.
+  input device is left with 5 mV of saturation margin, and the error grows
+  from 1.3 mV with the pin at 0.80 V to 11.6 mV at 1.00 V. Near the tuned
+  point it is about 2.3 mV (a scratch copy of that regulator_dc run with
+  the gate voltage printed).
+- ff_hot_wcs misses the same two rows (7.70 mV each), exactly as ff_hot at
+  1.32 V does with bcs passives, so the passives play no part there. The
+  first cut read 3.68 mV at ff_hot, and the wider unit has doubled it.
 - ss_cold and ss_cold_bcs miss regulator_error by 0.2 mV, which is the known
   low OTA gain and stands in signoff/pending already.
 
 The power row holds at tt only, so its figures at the fast crossings are no
 miss. They show where the current goes, though, since ff_hot_wcs needs
-code 7 and a 0.875 V rail for 24.8 mS of G. IM3 at ss_cold_bcs meets its
-limit by 0.6 dB. The bcs MIM leaves code 0 with 10% less capacitance, so the
-search settles at a lower G and rail (7.3 mS at 0.948 V against 8.3 mS at
-0.962 V for ss_cold), where the inverters are deeper in weak inversion.
+code 7 and a 0.875 V rail for 24.8 mS of G.
+
+IM3 at ss_cold_bcs meets its limit by only 0.15 dB, and it is the figure of
+the crossings most at risk once the core is extracted. The bcs MIM leaves
+code 0 with 10% less capacitance, so the search settles at a lower G and
+rail (7.3 mS at 0.948 V against 8.3 mS at 0.962 V for ss_cold), where the
+inverters are deeper in weak inversion. The buffer loads of 78 fingers cost
+about 0.5 dB here, since the same run with 80 fingers read -36.6 dBc at
+ss_cold_bcs and -38.1 dBc at ss_cold, against -36.2 and -37.6 dBc now.
 
 The fast corners at low supply are now rows of our own, run at ff_cold and
 ff_hot with ``at = {vdd = 1.14}``: rail_error_fast_low_supply,
 regulator_error_fast_low_supply and regulator_headroom_fast_low_supply. On
-the present regulator ff_cold at 1.14 V reads 5.95 and 5.93 mV of error and
+the present regulator ff_cold at 1.14 V reads 5.94 and 5.92 mV of error and
 112 mV of headroom (``signoff sim signoff/maeladderfilter.toml ac
 regulator_dc --corner ff_cold,ff_hot``, schematic), so the two error rows
 stand in signoff/pending until the new regulator meets them. Since
