@@ -181,9 +181,9 @@ Rail error, tuned point (mV)   no row       0.04     3.92     1.54     1.26
 The search picked code 2 in 28 samples and code 3 in two (samples 28 and 29,
 at 0.894 and 0.895 V), so most of the rail's spread is that one code step.
 The trim rule keeps the pin at 0.865 V or above, which leaves the low end of
-the window far away. The gain is the figure to watch. At tt its mean sits 0.90 dB above the
-lower limit, 6 sigma. ff_hot is at -1.52 dB without mismatch, so the same
-bench was run there too (``signoff sim signoff/maeladderfilter.toml
+the window far away. The gain is the figure to watch. At tt its mean sits
+0.90 dB above the lower limit, 6 sigma. ff_hot is at -1.52 dB without
+mismatch, so the same bench was run there too (``signoff sim signoff/maeladderfilter.toml
 ac_mismatch --corner ff_hot --samples 30``, schematic, outside the rows'
 corners). It read -1.75 to -1.40 dB, a mean of -1.53 dB and a sigma of
 0.09 dB, so the worst sample keeps 0.25 dB and the mean 5 sigma. Every
@@ -262,7 +262,8 @@ ff_hot_low    ff      1.14    85       bcs
 ff_hot_wcs    ff      1.32    85       wcs
 ============= ======= ======= ======== ======== ==================
 
-The first ``make crossings`` on the present regulator (schematic) gave:
+``make crossings`` on the present regulator, with the buffer loads of 78
+fingers (schematic), gave:
 
 ===================================== ============== ======= =========== ========== ==========
 Row (bench)                           Limit          ss_cold ss_cold_bcs ff_hot_low ff_hot_wcs
