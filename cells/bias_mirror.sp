@@ -1,7 +1,7 @@
 * Reference diode for the bench bias current
 .subckt bias_mirror VSS IBIAS VBN
 
-* 5 um fingers of 1 um length, the unit that the regulator's tail repeats five times
+* 5 um fingers of 1 um length, the unit that the regulator's tail repeats forty times
 xdiode IBIAS VBN VSS VSS sg13_lv_nmos w=20u l=1u ng=4 ; weak inversion at 10 uA, so the tail keeps its headroom
 xjoin IBIAS VBN VSS rppd w=1u l=10u                   ; 2.6 kohm, closes the diode between its two ports
 

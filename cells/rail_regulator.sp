@@ -3,40 +3,43 @@
 
 * Input dividers
 * Both inputs are scaled by 2/3 so that at 1.14 V the tail stays saturated at VREF = 0.80 V
-* and the pass gate can still be pulled low enough at VREF = 1.00 V. The two dividers use the
-* same unit resistor, so the rail still equals VREF.
-xreference_top VREF reference_tap VSS rppd w=1u l=50u       ; 13 kohm unit, about 23 uA at 0.9 V
+* and the pass gate can still be pulled low enough at VREF = 1.00 V. Each divider is three
+* equal units, so the rail still equals VREF. The sense units are 4.3 kohm against the
+* reference's 13 kohm, which keeps the divider's slow settling step below 50 ns. A pin load
+* of 50 kohm raised the rail impedance at 4 MHz by a tenth, so the pin keeps 39 kohm.
+xreference_top VREF reference_tap VSS rppd w=1u l=50u       ; 39 kohm from the pin to VSS
 xreference_bottom1 reference_tap reference_mid VSS rppd w=1u l=50u
 xreference_bottom2 reference_mid VSS VSS rppd w=1u l=50u
-xsense_top VSENSE sense_tap VSS rppd w=1u l=50u
-xsense_bottom1 sense_tap sense_mid VSS rppd w=1u l=50u
-xsense_bottom2 sense_mid VSS VSS rppd w=1u l=50u
+xsense_top VSENSE sense_tap VSS rppd w=3u l=50u
+xsense_bottom1 sense_tap sense_mid VSS rppd w=3u l=50u
+xsense_bottom2 sense_mid VSS VSS rppd w=3u l=50u
 
-* Without this capacitor the sense divider and the pair's gate capacitance put a pole near
-* the loop's crossover, which costs about 20 degrees of phase margin.
-xsense_speedup VSENSE sense_tap cap_cmim w=30u l=30u         ; 1.35 pF, about twice the pair's input capacitance
+* The speed-up capacitor compensates the sense divider against the pair's input capacitance,
+* so the pair sees 2/3 of the rail up to the crossover. With less, the loop loses gain and
+* phase above 1 MHz.
+xsense_speedup VSENSE sense_tap cap_cmim w=75u l=75u         ; 8.4 pF
 
 * Input pair
-xinput_sense mirror sense_tap tail VSS sg13_lv_nmos w=64u l=2u ng=16       ; W/L 32 in moderate inversion, L = 2 um for gain and, in this kit, a lower VGS than short channels
-xinput_reference gate reference_tap tail VSS sg13_lv_nmos w=64u l=2u ng=16
+xinput_sense mirror sense_tap tail VSS sg13_lv_nmos w=256u l=4u ng=32      ; L = 4 um because this kit's NMOS has a low output resistance at short L
+xinput_reference gate reference_tap tail VSS sg13_lv_nmos w=256u l=4u ng=32
 
 * PMOS mirror
-xload_diode mirror mirror VDD VDD sg13_lv_pmos w=32u l=1u ng=8            ; VSG near the pass device's, which centres the systematic error, L = 1 um keeps the mirror pole near 100 MHz
-xload_output gate mirror VDD VDD sg13_lv_pmos w=32u l=1u ng=8
+xload_diode mirror mirror VDD VDD sg13_lv_pmos w=512u l=1u ng=64          ; VSG in the middle of the pass gate's range over the corners, which centres the error
+xload_output gate mirror VDD VDD sg13_lv_pmos w=512u l=1u ng=64
 
 * Tail
-xtail tail VBN VSS VSS sg13_lv_nmos w=100u l=1u ng=20       ; five bias diode units, 50 uA, still 43 uA where its VDS is lowest (ss, -20 C, VREF 0.80 V)
+xtail tail VBN VSS VSS sg13_lv_nmos w=800u l=1u ng=160      ; forty bias diode units, 400 uA, for the gm that sets the rail impedance at a few MHz
 
 * Pass device
-* The OTA gain is only about 25, so the rail error follows the spread of the gate voltage
-* over corners and load. A wide device keeps that spread small.
-xpass VOUT gate VDD VDD sg13_lv_pmos w=6000u l=0.2u ng=1200  ; 12 mA at VSG 0.56 V and VDS 0.14 V (ss, -20 C), 33 mA at VSG 0.47 V (ff, 85 C), L = 0.2 um carries the most at ss
+* L = 0.13 um has two thirds of the gate capacitance of 0.2 um and more current at the
+* fast corners, where the filter draws the most. The width is set by ff at 85 C with
+* VDD = 1.14 V and the pin at 1.00 V, 56 mA through 0.14 V.
+xpass VOUT gate VDD VDD sg13_lv_pmos w=12000u l=0.13u ng=2400
 
 * Rail decoupling
-* The gate pole is the dominant one, so more capacitance here pulls the output pole into the
-* crossover and lowers the phase margin. The filter's even-order common-mode current ripples
-* the rail and costs IM3, so we take 96 pF, which still leaves about 80 deg at tt.
-xdecap VSS VOUT VSS VSS sg13_lv_nmos w=800u l=10u ng=80       ; 96 pF of inverted thin oxide
+* 192 pF lowers the rail impedance at the tones' second harmonics and sum (120 to 128 MHz),
+* which also mix into the third-order products, and still leaves 64 deg of margin at tt.
+xdecap VSS VOUT VSS VSS sg13_lv_nmos w=1600u l=10u ng=160     ; inverted thin oxide
 
 * estimated wire loads
 cwreference reference_tap VSS 10f

@@ -49,14 +49,15 @@ Findings of the first review
        pair's VGS, so the pass device grows large and the OTA's gain and slew
        rate drop.
      - medium
-     - Pair inputs shifted down by matched rppd dividers of 2/3, a pair of
-       L = 2 um (in this kit its VGS is lower than at minimum length), a
-       tail of 50 uA and a 6000 um pass device. The error is at most 3.7 mV
-       at the tuned point and with the pin at 1.00 V, but a sweep of the
-       whole pin range reaches 6.4 mV at ss_hot with the pin at 0.80 V,
-       which is listed as open.
-     - regulator_dc sweep of VTUNE from 0.80 to 1.00 V at ss, 1.14 V, -20 C
-       and 85 C; loop bench; function startup_ns; our own rail_error row.
+     - Pair inputs shifted down by rppd dividers of 2/3, a pair of
+       256/4 um, a tail of 400 uA and a 12000 um pass device of
+       L = 0.13 um, sized at ff and 85 C with VDD = 1.14 V. A sweep of the
+       whole pin range reads at most 3.05 mV at the five corners and
+       4.61 mV at that crossing, with every OTA device saturated
+       (schematic).
+     - regulator_dc sweep of VTUNE from 0.80 to 1.00 V at every corner, with
+       the rows regulator_error and regulator_headroom; loop bench; function
+       startup_ns; our own rail_error row.
    * - 4
      - N3 carries the drains of two cells, the gates of two half cells and
        the buffer input against only C3, about 77 to 94% of it at a unit of

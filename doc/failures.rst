@@ -58,3 +58,44 @@ lowers the G that tunes to 200 MHz. The search now takes the largest code
 that still reaches 200 MHz with the pin at 0.96 V, which gives code 2 at
 0.948 V and 9.37 nV/rtHz at ss_hot, and code 5 at tt, where the power rose
 from 8.2 to 11.9 mW.
+
+Rail error over the pin range with the wider unit
+-------------------------------------------------
+
+Once the unit inverter was widened to 1.4/2.8 um, the filter drew 1.75 times
+its earlier current, up to 56 mA at ff_hot with the pin at 1.00 V. The
+regulator_dc bench then read 7.7 mV at ff_hot and 5.2 mV at ss_cold, and
+11.6 mV at ff_hot with VDD = 1.14 V, where the OTA kept only 4.8 mV of
+saturation margin (``signoff sim`` at each corner, schematic, first
+regulator). The error is the pass gate's distance from the mirror's diode
+voltage divided by the OTA gain and the 2/3 divider, and that product was
+only about 17. The input pair (64/2 um) set the gain, with 13 to 19 uS of
+output conductance against 2.5 uS for the mirror. The pass device, 6000 um
+at L = 0.2 um, also needed 0.57 V of VSG at 1.14 V, which pulled the gate
+down onto the pair. The pair was lengthened to 256/4 um, the tail raised to
+400 uA with the mirror widened to match, and the pass device made 12000 um
+at L = 0.13 um. The worst error is now 3.1 mV at the corners and 4.6 mV at
+ff_hot with VDD = 1.14 V.
+
+Sense divider no longer compensated
+-----------------------------------
+
+With the larger input pair the 1.35 pF speed-up capacitor no longer
+matched the pair's input capacitance. The sense divider then put a pole near
+the crossover and the loop bench read 44 deg of phase margin at tt. A
+sweep of the capacitor gave 47 deg at 1.35 pF and 65 deg at 8.4 pF (loop
+bench, tt, schematic, with the 256/4 um pair). The 8.4 pF capacitor is
+kept.
+
+Slow start-up from the speed-up capacitor
+-----------------------------------------
+
+Where the 8.4 pF capacitor and the pair's input capacitance do not match
+exactly, the sense divider settles in two steps, and the slow one has the
+time constant of the divider's resistance and both capacitances, about
+100 ns with the 13 kohm units. The function bench's start-up grew from 118
+to 258 ns at tt and to 402 ns at ss_cold (schematic), with the rail
+recovering slowly from a 35 mV undershoot after its power-up overshoot. The same
+capacitor on the reference divider made it worse (435 ns at tt) and was not
+kept. The sense divider's units were made three times wider (4.3 kohm),
+which gave 180 ns at tt.

@@ -153,3 +153,138 @@ tuned G, are 23, 8 and 41% at tt, and 45, 15 and 82% at ss_cold, where code
 0 leaves only parasitics at N3. The residual conductance of N1 and N3 is
 2.6 to 7.3% of their terminations over the corners, and that of N2 1.3 to
 3.7% of G, all positive.
+
+The rail regulator
+------------------
+
+The regulator is a five-transistor OTA driving a PMOS pass device. The
+tuning pin is its reference, and both the pin and the rail reach the pair
+through 2/3 dividers, so that the tail stays saturated at 1.14 V with the pin
+at 0.80 V.
+
+=================== ============================ ==========================
+Device              Size                         Set by
+=================== ============================ ==========================
+input pair          256/4 um, 32 fingers         OTA gain
+PMOS mirror         512/1 um, 64 fingers         centring of the error
+tail                800/1 um, 160 fingers        rail impedance (400 uA)
+pass device         12000/0.13 um, 2400 fingers  drop at ff_hot and 1.14 V
+pin divider         3 x 13 kohm (rppd 1/50 um)   pin load
+rail divider        3 x 4.3 kohm (rppd 3/50 um)  start-up
+speed-up capacitor  8.4 pF MIM                   phase margin
+decoupling          192 pF MOS (1600/10 um)      IM3
+=================== ============================ ==========================
+
+With the loop closed the rail differs from the pin by the pass gate's
+distance from the mirror's diode voltage, divided by the OTA gain and the
+divider ratio. Over the pin range the filter's current changes by a factor
+of 3 at ff_hot and 15 at ss_cold, so the gate moves by about 0.1 V at every
+corner. The mirror's VSG moves by another 0.12 V between ss_cold and ff_hot,
+because its current comes from IBIAS and does not follow the corner. An
+error of 4 mV therefore needs an OTA gain of about 45, or 30 after the
+divider. The mirror is sized so that its diode voltage falls near the middle
+of the gate's range over the corners.
+
+The first regulator (pair 64/2 um, mirror 32/1 um, 50 uA) had a gain of
+only 23 to 32, because the pair's output conductance (13 to 19 uS) was five
+times the mirror's. In this kit the NMOS output resistance is low and
+length buys it back slowly. A sweep of one sg13_lv_nmos at tt (W/L of 64,
+100 uA, VDS of 0.25 V) gave a gm/gds of 29 at L = 2 um, 36 at 4 um and 45
+at 8 um. We took 4 um, because 8 um would quadruple the input capacitance
+that the speed-up capacitor has to match.
+
+The pass device must carry 56 mA (ff_hot, pin at 1.00 V) through the 0.14 V
+that is left at VDD = 1.14 V. At L = 0.13 um it has two thirds of the gate
+capacitance of 0.2 um and needs less VSG at the fast corners, as a sweep of
+1000 um of sg13_lv_pmos with VDS = 0.14 V shows (except the tt row, at
+VDS = 0.30 V):
+
+========= ============ ========== ========== ========== ==========
+Corner    current      VSG at     VSG at     gate C at  gate C at
+          (mA)         0.13 um    0.2 um     0.13 um    0.2 um
+========= ============ ========== ========== ========== ==========
+ff_hot    9.3          0.510 V    0.578 V    1.32 pF    2.20 pF
+ss_hot    3.0          0.544 V    0.543 V    1.14 pF    1.82 pF
+ss_cold   1.2          0.555 V    0.530 V    1.10 pF    1.67 pF
+tt        1.6          0.455 V    0.463 V    1.09 pF    1.65 pF
+========= ============ ========== ========== ========== ==========
+
+The width moves the gate's whole range up, which helps the fast corners at
+1.14 V and costs the slow ones a little. At 9000 um the error at ff_hot
+with VDD = 1.14 V was 6.0 mV and at 12000 um it is 4.6 mV (regulator_dc,
+schematic).
+
+The rail's impedance at a few MHz sets how much of the inverters'
+even-order current reaches the tones as rail ripple. Above the loop's
+dominant pole it is inductive, about j omega Cg / (gm1 k gpass), where Cg is
+the pass gate's capacitance, gm1 that of the pair, k the divider ratio and
+gpass that of the pass device. We raised gm1 with the tail current (50 to
+400 uA) and made the pass device shorter for its lower Cg. The larger pair
+needs an 8.4 pF speed-up capacitor to keep k at 2/3 up to the crossover,
+and the rail divider's lower resistance keeps that divider's slow settling
+step below 50 ns. The decoupling was doubled to 192 pF for the ripple at
+120 to 128 MHz (the tones' second harmonics and sum), which also mixes into
+the products. At tt and ss_cold it moved the im3 bench's worst product by
+1.2 and 1.0 dB for a loss of 3 to 4 deg of phase margin (im3 and loop
+benches, schematic, 96 against 192 pF).
+
+From ``signoff sim`` of the regulator_dc, loop, rail_impedance and function
+benches at each corner (schematic, with the filter as load):
+
+======== ========= ========= ======== ========== ======== ========= ========
+Corner   rail      OTA       phase    crossover  DC loop  rail at   start-up
+         error     margin    margin   (MHz)      gain     4 MHz     (ns)
+         (mV)      (mV)      (deg)               (dB)     (ohm)
+======== ========= ========= ======== ========== ======== ========= ========
+tt       2.25      83        64.4     13.9       33.4     1.53      180
+ss_cold  2.59      61        63.6     14.7       32.5     2.18      188
+ss_hot   2.79      48        65.5     12.3       32.1     2.00      182
+ff_cold  2.25      118       64.6     15.7       34.9     0.83      169
+ff_hot   3.05      104       64.6     12.8       33.8     0.93      184
+======== ========= ========= ======== ========== ======== ========= ========
+
+The first regulator read 3.49 to 7.71 mV of error (7.71 at ff_hot), 85 to
+88 deg of phase margin at a crossover of 5.4 to 7.4 MHz, 4.40 ohm at 4 MHz
+at tt, 5.86 ohm at ss_cold and 118 ns of start-up at tt, from the same
+benches after the wider unit was merged (schematic).
+
+At the crossings, run once from a scratch configuration with the same
+benches (schematic):
+
+=================================== ========= ========= ========
+Crossing                            rail      OTA       phase
+                                    error     margin    margin
+                                    (mV)      (mV)      (deg)
+=================================== ========= ========= ========
+ss, -20 C, 1.14 V, bcs passives     2.55      61        60.0
+ff, 85 C, 1.32 V, wcs passives      3.05      104       67.7
+ff, 85 C, 1.14 V                    4.61      101       65.5
+=================================== ========= ========= ========
+
+ff at 85 C with VDD = 1.14 V is the worst case, because the filter's
+largest current meets the smallest drop there. The first regulator read
+11.6 mV with 4.8 mV of OTA margin at that crossing.
+
+The im3 bench's worst product, with each product against its nearer tone
+(schematic):
+
+======== ======================== ======================== ==================
+Corner   first regulator (dBc)    this regulator (dBc)     ideal rail (dBc)
+         lower, upper             lower, upper             lower, upper
+======== ======================== ======================== ==================
+tt       -45.0, -49.8             -46.9, -49.0             -49.2, -48.3
+ss_cold  -38.1, -46.0             -40.2, -43.2             -41.9, -41.2
+======== ======================== ======================== ==================
+
+The ideal rail is a scratch run in which a voltage-controlled source copies
+the pin onto the rail in place of the regulator. The lower product is still about 2 dB worse than with
+an ideal rail. The rest of the ripple is shared between the residual
+impedance at 4 MHz and at 120 to 128 MHz, where only more decoupling would
+help.
+
+The pin loads its driver with 38.7 kohm at tt (35.3 kohm with bcs
+resistors), the same as the first regulator. A pin divider of 3 x 17 kohm
+gave 50.3 kohm at tt but raised the rail impedance at 4 MHz from 2.18 to
+2.40 ohm at ss_cold and the start-up there from 188 to 248 ns, so it was not
+kept. The function bench reads 11.76 mW at tt, against 11.30 mW with the
+first regulator (schematic).

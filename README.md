@@ -12,7 +12,7 @@ rail window cannot.
 ```
               VDD                                        VTUNE (0.80 to 1.00 V)
                |                                           |
- IBIAS --> bias_mirror --VBN--> rail_regulator (5T OTA + PMOS pass) --VRAIL--+-- 96 pF
+ IBIAS --> bias_mirror --VBN--> rail_regulator (5T OTA + PMOS pass) --VRAIL--+-- 192 pF
   10 uA                                   ^ VSENSE (tied to VRAIL outside) --+
                                                                              |
  INP/INN --> ladder_core: Gin -> N1 <-gyrator-> N2 <-gyrator-> N3 --> output_buffer --> OUTP/OUTN
@@ -44,15 +44,14 @@ where the row holds at every corner.
 
 What is not met or not built yet stands in signoff/pending, which every run
 prints: the model and its agreement row, the layout of the core, the planted
-faults, the datasheet, a rail error of up to 6.4 mV over the whole pin sweep
-at the slow corners, and a bench that holds a trim code over temperature.
+faults, the datasheet, and a bench that holds a trim code over temperature.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.32 V |
-| VTUNE | input | tuning pin, 0.80 to 1.00 V; the rail follows it. It draws about 23 uA into the regulator's divider |
+| VTUNE | input | tuning pin, 0.80 to 1.00 V; the rail follows it. It sees 38.7 kohm to VSS at tt (35.3 kohm with bcs resistors), the regulator's reference divider |
 | TRIM0, TRIM1, TRIM2 | input | trim code, static, at VSS or VDD; each bit adds 0.16, 0.32 and 0.64 of the nominal node capacitance |
 | IBIAS | input | 10 uA bias current into the chip |
 | INP, INN | input | differential input, DC coupled, common mode from VCM |
