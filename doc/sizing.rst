@@ -187,7 +187,7 @@ of the gate's range over the corners.
 
 The first regulator (pair 64/2 um, mirror 32/1 um, 50 uA) had a gain of
 only 23 to 32, because the pair's output conductance (13 to 19 uS) was five
-times the mirror's. In this kit the NMOS output resistance is low and
+to seven times the mirror's. In this kit the NMOS output resistance is low and
 length buys it back slowly. A sweep of one sg13_lv_nmos at tt (W/L of 64,
 100 uA, VDS of 0.25 V) gave a gm/gds of 29 at L = 2 um, 36 at 4 um and 45
 at 8 um. We took 4 um, because 8 um would quadruple the input capacitance
@@ -210,9 +210,9 @@ tt        1.6          0.455 V    0.463 V    1.09 pF    1.65 pF
 ========= ============ ========== ========== ========== ==========
 
 The width moves the gate's whole range up, which helps the fast corners at
-1.14 V and costs the slow ones a little. At 9000 um the error at ff_hot
-with VDD = 1.14 V was 6.0 mV and at 12000 um it is 4.6 mV (regulator_dc,
-schematic).
+1.14 V and costs the slow ones a little. With a 100 uA tail, the error at
+ff_hot with VDD = 1.14 V was 6.0 mV at 9000 um and 4.4 mV at 12000 um
+(regulator_dc, schematic).
 
 The rail's impedance at a few MHz sets how much of the inverters'
 even-order current reaches the tones as rail ripple. Above the loop's
