@@ -263,7 +263,10 @@ ff, 85 C, 1.14 V                    4.61      101       65.5
 
 ff at 85 C with VDD = 1.14 V is the worst case, because the filter's
 largest current meets the smallest drop there. The first regulator read
-11.6 mV with 4.8 mV of OTA margin at that crossing.
+11.6 mV with 4.8 mV of OTA margin at that crossing. It is kept as two rows
+of our own, regulator_error_low_supply and regulator_headroom_low_supply,
+which run the regulator_dc bench at VDD = 1.14 V at every corner (worst
+4.61 mV at ff_hot and 47.7 mV of margin at ss_hot, schematic).
 
 The im3 bench's worst product, with each product against its nearer tone
 (schematic):
