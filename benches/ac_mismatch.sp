@@ -13,7 +13,8 @@ rsn srcn inn 50
 op
 let rail_v = v(vrail)
 let rail_error_mv = abs(v(vrail) - v(vtune))*1000
-print rail_v rail_error_mv
+let power_mw = -v(vdd)*i(vdd)*1000
+print rail_v rail_error_mv power_mw
 
 ac dec 40 1meg 2g
 let vdiff = v(outp) - v(outn)

@@ -5,7 +5,7 @@ set tune_supply = $&tune_supply
 destroy
 
 * trim code
-alter vtune dc = 0.865
+alter vtune dc = 0.855
 set trim_code = 7
 foreach tune_code 7 6 5 4 3 2 1 0
   let tune_bit0 = $tune_code % 2

@@ -3,15 +3,17 @@
 import argparse
 from pathlib import Path
 
-# Slow and cold at 1.14 V is the ss_cold corner of the limits itself, so it
-# is run as it stands.
-KEPT = ["ss_cold"]
+# Slow and cold at 1.14 V is the ss_cold corner of the limits itself, and slow
+# and cold with bcs passives is a corner of the main configuration, so both are
+# run as they stand.
+KEPT = ["ss_cold", "ss_cold_bcs"]
 
 # name, process, supply (V), temperature (C), passives (res, cap and hbt)
 ADDED = [
-    ("ss_cold_bcs", "ss", 1.14, -20, "bcs"),
     ("ff_hot_low", "ff", 1.14, 85, "bcs"),
     ("ff_hot_wcs", "ff", 1.32, 85, "wcs"),
+    ("ss_hot_bcs", "ss", 1.14, 85, "bcs"),
+    ("ff_cold_wcs", "ff", 1.32, -20, "wcs"),
 ]
 
 
