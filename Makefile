@@ -9,7 +9,7 @@ CORNERS := ss_cold ss_hot ff_cold ff_hot
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all typical test check corners sizing clean
+.PHONY: all typical test layout check corners sizing clean
 
 all: typical
 
@@ -21,8 +21,19 @@ typical:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the ladder core's GDS, drawn by Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ladder_core.gds
+
+build/layout/ladder_core.gds: layout/ladder_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ladder_core.tcl > magic.log 2>&1 \
+	  || { tail -n 20 magic.log; exit 1; }
+	@grep -q "ladder_core extent" build/layout/magic.log || { tail -n 20 build/layout/magic.log; rm -f $@; exit 1; }
+
 # signoff exits 0 on PASS and OPEN (every miss listed in signoff/pending)
-check: test
+check: test layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

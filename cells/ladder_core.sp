@@ -27,7 +27,7 @@ xt3 OUTP OUTN OUTP OUTN VRAIL VSS transconductor_half
 * (5.91, 11.82 and 2.96 pF a side). A trim unit is 0.16 of C at every node, so
 * that one code scales the three nodes alike. The fixed part brings each node
 * to 0.61 of C with every trim bit off, which is all that N3's own parasitics
-* (0.57 with wire loads) leave.
+* leave.
 xc1 n1p n1n cap_cmim w=22u l=22u
 xc2 n2p n2n cap_cmim w=42.5u l=42.5u
 xtrim1p n1p VSS TRIM0 TRIM1 TRIM2 trim_bank side=25u fingers=14
@@ -40,11 +40,4 @@ xtrim3n OUTN VSS TRIM0 TRIM1 TRIM2 trim_bank side=17.7u fingers=7
 * common mode for the source, replica of the trip point
 xrep VCM VCM VRAIL VSS inverter ng=8       ; about 1.3 kohm, the source draws no DC current
 
-* estimated wire loads
-cw1p n1p VSS 40f
-cw1n n1n VSS 40f
-cw2p n2p VSS 30f
-cw2n n2n VSS 30f
-cw3p OUTP VSS 30f
-cw3n OUTN VSS 30f
 .ends ladder_core

@@ -16,8 +16,4 @@ xc2c NODE bottom2 cap_cmim w={side} l={side}
 xc2d NODE bottom2 cap_cmim w={side} l={side}
 xs2 bottom2 TRIM2 VSS VSS sg13_lv_nmos w={4*fingers*5u} l=0.13u ng={4*fingers}
 
-* estimated wire loads
-cw0 bottom0 VSS 5f
-cw1 bottom1 VSS 10f
-cw2 bottom2 VSS 20f
 .ends trim_bank
