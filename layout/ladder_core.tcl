@@ -22,7 +22,7 @@ set track_pitch 0.7
 set track_width 0.3
 set row_pitch 11.6
 set cap_gap 3.0
-set trunk_pitch 1.5
+set trunk_pitch 2.0
 
 set ladder {
     xgin full INP INN n1n n1p
@@ -195,9 +195,16 @@ proc device_row {base gate_offset slots tracks {extend {}}} {
         }
         set right [expr {$x + $nf * $pitch}]
 
-        # gate strap between the bars, with one via up to the gate's track
-        rect m1 $x $gate_n $right $strap_top
-        set gate_column [expr {$x + (2 * ($nf / 4) + 1) * $pitch}]
+        # gate links between the bars on every fourth source column, one of
+        # them with the via up to the gate's track
+        set gate_index [expr {2 * ($nf / 4) + 1}]
+        set gate_column [expr {$x + $gate_index * $pitch}]
+        for {set j 1} {$j <= $nf} {incr j 2} {
+            if {$j % 8 == 1 || $j == $gate_index} {
+                set column [expr {$x + $j * $pitch}]
+                rect m1 [expr {$column - 0.15}] $gate_n [expr {$column + 0.15}] $strap_top
+            }
+        }
         set y [dict get $track_y $gate]
         via 1 $gate_column $y
         via 2 $gate_column $y
@@ -441,9 +448,10 @@ foreach {name size inp inn outp outn} $ladder {
 }
 set block_top [expr {$base + $row_pitch}]
 
-# node arrays above, each over its switch row
+# node arrays above, each over its switch row, N3 nearest since it is the
+# node most sensitive to wiring
 set base [expr {$block_top + 1.0}]
-foreach {node netp netn} {n1 n1p n1n n2 n2p n2n n3 OUTP OUTN} {
+foreach {node netp netn} {n3 OUTP OUTN n1 n1p n1n n2 n2p n2n} {
     set base [expr {[node_array $base $node $netp $netn] + 4.0}]
 }
 set top_edge $base
@@ -461,8 +469,8 @@ foreach {net points} [array get trunk_points] {
     set x [trunk_x $net]
     set low [tcl::mathfunc::min {*}$points]
     set high [tcl::mathfunc::max {*}$points]
-    if {$net in {INP INN OUTP OUTN TRIM0 TRIM1 TRIM2}} {set low [expr {min($low, -2.0)}]}
     rect m4 [expr {$x - 0.25}] [expr {$low - 0.3}] [expr {$x + 0.25}] [expr {$high + 0.3}]
+    set trunk_low($net) $low
 }
 
 # ports, in the schematic's order
@@ -470,14 +478,14 @@ set index 1
 foreach {name layer x y} [list \
     VRAIL m2 $vrail_strap 1.0 \
     VSS m2 $vss_strap 1.0 \
-    INP m4 [trunk_x INP] -1.5 \
-    INN m4 [trunk_x INN] -1.5 \
-    OUTP m4 [trunk_x OUTP] -1.5 \
-    OUTN m4 [trunk_x OUTN] -1.5 \
+    INP m4 [trunk_x INP] $trunk_low(INP) \
+    INN m4 [trunk_x INN] $trunk_low(INN) \
+    OUTP m4 [trunk_x OUTP] $trunk_low(OUTP) \
+    OUTN m4 [trunk_x OUTN] $trunk_low(OUTN) \
     VCM m3 0 $vcm_y \
-    TRIM0 m4 [trunk_x TRIM0] -1.5 \
-    TRIM1 m4 [trunk_x TRIM1] -1.5 \
-    TRIM2 m4 [trunk_x TRIM2] -1.5] {
+    TRIM0 m4 [trunk_x TRIM0] $trunk_low(TRIM0) \
+    TRIM1 m4 [trunk_x TRIM1] $trunk_low(TRIM1) \
+    TRIM2 m4 [trunk_x TRIM2] $trunk_low(TRIM2)] {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
     port make $index
