@@ -34,7 +34,7 @@ set ladder {
     xt3  half OUTP OUTN OUTP OUTN
 }
 
-# Drawing helpers, all in um
+# Drawing helpers, in um
 proc um {value} {
     return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
 }
@@ -79,8 +79,8 @@ proc measure {layer} {
 
 # Device cells
 # Every MOS cell keeps one gate bar (NMOS on top, PMOS below), vias on the
-# even contact columns only, and no gate vias, so that the row wiring can
-# reach drains on Metal2 and gates on the Metal1 strap between the bars.
+# even contact columns only and no gate vias, so that the row reaches drains
+# on Metal2 and gates on Metal1 between the bars.
 # A narrow NMOS finger is drawn as a dogbone on a wider contact pitch. Its
 # PMOS partner is given the same pitch (gate_to_diffcont), so that the two
 # devices of a slot share their contact columns.
@@ -143,10 +143,9 @@ proc trunk_x {net} {
 }
 
 # A row of devices
-# Each slot is {nf wn wp gate drain}; wp 0 makes an NMOS-only slot. Slots
-# are placed left to right from x_left with their gate bars on fixed lines,
-# and each net listed in tracks gets a Metal3 track in the gap above the
-# NMOS bars. Returns the extent of the devices.
+# Each slot is {nf wn wp gate drain}, and wp 0 makes an NMOS-only slot. The
+# slots are centered on x = 0 with their gate bars on fixed lines, and each
+# net in tracks gets a Metal3 track in the gap above the NMOS bars.
 proc device_row {base gate_offset slots tracks {extend {}}} {
     global gate_l device_space track_pitch track_width switch_l geometry
     set gate_n [expr {$base + $gate_offset}]
@@ -352,7 +351,8 @@ proc node_array {base node netp netn} {
     }
     load $::top
 
-    # bottom plates: straps within a bit, tabs and drops
+    # bottom plates: straps within a bit, then one drop a bit. Via4 must stay
+    # 0.81 um clear of a MIM, so each drop leaves its plate on a Metal5 tab.
     foreach {a b} {0,0 0,1 0,1 0,2 1,0 1,1 4,0 4,1 4,1 4,2 3,0 3,1} {
         lassign [dict get $center $a] x ya
         lassign [dict get $center $b] x yb
