@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while designing, with its cause and the fix. Figures are
-from the schematic at the typical corner unless a corner is named.
+from the schematic at the typical corner unless a corner or a layout run is
+named.
 
 Rail ripple cost IM3
 --------------------
@@ -58,3 +59,28 @@ lowers the G that tunes to 200 MHz. The search now takes the largest code
 that still reaches 200 MHz with the pin at 0.96 V, which gives code 2 at
 0.948 V and 9.37 nV/rtHz at ss_hot, and code 5 at tt, where the power rose
 from 8.2 to 11.9 mW.
+
+Quarter-width PMOS off its NMOS columns
+---------------------------------------
+
+The first extraction of the drawn core (``signoff extract
+signoff/ladder_core.toml ladder_core``) found 63 groups of parallel PMOS
+against 23 in the schematic and 72 nets against 32, with PMOS drains of the
+gm_n devices left floating or on VRAIL. The generator draws the 0.2 um NMOS
+finger of gm_n as a dogbone on a 0.64 um contact pitch, while its 0.4 um
+PMOS partner stayed on 0.58 um, so from the second finger on the Metal2
+drain strips and the source straps missed the PMOS contacts. The PMOS of
+such a slot is now drawn with the generator's gate to contact spacing
+widened to the NMOS pitch, and the script stops if the two pitches of a slot
+differ. LVS matched after that.
+
+Metal area below the minimum
+----------------------------
+
+The first DRC run of the drawn core (``signoff run signoff/ladder_core.toml
+--only drc``) found 152 Metal1 shapes under 0.09 um2 (M1.d) and 103 Metal2
+shapes under 0.144 um2 (M2.d). The Metal1 ones were the drain contacts of the
+0.2 um dogbone fingers, whose only metal is the contact's own, and the Metal2
+ones were the stacked via pads that take each gate up to its track. Every
+drain contact now carries 0.35 um more Metal1 away from its gate bar, and
+every gate via a 0.2 by 0.75 um Metal2 pad. DRC was clean after that.

@@ -22,8 +22,8 @@ rail window cannot.
 ## Results
 
 From `make check`, the whole `signoff run` of signoff/maeladderfilter.toml.
-Every figure is from the schematic (no block is drawn yet), at the typical
-corner (tt, 1.20 V, 27 C), after the tuning search. The worst corner is given
+Every figure is from the schematic, from a run made before the core was
+drawn, at the typical corner (tt, 1.20 V, 27 C), after the tuning search. The worst corner is given
 where the row holds at every corner.
 
 | Row | Limit | tt | Worst of five corners |
@@ -43,8 +43,7 @@ where the row holds at every corner.
 | Rail against the pin, tuned and at 1.00 V | at most 5 mV | 0.77 mV | 3.68 mV at ff_hot |
 
 What is not met or not built yet stands in signoff/pending, which every run
-prints: the model and its agreement row, the layout of the core, the planted
-faults, the datasheet, a rail error of up to 6.4 mV over the whole pin sweep
+prints: the model and its agreement row, the planted circuit faults, the datasheet, a rail error of up to 6.4 mV over the whole pin sweep
 at the slow corners, and a bench that holds a trim code over temperature.
 
 ## Ports
@@ -76,7 +75,8 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
     make          # ac, noise and im3 at the typical corner
-    make check    # pytest, then signoff run on every configuration in signoff/
+    make layout   # the ladder core's GDS, from layout/ladder_core.tcl
+    make check    # pytest and the layout, then signoff run on every configuration in signoff/
 
 `make sizing` runs the unit inverter bench at every corner and `make corners`
 runs the ac bench at the four corners other than tt. `.ci/run` installs what
@@ -89,6 +89,7 @@ the checks need and calls `make check`.
 | cells/ | one SPICE subcircuit a file; maeladderfilter.sp is the top level |
 | benches/ | ngspice testbenches, the shared fixture and the tuning search |
 | ladder/ | Python measurements that the benches call as post scripts |
+| layout/ | the Magic script that draws the ladder core from the kit's device generators |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases, with their own inputs in tests/cases/ |
+| tests/ | pytest cases, with their own inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | sizing, design review and design failures |
