@@ -1,7 +1,7 @@
 ladder_core alone, ac response at a fixed rail and trim code
 .include cells/output_buffer.sp
 
-* rail, supply of the trim gates and code 5, held fixed
+* fixed rail, trim code 5
 vrail vrail 0 dc 0.95
 vss vss 0 0
 vtrim0 trim0 0 {vdd}
