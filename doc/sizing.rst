@@ -153,3 +153,151 @@ tuned G, are 23, 8 and 41% at tt, and 45, 15 and 82% at ss_cold, where code
 0 leaves only parasitics at N3. The residual conductance of N1 and N3 is
 2.6 to 7.3% of their terminations over the corners, and that of N2 1.3 to
 3.7% of G, all positive.
+
+Layout of the core
+------------------
+
+The core is drawn by ``layout/ladder_core.tcl``, a Magic script that places
+the kit's own device generators (sg13_lv_nmos, sg13_lv_pmos and cap_cmim)
+and wires them with plain boxes and vias. ``make layout`` runs it in
+build/layout and writes ladder_core.gds, which is not committed. Every size
+of the schematic (finger counts, finger widths and lengths, MIM sides,
+switch fingers) is a named constant at the top of the script, so a change of
+G or of the capacitors by a common factor is a change of those constants and
+of the cells to match.
+
+Floorplan
+~~~~~~~~~
+
+The seven transconductors are stacked as rows in ladder order (xgin at the
+bottom, then xt1, xg12, xg21, xg23, xg32 and xt3), with the VCM replica
+below them. A row holds, from the bottom up, a VSS rail over its substrate
+tap, the NMOS devices, a gap with one Metal3 track for each of the cell's
+nets, the PMOS devices and a VRAIL rail over its n-well tap. The PMOS of a
+slot sits on the same contact columns as its NMOS, so each drain column is a
+straight Metal2 strip from one to the other with a via to its track.
+
+Above the rows come the node arrays, N3 first since it is the node most
+sensitive to wiring, then N1 and N2. Each node is one array of five columns
+by three rows of MIM units over its own row of trim switches: the P bank on
+the left, the N bank on the right and the fixed MIM in the middle (N3 has no
+fixed MIM, so its middle slot is empty). Bit 2 of a bank takes its outer
+column and the top unit of the next one, bit 1 the two remaining units of
+that column and bit 0 one unit of the middle column. The bottom plates of a bit are joined
+on Metal5 and dropped on Metal4 to the drain bar of their switch, and the top
+plates of a bank are joined on TopMetal1.
+
+The nets between rows and arrays run on Metal4 trunks outside the widest
+array, P nets on the left and N nets on the right, with the TRIM trunks
+beyond the P nets. VSS and VRAIL come in on Metal2 straps on both sides.
+
+Matching
+~~~~~~~~
+
+Each row is mirrored about its center line: the devices of outp (gm_a, gm_c
+and the gm_b and gm_n devices that drive outp) are on the left and those of
+outn on the right, in the same order. The cross-coupled pairs are split and
+alternate across the axis, so that a gradient along the row shifts both
+halves of a pair alike. In a full cell gm_b is four devices of 14 fingers
+and gm_n four devices of 5 quarter-width fingers, and in a half cell gm_b is
+four devices of 7 and gm_n 3, 2, 2 and 3 fingers.
+
+The 0.2 um NMOS finger of gm_n is narrower than a contact with its diffusion
+enclosure (0.30 um), so the generator draws it as a dogbone on a 0.64 um
+contact pitch instead of 0.58 um. The device is whole, with a contact on
+every source and drain, and LVS extracts it at w = 0.2 um. Its 0.4 um PMOS
+partner is drawn on the same pitch by widening the generator's gate to
+contact spacing.
+
+Area and wiring
+~~~~~~~~~~~~~~~
+
+Figures from ``signoff run signoff/ladder_core.toml --only drc,lvs`` and
+``--only pex`` and from the netlist of ``signoff extract``, all on the
+drawn layout.
+
+=================================== ==========================================
+Item                                Value
+=================================== ==========================================
+Core (bounding box)                 268.6 x 452.8 um, 121,620 um2 (0.122 mm2)
+Transconductor rows and replica     179 x 93 um, 0.017 mm2
+MIM area (all units and fixed MIMs) 33,070 um2 (0.033 mm2), 27% of the core
+Wiring capacitance (wiring_fF)      3561 fF, over every pair of nets
+=================================== ==========================================
+
+The arrays set the width and most of the height. The N2 array alone is
+234 um wide, so most of the space beside the narrower arrays of N3 and N1 is
+empty.
+
+Wiring capacitance of each node, one side, from the extracted netlist. The
+schematic carried 40, 30 and 30 fF to VSS at N1, N2 and N3 as estimated wire
+loads and nothing between P and N. The extracted wiring includes the metal of
+the devices' own contacts and strips, which sits beside the VSS and VRAIL
+source columns over the whole finger, so most of it is to the supplies.
+
+===== ======= ========= ========= ============ ============ ===========
+Node  side    to VSS    to VRAIL  P to N       all nets     share of C
+              (fF)      (fF)      (fF)         (fF)
+===== ======= ========= ========= ============ ============ ===========
+N1    P       167.5     141.5     82.1         460.7        6.5%
+N1    N       179.1     139.1     82.1         484.5
+N2    P       148.9     84.4      52.4         373.4        2.6%
+N2    N       167.7     82.1      52.4         416.1
+N3    P       96.4      71.0      50.0         263.4        7.3%
+N3    N       100.5     71.0      50.0         259.8
+===== ======= ========= ========= ============ ============ ===========
+
+The share is the mean of both sides' wiring plus the P to N part once more
+(it counts twice for a differential signal), against the node's capacitance
+at the tuned G of the ac run below (10.79 mS, so 8.58, 17.17 and 4.29 pF a
+side at N1, N2 and N3). N3 takes the largest share because it has the least
+capacitance, and N1 follows because four rows reach it.
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every testbench of signoff/maeladderfilter.toml now simulates the extracted
+core (the other blocks stay schematic). The ac bench at tt and ss_cold, from
+``signoff sim signoff/maeladderfilter.toml ac --corner tt`` and ``--corner
+ss_cold`` on the extracted core and, for the schematic, from the whole run of
+the table above:
+
+============================== ========== ========== ========== ==========
+Figure                         tt,        tt,        ss_cold,   ss_cold,
+                               schematic  extracted  schematic  extracted
+============================== ========== ========== ========== ==========
+trim code                      5          5          0          0
+tuned rail (V)                 0.951      0.959      0.973      0.986
+f-3dB (MHz)                    200.0      200.0      200.0      200.0
+gain at 10 MHz (dB)            -1.00      -1.00      -0.69      -0.70
+attenuation at 600 MHz (dB)    27.7       28.0       27.5       28.4
+f-3dB, pin at 1.00 V (MHz)     247        239        251        226
+============================== ========== ========== ========== ==========
+
+The wiring costs 8 mV of tuned rail at tt and 13 mV at ss_cold, where code 0
+already leaves the least capacitance to trim away, so ss_cold now tunes
+14 mV below the top of the rail window. The other corners were not run on
+the extracted core yet. The ac run takes about 6 minutes at tt and
+27 minutes at ss_cold, against 10 s at tt on the schematic (``signoff sim
+... ac --corner tt --schematic``, which now reads a 0.950 V rail without the
+estimated wire loads), because the extracted netlist has every finger as its
+own device (4,158 MOS against 132 in the schematic).
+
+The core alone is held by its own row in signoff/ladder_core.toml: the
+core_ac bench drives it from a 100 ohm differential source at a fixed 0.95 V
+rail and trim code 5, loads it with the output buffer and 0.5 pF a side, and
+reads the cut-off at N3. From ``signoff run signoff/ladder_core.toml``
+(extracted):
+
+======== =========== ============== ==================
+Corner   f-3dB (MHz) gain at 10 MHz attenuation at
+                     (dB)           600 MHz (dB)
+======== =========== ============== ==================
+tt       193.3       -0.50          28.3
+ss_cold  68.8        -0.30          55.1
+ff_hot   357.4       -0.77          12.7
+======== =========== ============== ==================
+
+The row bounds the cut-off to 45 to 540 MHz. That band holds every corner
+with at least a third of margin but only catches a core that no longer filters, since
+at a fixed rail the cut-off follows the unit's gm. LVS checks the wiring.
