@@ -106,7 +106,7 @@ proc mos_cell {kind w l nf {pitch {}}} {
     set gate [measure pc]
     set first [expr {[lindex $contact 0] + 0.08}]
     set pitch [expr {([lindex $contact 2] - 0.08 - $first) / $nf}]
-    set geometry($name) [dict create nf $nf first $first pitch $pitch \
+    set geometry($name) [dict create first $first pitch $pitch \
         gate [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}] \
         contact [expr {([lindex $contact 1] + [lindex $contact 3]) / 2.0}]]
     return $name
