@@ -107,13 +107,13 @@ code scales all three nodes alike. With every bit off each node is 0.61 of
 it, which is what N3's own device parasitics (0.55 at tt) and wire loads
 leave, so N3 has no fixed MIM.
 
-===== ===================== =========================== ==================
-Node  fixed MIM (floating)  trim unit a side            switch a unit
-===== ===================== =========================== ==================
-N1    22 x 22 um, 0.73 pF   25 x 25 um, 0.94 pF         14 fingers of 5 um
-N2    42.5 x 42.5 um, 2.7 pF 35.5 x 35.5 um, 1.89 pF    28 fingers of 5 um
-N3    none                  17.7 x 17.7 um, 0.47 pF     7 fingers of 5 um
-===== ===================== =========================== ==================
+===== ====================== =========================== ==================
+Node  fixed MIM (floating)   trim unit a side            switch a unit
+===== ====================== =========================== ==================
+N1    22 x 22 um, 0.73 pF    25 x 25 um, 0.94 pF         14 fingers of 5 um
+N2    42.5 x 42.5 um, 2.7 pF 35.5 x 35.5 um, 1.89 pF     28 fingers of 5 um
+N3    none                   17.7 x 17.7 um, 0.47 pF     7 fingers of 5 um
+===== ====================== =========================== ==================
 
 The switches are sized for R C of about 12 ps, 1.5% of a radian at 200 MHz,
 and when one is off its drain junction leaves about 4% of its unit in
@@ -257,31 +257,31 @@ Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every testbench of signoff/maeladderfilter.toml now simulates the extracted
-core (the other blocks stay schematic). The ac bench at tt and ss_cold, from
-``signoff sim signoff/maeladderfilter.toml ac --corner tt`` and ``--corner
-ss_cold`` on the extracted core and, for the schematic, from the whole run of
-the table above:
+core (the other blocks stay schematic). The ac bench on the extracted core,
+from ``signoff sim signoff/maeladderfilter.toml ac --corner CORNER`` at each
+corner, against the schematic figures of the whole run in the table above:
 
-============================== ========== ========== ========== ==========
-Figure                         tt,        tt,        ss_cold,   ss_cold,
-                               schematic  extracted  schematic  extracted
-============================== ========== ========== ========== ==========
-trim code                      5          5          0          0
-tuned rail (V)                 0.951      0.959      0.973      0.986
-f-3dB (MHz)                    200.0      200.0      200.0      200.0
-gain at 10 MHz (dB)            -1.00      -1.00      -0.69      -0.70
-attenuation at 600 MHz (dB)    27.7       28.0       27.5       28.4
-f-3dB, pin at 1.00 V (MHz)     247        239        251        226
-============================== ========== ========== ========== ==========
+======== ====== ================= ======= ======== ======== ================= ==========
+Corner   code   tuned rail (V)    f-3dB   gain at  600 MHz  f-3dB, pin at     run time
+                schematic,        (MHz)   10 MHz   atten.   1.00 V (MHz)
+                extracted                 (dB)     (dB)     schematic,
+                                                            extracted
+======== ====== ================= ======= ======== ======== ================= ==========
+tt       5      0.951, 0.959      200.0   -1.00    28.0     247, 239          6 min
+ss_cold  0      0.973, 0.986      200.0   -0.70    28.4     251, 226          27 min
+ss_hot   2      0.948, 0.961      200.0   -1.30    27.4     254, 239          5 min
+ff_cold  7      0.893, 0.898      200.0   -0.70    28.5     315, 307          3.5 min
+ff_hot   7      0.825, 0.832      200.0   -1.41    27.6     343, 335          3 min
+======== ====== ================= ======= ======== ======== ================= ==========
 
-The wiring costs 8 mV of tuned rail at tt and 13 mV at ss_cold, where code 0
-already leaves the least capacitance to trim away, so ss_cold now tunes
-14 mV below the top of the rail window. The other corners were not run on
-the extracted core yet. The ac run takes about 6 minutes at tt and
-27 minutes at ss_cold, against 10 s at tt on the schematic (``signoff sim
-... ac --corner tt --schematic``, which now reads a 0.950 V rail without the
-estimated wire loads), because the extracted netlist has every finger as its
-own device (4,158 MOS against 132 in the schematic).
+Every corner keeps its trim code and every row of the ac bench holds. The
+wiring costs 5 to 13 mV of tuned rail, most at the slow corners, so ss_cold
+now tunes 14 mV below the top of the rail window. The gain and the
+attenuation move by 0.9 dB at most. The run times compare with 10 s at tt
+on the schematic (``signoff sim ... ac --corner tt --schematic``, which now
+reads a 0.950 V rail without the estimated wire loads), because the
+extracted netlist has every finger as its own device (4,158 MOS against 132
+in the schematic). The other benches were not run on the extracted core.
 
 The core alone is held by its own row in signoff/ladder_core.toml: the
 core_ac bench drives it from a 100 ohm differential source at a fixed 0.95 V
