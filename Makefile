@@ -10,12 +10,12 @@ CROSSING_BENCHES := ac im3 noise regulator_dc loop function cm_loop trim_hold
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all typical test layout check corners crossings sizing clean
+.PHONY: all typical test layout extracted check corners crossings sizing clean
 
 all: typical
 
 # ac, noise and im3 at the typical corner, schematic
-typical:
+typical: extracted
 	signoff sim $(CONFIG) ac noise im3 --corner tt
 	@cat "build/signoff/maeladderfilter.sim.ac+noise+im3/spec/table.md"
 
@@ -33,8 +33,19 @@ build/layout/ladder_core.gds: layout/ladder_core.tcl
 	  || { tail -n 20 magic.log; exit 1; }
 	@grep -q "ladder_core extent" build/layout/magic.log || { tail -n 20 build/layout/magic.log; rm -f $@; exit 1; }
 
+# The extracted core with its fingers merged into multi-finger devices, which
+# every bench simulates. Magic's own netlist has each finger as a device and
+# runs 20 to 160 times slower.
+CORE_SOURCES := cells/ladder_core.sp cells/transconductor.sp cells/inverter.sp cells/trim_bank.sp
+
+extracted: build/extracted/ladder_core_merged.spice
+
+build/extracted/ladder_core_merged.spice: build/layout/ladder_core.gds layout/merge_fingers.py $(CORE_SOURCES)
+	signoff extract signoff/ladder_core.toml ladder_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/ladder_core.spice $@
+
 # signoff exits 0 on PASS and OPEN (every miss listed in signoff/pending)
-check: test layout
+check: test layout extracted
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

@@ -30,12 +30,12 @@ xt3 OUTP OUTN OUTP OUTN VRAIL VSS transconductor_half
 * leave.
 xc1 n1p n1n cap_cmim w=29.1u l=29.1u
 xc2 n2p n2n cap_cmim w=56.2u l=56.2u
-xtrim1p n1p VSS TRIM0 TRIM1 TRIM2 trim_bank side=33.1u fingers=25
-xtrim1n n1n VSS TRIM0 TRIM1 TRIM2 trim_bank side=33.1u fingers=25
-xtrim2p n2p VSS TRIM0 TRIM1 TRIM2 trim_bank side=47u fingers=49
-xtrim2n n2n VSS TRIM0 TRIM1 TRIM2 trim_bank side=47u fingers=49
-xtrim3p OUTP VSS TRIM0 TRIM1 TRIM2 trim_bank side=23.4u fingers=12
-xtrim3n OUTN VSS TRIM0 TRIM1 TRIM2 trim_bank side=23.4u fingers=12
+xtrim1p n1p VSS TRIM0 TRIM1 TRIM2 trim_bank side=33.1u fingers=13
+xtrim1n n1n VSS TRIM0 TRIM1 TRIM2 trim_bank side=33.1u fingers=13
+xtrim2p n2p VSS TRIM0 TRIM1 TRIM2 trim_bank side=47u fingers=25
+xtrim2n n2n VSS TRIM0 TRIM1 TRIM2 trim_bank side=47u fingers=25
+xtrim3p OUTP VSS TRIM0 TRIM1 TRIM2 trim_bank side=23.4u fingers=6
+xtrim3n OUTN VSS TRIM0 TRIM1 TRIM2 trim_bank side=23.4u fingers=6
 
 * common mode for the source, replica of the trip point
 xrep VCM VCM VRAIL VSS inverter ng=8       ; about 1.3 kohm, the source draws no DC current

@@ -4,23 +4,25 @@
 # Sizes, kept equal to cells/ladder_core.sp, transconductor.sp, inverter.sp and trim_bank.sp
 set full_fingers {80 28 26 10}
 set half_fingers {40 14 13 5}
-set unit_wn 0.8
-set unit_wp 1.6
-set quarter_wn 0.2
-set quarter_wp 0.4
+set unit_wn 1.4
+set unit_wp 2.8
+set quarter_wn 0.35
+set quarter_wp 0.7
 set gate_l 0.2
 set replica_fingers 8
-set fixed_side {n1 22 n2 42.5}
-set trim_side {n1 25 n2 35.5 n3 17.7}
-set switch_fingers {n1 14 n2 28 n3 7}
-set switch_w 5
+set fixed_side {n1 29.1 n2 56.2}
+set trim_side {n1 33.1 n2 47 n3 23.4}
+set switch_fingers {n1 13 n2 25 n3 6}
+set switch_w 10
 set switch_l 0.13
 
 # Floorplan
 set device_space 1.0
 set track_pitch 0.7
 set track_width 0.3
-set row_pitch 11.6
+# The NMOS hangs below its gate bar and the PMOS stands above its own, so the
+# row grows with the finger widths.
+set row_pitch [expr {11.6 + ($unit_wn - 0.8) + ($unit_wp - 1.6)}]
 set cap_gap 3.0
 set trunk_pitch 2.0
 
@@ -413,8 +415,8 @@ set top ladder_core
 load $top
 box values 0 0 0 0
 
-set row_shape [dict create nmos_gate 3.0 gap 3.3 rail 2.5]
-set switch_shape [dict create nmos_gate 7.2]
+set row_shape [dict create nmos_gate [expr {3.0 + $unit_wn - 0.8}] gap 3.3 rail [expr {2.5 + $unit_wp - 1.6}]]
+set switch_shape [dict create nmos_gate [expr {2.2 + $switch_w}]]
 
 # Supplies and trunks stand outside the widest array, mirrored about x = 0
 set widest 0
