@@ -177,23 +177,21 @@ the unit inverter and a scaling model of the ladder. Its findings are cases
        temperature moves. The scaling model gives 216 MHz at tt and 85 C
        with the pin at 0.80 V and a code chosen at -20 C.
      - high
-     - Open. Every bench chooses the code at its own corner, so the trim
-       stands for a calibration at the operating temperature. A bench that
-       takes the code at 27 C and holds it at -20 C and 85 C comes with the
-       corner work, with G raised so that the slow corners keep their noise
-       margin.
-     - pending list (trim-hold).
+     - Fixed with the corner work. The calibration runs at 27 C and takes
+       the smallest code whose pin is 0.855 V or above, which leaves room
+       for the rail to fall by about 60 mV when hot and rise by about 45 mV
+       when cold (case 23). The trim hold bench takes that code and tunes
+       the pin alone at the corner's temperature.
+     - trim_hold rows at ss_cold, ss_hot, ff_cold, ff_hot, and at tt at -20
+       and 85 C.
    * - 17
      - The trim lowers C and so G at the slow corners, which eats the noise
        margin. A scaling estimate gave 9.9 nV/rtHz at ss_hot with the code chosen
        nearest 200 MHz at a 0.90 V pin, and the whole signoff run read
        10.16 nV/rtHz there (schematic).
      - high
-     - The search now takes the largest code that still reaches 200 MHz
-       with the pin at 0.96 V, so the most G. ss_hot reads 9.37 nV/rtHz and
-       tt 7.31 (schematic), for 11.9 mW at tt against 8.2 mW before. Raising G and every
-       C by 1.15 to 1.4 would restore the architecture's noise margin and is left to
-       the corner work.
+     - G and every C were raised by 1.75 (case 23), and the code is the
+       smallest that tunes at 0.855 V or above, so tt keeps its power.
      - noise bench at all five corners.
    * - 18
      - With the trim, G and the inversion level vary by corner, so ss_cold
@@ -234,3 +232,142 @@ the unit inverter and a scaling model of the ladder. Its findings are cases
      - The case holds. The 600 MHz attenuation there is 27.5 dB (schematic) against a
        limit of 24 dB. A smaller buffer input would let N3 take a fixed MIM.
      - ac bench, parasitic_n3_pct and atten_600m_db at ss_cold.
+
+Repairs of the corner work
+--------------------------
+
+A reading of the first landing's netlists, benches and figures at five
+corners (schematic) asked for five repairs, numbered here as cases 23 to 27.
+The repairs changed the architecture (a wider unit, a new calibration rule,
+a larger regulator), so the change was reviewed again from the
+specification, the architecture and a description of the change alone, by
+working cases through it with hand figures and scratch simulations. Its
+findings are cases 28 to 36. The figures in the fix column come from
+single-bench runs (``signoff sim``) and are schematic unless marked
+extracted. The results of the whole run stand in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The slow corners held almost no margin: 9.37 nV/rtHz at ss_hot
+       against 10, -38.7 dBc at ss_cold against -36, and a code held from
+       27 C cost another 10% of noise.
+     - high
+     - The unit is 1.75 times wider and every node capacitor 1.75 times
+       larger, so each code tunes at the same rail with 1/sqrt(1.75) of
+       the noise. The calibration takes the smallest code whose pin is
+       0.855 V or above, which keeps tt at code 2, a 0.87 V rail and
+       11.9 mW. Noise at ss_hot is 8.56 nV/rtHz with the code held from
+       27 C. IM3 at ss_cold is -39.9 dBc and -38.7 dBc with bcs passives
+       (extracted core), short of the -40 dBc budget, because an ideal rail
+       gives only -40.6 and -39.0 dBc there (scratch runs). The ladder's
+       own cancellation sets that floor: with the input cell's gm_a made
+       linear in a scratch run, IM3 at ss_cold fell to -33.4 dBc.
+     - noise and im3 at every corner and at ss_cold_bcs, trim_hold rows,
+       doc/failures.rst.
+   * - 24
+     - Rail ripple at the tones' 4 MHz difference costs IM3. The lower
+       product read 10 dB worse than the upper one.
+     - medium
+     - Regulator redesign (Sizing, The rail regulator): 192 pF of
+       decoupling, a faster loop and a larger pass device bring the rail's
+       impedance at 4 MHz to 1.5 ohm at tt and 2.2 ohm at ss_cold, with
+       64 deg of phase margin. The split at ss_cold fell from 7.9 to 3 dB.
+     - rail_impedance row (at most 3 ohm) at every corner, im3 bench,
+       regulator_stability.
+   * - 25
+     - The OTA's gain of about 25 left 6.4 mV of rail error near 0.80 V at
+       the slow corners.
+     - medium
+     - 256/4 um input pair, 400 uA tail, 12000 um pass device at
+       L = 0.13 um. The sweep holds 2.2 to 3.1 mV at the five corners and
+       4.6 mV at ff, 85 C and 1.14 V, with every OTA device saturated.
+     - regulator_error and regulator_headroom at every corner, and the
+       same at 1.14 V as rows of our own.
+   * - 26
+     - The function bench held TRIM0 to TRIM2 at the full supply while VDD
+       ramped from zero.
+     - low
+     - The trim pins ramp with the supply, as logic on VDD would drive
+       them.
+     - function bench, startup row.
+   * - 27
+     - VTUNE loads its driver with about 39 kohm.
+     - low
+     - Kept: the reference divider is 38.7 kohm at tt and 35.3 kohm with
+       bcs resistors. A 50 kohm divider raised the rail impedance and
+       slowed start-up (Sizing, The rail regulator). The README gives the
+       load.
+     - README port table.
+   * - 28
+     - With the first threshold of 0.865 V, tt's code 2 tuned only 3.5 mV
+       above it, so a part 2% faster took code 3 and 14.2 mW.
+     - high
+     - The threshold is 0.855 V, midway between the pins of codes 1 and 2
+       at tt. Every one of 30 mismatch samples at tt takes code 2, at 11.5
+       to 12.0 mW.
+     - mismatch_power row (every sample at most 14 mW).
+   * - 29
+     - IM3 at ss, -20 C, 1.14 V with bcs passives read -36.15 dBc, and no
+       row ran there.
+     - high
+     - ss_cold_bcs is a corner of the main configuration, so every row,
+       IM3 among them, holds there. It reads -38.7 dBc (extracted) with the
+       new regulator. The -40 dBc budget is missed there (case 23).
+     - every row at ss_cold_bcs.
+   * - 30
+     - The wider unit raised the rail error at ff_hot to 7.7 mV, on a row
+       met before.
+     - high
+     - Regulator redesign (case 25): 3.05 mV at ff_hot.
+     - rail_error and regulator_error at every corner.
+   * - 31
+     - The typical process was never held over temperature, and tt with
+       its code held reads 0.818 V at 85 C.
+     - medium
+     - Rows of our own hold the rail and the cut-off at tt, -20 and 85 C,
+       with the code from 27 C (0.820 and 0.909 V, extracted).
+     - trim_hold_typical_rail and trim_hold_typical_cutoff.
+   * - 32
+     - Noise at the held code at ss_hot with bcs passives read
+       9.09 nV/rtHz, against a budget of 9.0.
+     - medium
+     - ss_hot_bcs and ff_cold_wcs were added to ``make crossings``, with
+       the trim hold bench. The figure is recorded in Sizing, The
+       crossings.
+     - make crossings.
+   * - 33
+     - The in-band gain under mismatch at ss_cold reached +0.03 dB at
+       three sigma with 78-finger buffer loads.
+     - medium
+     - The buffer loads are 79 fingers, which keeps ss_cold and ff_hot
+       three sigma inside the window.
+     - mismatch_gain at tt, inband_gain at every corner.
+   * - 34
+     - No row held the gain or the 600 MHz attenuation at the held code.
+       ss_hot read 25.9 dB there.
+     - low
+     - Rows of our own on the trim hold bench's gain and attenuation. IM3
+       at the held code is not run in CI. The review's scratch runs read
+       -44.4 dBc at ss_hot.
+     - trim_hold_gain and trim_hold_stopband.
+   * - 35
+     - The figures of the change mixed runs with 78- and 80-finger loads,
+       and the docs still gave the old calibration rule.
+     - low
+     - The README and Sizing were written again from the final run.
+     - README, Sizing.
+   * - 36
+     - The MIM area grew to 0.058 mm2, and the rail wiring must carry
+       58 mA.
+     - low
+     - Area is reported, not limited (README and Sizing, Layout of the
+       core).
+     - ladder_core.area_um2.

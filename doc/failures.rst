@@ -156,3 +156,30 @@ shapes under 0.144 um2 (M2.d). The Metal1 ones were the drain contacts of the
 ones were the stacked via pads that take each gate up to its track. Every
 drain contact now carries 0.35 um more Metal1 away from its gate bar, and
 every gate via a 0.2 by 0.75 um Metal2 pad. DRC was clean after that.
+
+The drawn core shorted after the resize
+---------------------------------------
+
+The layout script took the unit's new widths (1.4/2.8 um) but kept the row
+geometry of the 0.8/1.6 um unit, so the NMOS diffusion reached the VSS tap
+and the PMOS reached the VRAIL rail, and LVS found VRAIL shorted to OUTP,
+OUTN and VCM. The row pitch and the gate lines now follow the finger widths.
+
+Trim switches wider than their array
+------------------------------------
+
+The 1.75 times larger switches, still in 5 um fingers, made N2's switch row
+(686 fingers) wider than its capacitor array, so it ran into the supply
+straps beside the array and LVS lost the bottom plates of the N1 banks. The
+switches are now 10 um fingers, half as many for the same width and on
+resistance, and the row fits under its array.
+
+Extracted core too slow to simulate
+-----------------------------------
+
+Magic's netlist of the core has each of its 4,088 MOS fingers as a device
+of its own, and the ac bench took 3 to 27 minutes a corner against 12 s on
+the schematic. layout/merge_fingers.py joins the fingers that share all
+four nets, size and model into one multi-finger device (76 devices), with
+the junction areas summed and every wiring capacitor kept, and the benches
+simulate that netlist. The ac bench at tt takes 12 s on it.
