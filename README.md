@@ -21,30 +21,67 @@ rail window cannot.
 
 ## Results
 
-From `make check`, the whole `signoff run` of signoff/maeladderfilter.toml.
-Every figure is from the schematic, from a run made before the core was
-drawn, at the typical corner (tt, 1.20 V, 27 C), after the tuning search. The worst corner is given
-where the row holds at every corner.
+From the whole `signoff run` of both configurations in `.ci/run` (a clean
+clone). Every bench simulates the drawn ladder core as extracted by Magic,
+with its fingers merged into multi-finger devices, and the other three blocks
+as schematics. Each bench runs the tuning search first, at its own corner.
+The corners are the five of the specification and slow and cold with bcs
+passives (ss_cold_bcs), a corner of our own.
 
-| Row | Limit | tt | Worst of five corners |
+| Row | Limit | tt | Worst of six corners |
 |---|---|---|---|
-| Tuned rail | 0.80 to 1.00 V | 0.951 V (trim code 5) | 0.825 V at ff_hot, 0.973 V at ss_cold |
+| Tuned rail | 0.80 to 1.00 V | 0.871 V (trim code 2) | 0.825 V at ff_hot, 0.965 V at ss_cold |
 | -3 dB frequency | 194 to 206 MHz | 200.0 MHz | 199.97 MHz at ff_hot |
-| Gain at 10 MHz | -2.0 to 0.0 dB | -1.00 dB | -1.42 dB at ff_hot |
-| Attenuation at 600 MHz | at least 24 dB | 27.7 dB | 27.0 dB at ss_hot |
-| IM3, 60 and 64 MHz, 70 mV peak differential each | at most -36 dBc | -48.0 dBc | -38.7 dBc at ss_cold |
-| Input-referred noise at 50 MHz | at most 10 nV/rtHz | 7.31 nV/rtHz | 9.37 nV/rtHz at ss_hot |
-| Output offset, sigma of 30 mismatch samples | at most 10 mV | 3.29 mV | tt only |
+| Gain at 10 MHz | -2.0 to 0.0 dB | -1.19 dB | -1.62 dB at ff_hot, -0.68 dB at ss_cold_bcs |
+| Attenuation at 600 MHz | at least 24 dB | 27.1 dB | 25.9 dB at ss_hot |
+| IM3, 60 and 64 MHz, 70 mV peak differential each | at most -36 dBc | -48.3 dBc | -38.7 dBc at ss_cold_bcs |
+| Input-referred noise at 50 MHz | at most 10 nV/rtHz | 6.66 nV/rtHz | 8.56 nV/rtHz at ss_hot |
+| Output offset, sigma of 30 mismatch samples | at most 10 mV | 3.13 mV | tt only |
 | Power, idle | at most 14 mW | 11.9 mW | tt only |
-| 20 MHz tone after power-up | -2.0 to 0.0 dB | -0.95 dB | -1.41 dB at ff_hot |
-| 600 MHz rejection after power-up | at least 24 dB | 28.0 dB | 27.1 dB at ss_hot |
-| Start-up | at most 1000 ns | 116 ns | 138 ns at ss_hot |
-| Regulator phase margin | at least 45 deg | 84.6 deg | 80.8 deg at ss_cold |
-| Rail against the pin, tuned and at 1.00 V | at most 5 mV | 0.77 mV | 3.68 mV at ff_hot |
+| 20 MHz tone after power-up | -2.0 to 0.0 dB | -1.07 dB | -1.61 dB at ff_hot |
+| 600 MHz rejection after power-up | at least 24 dB | 27.2 dB | 25.9 dB at ss_hot |
+| Start-up | at most 1000 ns | 180 ns | 196 ns at ss_cold_bcs |
+| Regulator phase margin | at least 45 deg | 64.4 deg | 60.2 deg at ss_cold_bcs |
+| Rail against the pin, whole pin range | at most 5 mV | 2.24 mV | 3.05 mV at ff_hot, 4.60 mV at ff_hot and 1.14 V |
+| Rail impedance at 4 MHz | at most 3 ohm | 1.52 ohm | 2.52 ohm at ss_hot |
+| Common-mode loop gain of a gyrator | at most 0.5 | 0.34 | 0.36 at ss_cold_bcs |
+| Code held from 27 C: rail, noise | 0.80 to 1.00 V, 10 nV/rtHz | | 0.820 V at tt and 85 C, 8.56 nV/rtHz at ss_hot |
+| Mismatch, 30 samples at tt: rail, gain, power | as above | | 0.869 to 0.873 V, -1.49 to -0.84 dB, 11.7 to 12.1 mW |
 
-What is not met or not built yet stands in signoff/pending, which every run
-prints: the model and its agreement row, the layout of the core, the planted
-faults, the datasheet, and a bench that holds a trim code over temperature.
+The model and its agreement row are not built yet and stand in
+signoff/pending, with the datasheet and the fault that must move a figure of
+the model. Two budgets of the architecture are missed, though the limits
+hold: IM3 reaches only -38.7 dBc at ss_cold_bcs and -40.2 dBc at ss_cold
+against a budget of -40 dBc, because the ladder itself is no more linear
+there (an ideal rail gives -39.0 dBc at ss_cold_bcs), and the 600 MHz
+attenuation at ss_hot is 25.9 dB against 26 dB. The crossings of the
+specification's ranges are recorded in doc/sizing.rst (The crossings), and
+every row holds there.
+
+## Calibration
+
+The host sets the trim code and the pin once, at 27 C, by the same search
+that every testbench runs. It takes the smallest code whose -3 dB frequency
+with the pin at 0.855 V is still at most 200 MHz, so that the pin lands at
+0.855 V or above, and then bisects the pin within 0.80 to 1.00 V until the
+-3 dB frequency, taken 3 dB below the gain at 10 MHz, is 200 MHz. Afterwards
+the pin alone follows temperature and supply. With the code held, the rail
+rises by about 45 mV at -20 C and falls by about 60 mV at 85 C, and both
+ends stay inside the window at every corner (the trim hold bench). A code
+step costs about 2.9 mW at tt, so the threshold lies midway between the
+pins of codes 1 and 2 at tt, and every mismatch sample keeps code 2.
+
+## Layout
+
+The ladder core is drawn by layout/ladder_core.tcl from the kit's device
+generators. It is 190,360 um2 (0.19 mm2), of which the MIMs take
+0.058 mm2, and it is DRC clean in the kit's KLayout deck and LVS clean
+(signoff run of signoff/ladder_core.toml). Its wiring adds 5.08 pF over all
+nets. Per side, N1 gets 0.44 pF to the supplies and 0.089 pF from P to N,
+N2 0.33 and 0.056 pF, and N3 0.24 and 0.053 pF, which is 6.4, 2.3 and 7.1%
+of each node's capacitance at tt with code 2. The wiring raises the tuned
+rail by a few mV against the schematic with its estimated wire loads
+(1.4 mV at tt).
 
 ## Ports
 
@@ -60,11 +97,6 @@ faults, the datasheet, and a bench that holds a trim code over temperature.
 | VRAIL | output | the regulated rail |
 | VSENSE | input | the regulator's sense input, tied to VRAIL outside |
 
-The trim code is chosen as the largest code whose cut-off still reaches
-200 MHz with the pin at 0.96 V, and the pin then sets 200 MHz. Every
-testbench does this at its own corner, so the figures above stand for a
-calibration at the operating temperature.
-
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this
@@ -74,18 +106,19 @@ Python measurements use numpy and scipy, and the tests use pytest
 is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
-    make          # ac, noise and im3 at the typical corner
-    make layout   # the ladder core's GDS, from layout/ladder_core.tcl
-    make check    # pytest and the layout, then signoff run on every configuration in signoff/
+    make            # ac, noise and im3 at the typical corner
+    make layout     # the ladder core's GDS, from layout/ladder_core.tcl
+    make extracted  # its extracted netlist, fingers merged, which the benches simulate
+    make check      # pytest, the layout and its extraction, then signoff run on every configuration in signoff/
 
 `make sizing` runs the unit inverter bench at every corner and `make corners`
 runs the ac bench at the four corners other than tt. `make crossings` runs
 the shortest bench of each block, two at a time, at the crossings of the
-specification's ranges (slow and cold with bcs passives, fast and hot at
-1.14 V or with wcs passives), from a scratch configuration that it writes
-to build/crossings.toml. Its figures are recorded in the Sizing document,
-under The crossings. `.ci/run` installs what
-the checks need and calls `make check`.
+specification's ranges (fast and hot at 1.14 V or with wcs passives, slow
+and hot with bcs passives, fast and cold with wcs passives), from a scratch
+configuration that it writes to build/crossings.toml, and its figures are
+recorded in doc/sizing.rst. `.ci/run` installs what the checks need and
+calls `make check`.
 
 ## Layout of the repository
 
