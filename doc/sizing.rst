@@ -71,22 +71,27 @@ every threshold shift lands on the rail. The rail window of 0.80 to 1.00 V
 covers only a factor of about 3 at tt. This is why the node capacitances are
 trimmed (below).
 
-At each corner's tuned rail (the inverter bench runs the tuning search
-first, in the same ``make sizing`` run) the unit reads:
+The unit was later widened to 1.4/2.8 um fingers (The ladder, below),
+which scales gm, go, Cg and Cd by 1.75 and leaves gm/(2 pi C) and a3/a1
+where they were. At each corner's tuned rail (the inverter bench runs the
+tuning search first; ``signoff sim ... inverter`` at all six corners,
+extracted core) the widened unit reads:
 
-======== ========== ======== ======== ======== ======== ==========
-Corner   rail (V)   gm (uS)  go (uS)  Cg (fF)  Cd (fF)  a3/a1
-======== ========== ======== ======== ======== ======== ==========
-tt       0.951      130.2    5.65     4.59     2.05     1.36
-ss_cold  0.973      59.9     2.11     4.08     2.07     5.01
-ss_hot   0.948      93.4     4.25     4.28     2.09     1.62
-ff_cold  0.893      144.5    6.02     4.80     2.03     1.52
-ff_hot   0.825      147.1    7.49     4.75     2.05     0.81
-======== ========== ======== ======== ======== ======== ==========
+=========== ====== ========== ======== ======== ======== ======== ==========
+Corner      code   rail (V)   gm (uS)  go (uS)  Cg (fF)  Cd (fF)  a3/a1
+=========== ====== ========== ======== ======== ======== ======== ==========
+tt          2      0.871      152.0    6.90     7.63     3.57     2.54
+ss_cold     0      0.965      105.5    3.88     7.13     3.60     4.97
+ss_hot      0      0.866      107.8    5.14     7.08     3.65     2.89
+ff_cold     6      0.873      230.9    9.95     8.32     3.52     1.81
+ff_hot      7      0.825      258.2    13.56    8.32     3.56     0.83
+ss_cold_bcs 0      0.951      93.2     3.38     7.01     3.60     5.96
+=========== ====== ========== ======== ======== ======== ======== ==========
 
-The third-order coefficient is worst at ss_cold, where code 0 leaves the
-least capacitance and so the lowest G and inversion level, and that is the
-corner where the im3 bench reads its worst figure.
+The third-order coefficient is worst at the slow and cold corners, where
+code 0 leaves the least capacitance and so the lowest G and inversion level,
+and with bcs passives the MIM is 10% low, so the rail is lower still. That
+is where the im3 bench reads its worst figure.
 
 The ladder
 ----------
@@ -95,53 +100,93 @@ G is 80 unit fingers. The gm_b and gm_c pairs are 28 and 26 fingers in a
 full cell and 14 and 13 in a half cell. gm_n is a quarter-width unit, 10 in a
 full cell and 5 in a half cell. Node N3 is scaled by 2, so its termination
 and the N3-to-N2 transconductor are half cells and C3 is G/(2 wc). The output
-buffer is a full cell into 80-finger diode-connected inverters, which with
-the residual output conductance gives a filter gain of -1.0 dB at tt.
+buffer is a full cell into 79-finger diode-connected inverters. The residual
+output conductance grows as the tuned rail falls (3.5% of the termination at
+ss_cold_bcs, 9.6% at ff_hot), so the gain spreads from -0.68 to -1.62 dB
+over the corners, and 79 fingers keep both ends three mismatch sigmas inside
+the window.
+
+The unit is 1.4/2.8 um a finger, 1.75 times the first cut's, and every node
+capacitor grew with it. That scaling leaves the rail that tunes each code
+where it was and lowers the noise by 1/sqrt(1.75). It was chosen so that
+the slow corners meet the noise budget with the code held from 27 C
+(Calibration, below).
 
 Each node is a fixed floating MIM and, on each side, a binary trim bank of
 1, 2 and 4 unit MIMs switched to VSS by NMOS switches from the pins TRIM0 to
-TRIM2. The shares below are of each node's capacitance at tt (G/wc, 2G/wc
-and G/(2 wc) with the first cut's G of 7.43 mS, that is 5.91, 11.82 and
-2.96 pF a side). Every trim unit is 0.16 of its node's capacitance, so one
-code scales all three nodes alike. With every bit off each node is 0.61 of
-it, which is what N3's own device parasitics (0.55 at tt) and wire loads
-leave, so N3 has no fixed MIM.
+TRIM2. The shares below are of each node's capacitance C = G/wc, 2G/wc and
+G/(2 wc) with G = 13.0 mS (10.3, 20.7 and 5.2 pF a side). Every trim unit is
+0.16 of its node's capacitance, so one code scales all three nodes alike.
+With every bit off each node is 0.61 of it, which is what N3's own device
+parasitics leave, so N3 has no fixed MIM.
 
-===== ====================== =========================== ==================
-Node  fixed MIM (floating)   trim unit a side            switch a unit
-===== ====================== =========================== ==================
-N1    22 x 22 um, 0.73 pF    25 x 25 um, 0.94 pF         14 fingers of 5 um
-N2    42.5 x 42.5 um, 2.7 pF 35.5 x 35.5 um, 1.89 pF     28 fingers of 5 um
-N3    none                   17.7 x 17.7 um, 0.47 pF     7 fingers of 5 um
-===== ====================== =========================== ==================
+===== ========================== ========================== ====================
+Node  fixed MIM (floating)       trim unit a side           switch a unit
+===== ========================== ========================== ====================
+N1    29.1 x 29.1 um, 1.27 pF    33.1 x 33.1 um, 1.64 pF    13 fingers of 10 um
+N2    56.2 x 56.2 um, 4.74 pF    47 x 47 um, 3.31 pF        25 fingers of 10 um
+N3    none                       23.4 x 23.4 um, 0.82 pF    6 fingers of 10 um
+===== ========================== ========================== ====================
 
 The switches are sized for R C of about 12 ps, 1.5% of a radian at 200 MHz,
 and when one is off its drain junction leaves about 4% of its unit in
 series.
 
-The tuning search of every testbench takes the largest trim code whose
-cut-off still reaches 200 MHz with the pin at 0.96 V (so the most
-capacitance and the highest G, for noise), or code 0 where none does, and
-then bisects the pin over 0.80 to 1.00 V. The code is thus chosen at the
-corner's own temperature.
+Calibration and the trim hold
+-----------------------------
+
+The host runs the tuning search once at 27 C and holds the code. A scratch
+sweep of every code at 27, -20 and 85 C (schematic, the tuning search per
+code) showed how far the rail moves with the code held: about +45 mV from
+27 to -20 C and about -60 mV from 27 to 85 C, at every process. The code
+must therefore leave the pin between about 0.86 and 0.95 V at 27 C. At tt
+a code step moves the pin by about 28 mV and the power by about 2.9 mW
+(code 2 at 0.869 V draws 11.3 mW, code 3 at 0.897 V 14.2 mW, schematic),
+so tt must stay on code 2.
+
+The search takes the smallest code whose pin is 0.855 V or above, midway
+between the pins of codes 1 and 2 at tt. The first threshold of 0.865 V
+left tt's code 2 only 3.5 mV above it, so a part 2% faster took code 3. At
+ss the rule takes code 0 and at ff code 7 (code 6 at ff_cold, where the
+bench calibrates at -20 C).
+
+The trim hold bench takes the code that the search chooses at 27 C and
+tunes the pin alone at the corner's temperature. From the whole run (rows
+of our own, extracted core):
+
+=========== ====== ========= ========= ========= ==========
+Corner      code   rail (V)  f-3dB     noise     600 MHz
+                             (MHz)     (nV/rtHz) (dB)
+=========== ====== ========= ========= ========= ==========
+tt, -20 C   2      0.909     200.0     6.04      27.6
+tt, 85 C    2      0.820     200.0     7.41      26.6
+ss_cold     0      0.965     200.0     6.96      26.9
+ss_hot      0      0.866     200.0     8.56      25.9
+ff_cold     7      0.891     200.0     4.88      27.8
+ff_hot      7      0.825     200.0     5.99      26.9
+=========== ====== ========= ========= ========= ==========
+
+The tt rows come from a single run of the bench (``signoff sim ...
+trim_hold --corner tt``), which the whole run repeats.
 
 Tuned rail over the corners
 ---------------------------
 
-From the whole ``signoff run`` of signoff/maeladderfilter.toml (schematic),
-the ac bench after the tuning search:
+From the whole ``signoff run`` of signoff/maeladderfilter.toml, extracted
+core, the ac bench after the tuning search at each corner's own temperature:
 
-======== ====== ========= ========= ======== ========== ============ ========
-Corner   code   rail (V)  f-3dB     gain at  600 MHz    G (mS)       f-3dB,
-                          (MHz)     10 MHz   atten.                  pin at
-                                    (dB)     (dB)                    1.00 V
-======== ====== ========= ========= ======== ========== ============ ========
-tt       5      0.951     200.0     -1.00    27.7       10.4         247
-ss_cold  0      0.973     200.0     -0.69    27.5       4.8          251
-ss_hot   2      0.948     200.0     -1.31    27.0       7.5          254
-ff_cold  7      0.893     200.0     -0.70    28.4       11.6         315
-ff_hot   7      0.825     200.0     -1.42    27.5       11.8         343
-======== ====== ========= ========= ======== ========== ============ ========
+=========== ====== ========= ========= ======== ========== ============
+Corner      code   rail (V)  f-3dB     gain at  600 MHz    f-3dB,
+                             (MHz)     10 MHz   atten.     pin at
+                                       (dB)     (dB)       1.00 V
+=========== ====== ========= ========= ======== ========== ============
+tt          2      0.871     200.0     -1.19    27.1       372
+ss_cold     0      0.965     200.0     -0.70    26.9       259
+ss_hot      0      0.866     200.0     -1.46    25.9       390
+ff_cold     6      0.873     200.0     -0.92    27.8       347
+ff_hot      7      0.825     200.0     -1.62    26.9       344
+ss_cold_bcs 0      0.951     200.0     -0.68    28.1       292
+=========== ====== ========= ========= ======== ========== ============
 
 Before the trim was added, the same bench tuned at tt (0.887 V), ss_hot
 (0.962 V) and ff_cold (0.804 V), while at ss_cold the pin stopped at 1.00 V
@@ -149,10 +194,47 @@ with 153.5 MHz and at ff_hot it stopped at 0.80 V with 308 MHz (runs of
 ``signoff sim ... ac`` at each corner, schematic, first cut).
 
 The device parasitics of each node, against the node's capacitance at the
-tuned G, are 23, 8 and 41% at tt, and 45, 15 and 82% at ss_cold, where code
-0 leaves only parasitics at N3. The residual conductance of N1 and N3 is
-2.6 to 7.3% of their terminations over the corners, and that of N2 1.3 to
-3.7% of G, all positive.
+tuned G, are 30, 10 and 54% at tt, and 41, 14 and 74% at ss_cold, where
+code 0 leaves only parasitics at N3 (ac bench, extracted core). The residual
+conductance of N1 and N3 is 3.5 to 9.6% of their terminations over the
+corners, and that of N2 1.8 to 4.8% of G, all positive.
+
+Headroom against the budgets
+----------------------------
+
+The architecture's budget table gives targets for every corner and crossing.
+The worst figures of the whole run (extracted core) and of ``make crossings``
+stand against them here.
+
+=============================== =============== ============================= ============
+Quantity                        Target          Worst                         Limit
+=============================== =============== ============================= ============
+Noise at 50 MHz, code held      9.0 nV/rtHz     8.56 at ss_hot; 9.00 at ss,   10 nV/rtHz
+                                                85 C, bcs (crossing)
+IM3, 60 and 64 MHz              -40 dBc         -38.7 at ss_cold_bcs,         -36 dBc
+                                                -40.2 at ss_cold
+Power at tt                     13 mW           11.9 (12.1 under mismatch)    14 mW
+In-band gain                    -1.6 to -0.4 dB -1.62 at ff_hot               -2.0 to 0.0
+Attenuation at 600 MHz          26 dB           25.9 at ss_hot                24 dB
+Tuned rail                      0.82 to 0.98 V  0.825 at ff_hot, 0.965 at     0.80 to 1.00
+                                                ss_cold; 0.820 at tt, 85 C,
+                                                code held
+Rail error over the pin range   4 mV            3.05 at ff_hot; 4.60 at       5 mV
+                                                ff_hot and 1.14 V
+Regulator phase margin          55 deg          60.2 at ss_cold_bcs           45 deg
+Output offset                   5 mV sigma      3.13                          10 mV
+=============================== =============== ============================= ============
+
+Two budgets are missed. IM3 at the slow and cold corners stays above
+-40 dBc because the ladder itself is no more linear there. With the rail
+held by an ideal source after tuning, IM3 reads -40.6 dBc at ss_cold and
+-39.0 dBc at ss_cold_bcs (scratch runs, schematic), so no regulator can
+close the gap. Making the input cell's gm_a linear in a scratch run made it
+worse (-33.4 dBc at ss_cold), since the input cell's distortion cancels
+against the termination at N1, as in the buffer. The rest is the gyrators'
+own distortion at the lowest inversion level. The 600 MHz attenuation at
+ss_hot is 25.9 dB, 0.1 dB short, because code 0 leaves N3 mostly parasitic
+and skews the node ratio.
 
 Tuning under mismatch
 ---------------------
@@ -165,31 +247,32 @@ samples at tt. Its rows (mismatch_rail, mismatch_cutoff and mismatch_gain)
 carry the specification's limits and must hold in every sample. The offset
 row is unchanged.
 
-The figures below come from ``signoff sim signoff/maeladderfilter.toml
-ac_mismatch --corner tt --samples 30`` on the schematic, with the unit of
-1.4/2.8 um and buffer loads of 78 fingers.
+The bench also prints the supply power at the tuned point, held to 14 mW in
+every sample by a row of our own (mismatch_power), since a code step at tt
+costs about 2.9 mW. The figures below come from the whole run (extracted
+core).
 
-============================== ============ ======== ======== ======== =
+============================== ============ ======== ======== ======== ========
 Figure                         Limit        min      max      mean     sigma
 ============================== ============ ======== ======== ======== ========
-Tuned rail (V)                 0.80 to 1.00 0.868    0.895    0.871    0.0064
--3 dB frequency (MHz)          194 to 206   199.96   200.04   200.00   0.021
-Gain at 10 MHz (dB)            -2.0 to 0.0  -1.41    -0.77    -1.10    0.147
-Rail error, tuned point (mV)   no row       0.04     3.92     1.54     1.26
+Tuned rail (V)                 0.80 to 1.00 0.869    0.873    0.871    0.0011
+-3 dB frequency (MHz)          194 to 206   199.95   200.05   199.99   0.030
+Gain at 10 MHz (dB)            -2.0 to 0.0  -1.49    -0.84    -1.20    0.169
+Power (mW)                     at most 14   11.67    12.10    11.93    0.100
 ============================== ============ ======== ======== ======== ========
 
-The search picked code 2 in 28 samples and code 3 in two (samples 28 and 29,
-at 0.894 and 0.895 V), so most of the rail's spread is that one code step.
-The trim rule keeps the pin at 0.865 V or above, which leaves the low end of
-the window far away. The gain is the figure to watch. At tt its mean sits
-0.90 dB above the lower limit, 6 sigma. ff_hot is at -1.52 dB without
-mismatch, so the same bench was run there too (``signoff sim signoff/maeladderfilter.toml
-ac_mismatch --corner ff_hot --samples 30``, schematic, outside the rows'
-corners). It read -1.75 to -1.40 dB, a mean of -1.53 dB and a sigma of
-0.09 dB, so the worst sample keeps 0.25 dB and the mean 5 sigma. Every
-sample took code 7, with the rail at 0.824 to 0.828 V and the cut-off at
-199.97 to 200.03 MHz. With the earlier buffer loads of 80 fingers the same
-run had read -1.96 dB in its worst sample.
+Every sample took code 2. With the first threshold of 0.865 V two samples of
+the same run took code 3, at 0.894 and 0.895 V and about 14 mW, which moved
+the threshold to 0.855 V (Calibration and the trim hold). The gain is the
+figure to watch. At tt its mean sits 0.80 dB above the lower limit, near 5
+sigma. ff_hot is at -1.62 dB without mismatch, so the same bench was run
+there too, with 78-finger buffer loads (``signoff sim
+signoff/maeladderfilter.toml ac_mismatch --corner ff_hot --samples 30``,
+schematic, outside the rows' corners). It read -1.75 to -1.40 dB with a
+sigma of 0.09 dB, and with the earlier loads of 80 fingers its worst sample
+had read -1.96 dB. A scratch run of 30 samples at ss_cold read a sigma of
+0.20 dB about a mean of -0.57 dB with 78-finger loads, so the loads are now
+79 fingers, which keeps both ends about three sigma inside the window.
 
 The rail error is printed without a row. It is the regulator's offset, and
 the pin absorbs it at calibration.
@@ -222,18 +305,18 @@ form a chain, so with the node capacitances to ground the common-mode poles
 are real. A loop gain below 1 at low frequency is then the condition for
 stability, and we hold it to 0.5 (cm_stability) at every corner.
 
-======== ====== ======== ===========
-Corner   code   rail (V) loop gain
-======== ====== ======== ===========
-tt       2      0.870    0.342
-ss_cold  0      0.962    0.363
-ss_hot   1      0.903    0.340
-ff_cold  6      0.873    0.343
-ff_hot   7      0.826    0.327
-======== ====== ======== ===========
+=========== ====== ======== ===========
+Corner      code   rail (V) loop gain
+=========== ====== ======== ===========
+tt          2      0.871    0.342
+ss_cold     0      0.965    0.362
+ss_hot      0      0.866    0.341
+ff_cold     6      0.873    0.343
+ff_hot      7      0.825    0.327
+ss_cold_bcs 0      0.951    0.364
+=========== ====== ======== ===========
 
-These come from ``signoff sim signoff/maeladderfilter.toml ac regulator_dc
-cm_loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` (schematic). Two scratch
+These come from the whole run (extracted core). Two scratch
 copies of the bench at tt looked further. With the N2-N3 loop opened as well,
 the N1-N2 loop alone read 0.254, which is the 0.2 to 0.3 of the hand
 estimate. A sweep of the bench itself kept the magnitude between 0.342 and
@@ -251,80 +334,59 @@ bench of each block at the other combinations that the specification's
 ranges allow. signoff/crossings.py writes a scratch configuration,
 build/crossings.toml, that includes signoff/maeladderfilter.toml and adds
 the crossings as corners, and signoff sim runs ac, im3, noise,
-regulator_dc, loop, function and cm_loop on it, two at a time.
+regulator_dc, loop, function, cm_loop and trim_hold on it, two at a time.
+Slow and cold with bcs passives is a corner of the main configuration since
+its IM3 came within 0.15 dB of the limit on the first regulator, so every
+row holds there in CI.
 
-============= ======= ======= ======== ======== ==================
-Crossing      process VDD (V) temp (C) passives note
-============= ======= ======= ======== ======== ==================
-ss_cold       ss      1.14    -20      wcs      the corner itself
+============= ======= ======= ======== ========
+Crossing      process VDD (V) temp (C) passives
+============= ======= ======= ======== ========
+ss_cold       ss      1.14    -20      wcs
 ss_cold_bcs   ss      1.14    -20      bcs
 ff_hot_low    ff      1.14    85       bcs
 ff_hot_wcs    ff      1.32    85       wcs
-============= ======= ======= ======== ======== ==================
+ss_hot_bcs    ss      1.14    85       bcs
+ff_cold_wcs   ff      1.32    -20      wcs
+============= ======= ======= ======== ========
 
-``make crossings`` on the present regulator, with the buffer loads of 78
-fingers (schematic), gave:
+``make crossings`` on the final design (extracted core, other blocks
+schematic) gave:
 
-===================================== ============== ======= =========== ========== ==========
-Row (bench)                           Limit          ss_cold ss_cold_bcs ff_hot_low ff_hot_wcs
-===================================== ============== ======= =========== ========== ==========
-Trim code (ac)                        none           0       0           7          7
-rail_window (ac), V                   0.80 to 1.00   0.962   0.948       0.826      0.875
-cutoff (ac), MHz                      194 to 206     200.05  200.03      200.03     200.00
-inband_gain (ac), dB                  -2.0 to 0.0    -0.59   -0.57       -1.51      -1.47
-stopband (ac), dB                     at least 24    26.9    28.1        26.9       26.6
-im3 (im3), dBc                        at most -36    -37.6   -36.2       -48.7      -49.0
-noise (noise), nV/rtHz                at most 10     7.01    7.37        5.97       5.57
-function (function), dB               -2.0 to 0.0    -0.38   -0.32       -1.50      -1.48
-rejection (function), dB              at least 24    26.7    27.8        27.2       26.9
-startup (function), ns                at most 1000   133     104         118        137
-power (function), mW                  at most 14, tt 5.34    4.50        27.4       41.7
-regulator_stability (loop), deg       at least 45    84.9    83.6        87.1       87.8
-rail_error (ac), mV                   at most 5      1.51    1.93        11.7       7.70
-regulator_error (regulator_dc), mV    at most 5      5.23    5.22        11.6       7.70
-regulator_headroom (regulator_dc), mV at least 0     91.9    91.9        5.0        171
-least residual conductance (ac), %    at least 0     1.82    1.75        4.80       4.66
-cm_stability (cm_loop)                at most 0.5    0.363   0.364       0.327      0.329
-===================================== ============== ======= =========== ========== ==========
+====================================== ============== =========== =========== =========== =========== =========== ===========
+Row (bench)                            Limit          ss_cold     ss_cold_bcs ff_hot_low  ff_hot_wcs  ss_hot_bcs  ff_cold_wcs
+====================================== ============== =========== =========== =========== =========== =========== ===========
+rail_window (ac), V                    0.80 to 1.00   0.965       0.951       0.826       0.874       0.880       0.864
+cutoff (ac), MHz                       194 to 206     199.98      199.99      200.01      199.98      199.98      199.98
+inband_gain (ac), dB                   -2.0 to 0.0    -0.70       -0.68       -1.62       -1.58       -1.45       -0.92
+stopband (ac), dB                      at least 24    26.9        28.1        26.9        26.6        27.1        27.4
+im3 (im3), dBc                         at most -36    -40.2       -38.7       -49.8       -49.9       -48.4       -48.8
+noise (noise), nV/rtHz                 at most 10     6.96        7.31        5.98        5.58        8.24        5.17
+function (function), dB                -2.0 to 0.0    -0.49       -0.44       -1.61       -1.58       -1.32       -0.84
+rejection (function), dB               at least 24    26.7        27.8        27.2        26.9        27.2        27.5
+startup (function), ns                 at most 1000   189         196         207         189         196         136
+regulator_stability (loop), deg        at least 45    63.8        60.2        65.5        67.7        62.2        66.5
+rail_error (ac), mV                    at most 5      1.66        1.66        4.61        3.05        2.79        2.25
+regulator_error (regulator_dc), mV     at most 5      2.59        2.55        4.60        3.05        2.79        2.25
+regulator_headroom (regulator_dc), mV  at least 0     61          61          101         104         48          118
+residual_n2 (ac), %                    at least 0     1.82        1.75        4.80        4.66        4.28        2.46
+cm_stability (cm_loop)                 at most 0.5    0.362       0.364       0.327       0.328       0.340       0.343
+trim_hold_rail, V                      0.80 to 1.00   0.965       0.951       0.826       0.819       0.846       0.886
+trim_hold_noise, nV/rtHz               at most 10     6.96        7.31        5.98        6.05        9.00        4.93
+trim_hold_stopband, dB                 at least 24    26.9        28.1        26.9        26.5        27.1        27.4
+====================================== ============== =========== =========== =========== =========== =========== ===========
 
-These crossings miss a row:
+Every row holds at every crossing. signoff sim also judges the power row,
+which holds at tt only, at the crossings, where it reads up to 42 mW at
+ff_hot_wcs. That is no miss, but it shows where the current goes with
+code 7 at the fast corners. The rows at 1.14 V of the fast corners
+(rail_error_low_supply, regulator_error_low_supply) read 4.61 and 4.60 mV
+at ff_hot_low and ff_hot_wcs, the tightest regulator figures anywhere, and
+3.36 mV at ff_cold_wcs.
 
-- ff_hot_low misses rail_error (11.7 mV) and regulator_error (11.6 mV). Both
-  are worst with the pin at 1.00 V, far above the tuned 0.826 V, where the
-  filter draws its largest current and only 0.14 V is left across the pass
-  device. The OTA pulls the pass gate down to 0.57 V, its reference-side
-  input device is left with 5 mV of saturation margin, and the error grows
-  from 1.3 mV with the pin at 0.80 V to 11.6 mV at 1.00 V. Near the tuned
-  point it is about 2.3 mV (a scratch copy of that regulator_dc run with
-  the gate voltage printed).
-- ff_hot_wcs misses the same two rows (7.70 mV each), exactly as ff_hot at
-  1.32 V does with bcs passives, so the passives play no part there. The
-  first cut read 3.68 mV at ff_hot, and the wider unit has doubled it.
-- ss_cold and ss_cold_bcs miss regulator_error by 0.2 mV, which is the known
-  low OTA gain and stands in signoff/pending already.
-
-The power row holds at tt only, so its figures at the fast crossings are no
-miss. They show where the current goes, though, since ff_hot_wcs needs
-code 7 and a 0.875 V rail for 24.8 mS of G.
-
-IM3 at ss_cold_bcs meets its limit by only 0.15 dB, and it is the figure of
-the crossings most at risk once the core is extracted. The bcs MIM leaves
-code 0 with 10% less capacitance, so the search settles at a lower G and
-rail (7.3 mS at 0.948 V against 8.3 mS at 0.962 V for ss_cold), where the
-inverters are deeper in weak inversion. The buffer loads of 78 fingers cost
-about 0.5 dB here, since the same run with 80 fingers read -36.6 dBc at
-ss_cold_bcs and -38.1 dBc at ss_cold, against -36.2 and -37.6 dBc now.
-
-The fast corners at low supply are now rows of our own, run at ff_cold and
-ff_hot with ``at = {vdd = 1.14}``: rail_error_fast_low_supply,
-regulator_error_fast_low_supply and regulator_headroom_fast_low_supply. On
-the present regulator ff_cold at 1.14 V reads 5.94 and 5.92 mV of error and
-112 mV of headroom (``signoff sim signoff/maeladderfilter.toml ac
-regulator_dc --corner ff_cold,ff_hot``, schematic), so the two error rows
-stand in signoff/pending until the new regulator meets them. Since
-``--corner`` puts the crossings in place of each row's corners, ``make
-crossings`` also runs these rows at every crossing, and ff_hot_wcs at 1.14 V
-reads 11.7 and 11.6 mV, as ff_hot_low does.
+The trim hold at ss_hot_bcs reads 9.00 nV/rtHz, on the architecture's noise
+budget of 9.0 nV/rtHz and within the limit of 10. With bcs passives code 0
+has 10% less capacitance, so the tuned G and the noise follow.
 
 The rail regulator
 ------------------
@@ -463,7 +525,7 @@ gave 50.3 kohm at tt but raised the rail impedance at 4 MHz from 2.18 to
 2.40 ohm at ss_cold and the start-up there from 188 to 248 ns, so it was not
 kept. The function bench reads 11.76 mW at tt, against 11.30 mW with the
 first regulator (schematic).
-=======
+
 Layout of the core
 ------------------
 
@@ -512,32 +574,30 @@ halves of a pair alike. In a full cell gm_b is four devices of 14 fingers
 and gm_n four devices of 5 quarter-width fingers, and in a half cell gm_b is
 four devices of 7 and gm_n 3, 2, 2 and 3 fingers.
 
-The 0.2 um NMOS finger of gm_n is narrower than a contact with its diffusion
-enclosure (0.30 um), so the generator draws it as a dogbone on a 0.64 um
-contact pitch instead of 0.58 um. The device is whole, with a contact on
-every source and drain, and LVS extracts it at w = 0.2 um. Its 0.4 um PMOS
-partner is drawn on the same pitch by widening the generator's gate to
-contact spacing.
+A quarter-width NMOS finger under 0.30 um is narrower than a contact with
+its diffusion enclosure, and the generator draws it as a dogbone on a wider
+contact pitch. The script then draws its PMOS partner on the same pitch by
+widening the generator's gate to contact spacing, and stops if a slot's two
+pitches differ. The first cut's 0.2 um finger needed this. The present
+0.35 um finger does not.
 
 Area and wiring
 ~~~~~~~~~~~~~~~
 
-Figures from ``signoff run signoff/ladder_core.toml --only drc,lvs`` and
-``--only pex`` and from the netlist of ``signoff extract``, all on the
-drawn layout.
+Figures from the whole ``signoff run`` of signoff/ladder_core.toml in
+``.ci/run`` (DRC, LVS and extraction of the drawn layout), and from the
+netlist that ``signoff extract`` writes there.
 
 =================================== ==========================================
 Item                                Value
 =================================== ==========================================
-Core (bounding box)                 268.6 x 452.8 um, 121,620 um2 (0.122 mm2)
-Transconductor rows and replica     179 x 93 um, 0.017 mm2
-MIM area (all units and fixed MIMs) 33,070 um2 (0.033 mm2), 27% of the core
-Wiring capacitance (wiring_fF)      3561 fF, over every pair of nets
+Core (bounding box)                 337.1 x 564.7 um, 190,360 um2 (0.19 mm2)
+MIM area (all units and fixed MIMs) 57,940 um2 (0.058 mm2), 30% of the core
+Wiring capacitance (wiring_fF)      5077 fF, over every pair of nets
 =================================== ==========================================
 
-The arrays set the width and most of the height. The N2 array alone is
-234 um wide, so most of the space beside the narrower arrays of N3 and N1 is
-empty.
+The arrays set the width and most of the height. The N2 array is the widest,
+so much of the space beside the narrower arrays of N3 and N1 is empty.
 
 Wiring capacitance of each node, one side, from the extracted netlist. The
 schematic carried 40, 30 and 30 fF to VSS at N1, N2 and N3 as estimated wire
@@ -549,65 +609,53 @@ source columns over the whole finger, so most of it is to the supplies.
 Node  side    to VSS    to VRAIL  P to N       all nets     share of C
               (fF)      (fF)      (fF)         (fF)
 ===== ======= ========= ========= ============ ============ ===========
-N1    P       167.5     141.5     82.1         460.7        6.5%
-N1    N       179.1     139.1     82.1         484.5
-N2    P       148.9     84.4      52.4         373.4        2.6%
-N2    N       167.7     82.1      52.4         416.1
-N3    P       96.4      71.0      50.0         263.4        7.3%
-N3    N       100.5     71.0      50.0         259.8
+N1    P       215.4     218.2     89.2         608.4        6.5%
+N1    N       232.4     215.8     89.2         639.7
+N2    P       190.1     125.5     56.3         481.2        2.3%
+N2    N       221.8     123.3     56.3         539.4
+N3    P       123.8     109.5     53.3         342.1        7.1%
+N3    N       128.2     109.5     53.3         338.7
 ===== ======= ========= ========= ============ ============ ===========
 
-The share is the mean of both sides' wiring plus the P to N part once more
-(it counts twice for a differential signal), against the node's capacitance
-at the tuned G of the ac run below (10.79 mS, so 8.58, 17.17 and 4.29 pF a
-side at N1, N2 and N3). N3 takes the largest share because it has the least
-capacitance, and N1 follows because four rows reach it.
+The share is the mean of both sides' wiring to the supplies plus the P to N
+part twice (it counts twice for a differential signal), against the node's
+capacitance at tt with code 2 (9.6, 19.3 and 4.8 pF a side at N1, N2 and
+N3). N3 takes the largest share because it has the least capacitance, and
+N1 follows because four rows reach it.
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every testbench of signoff/maeladderfilter.toml now simulates the extracted
-core (the other blocks stay schematic). The ac bench on the extracted core,
-from ``signoff sim signoff/maeladderfilter.toml ac --corner CORNER`` at each
-corner, against the schematic figures of the whole run in the table above:
+Every testbench of signoff/maeladderfilter.toml simulates the extracted core,
+and the other blocks stay schematic. Magic's netlist has each finger as a
+device of its own (4,088 MOS fingers), which ran the ac bench 20 to 160 times
+slower than the schematic. ``make extracted`` therefore joins the fingers
+that share all four nets, model and size into multi-finger devices
+(layout/merge_fingers.py, 76 devices) and keeps every wiring capacitor, and
+the benches simulate that netlist. The ac bench takes 12 s at tt on it.
 
-======== ====== ================= ======= ======== ======== ================= ==========
-Corner   code   tuned rail (V)    f-3dB   gain at  600 MHz  f-3dB, pin at     run time
-                schematic,        (MHz)   10 MHz   atten.   1.00 V (MHz)
-                extracted                 (dB)     (dB)     schematic,
-                                                            extracted
-======== ====== ================= ======= ======== ======== ================= ==========
-tt       5      0.951, 0.959      200.0   -1.00    28.0     247, 239          6 min
-ss_cold  0      0.973, 0.986      200.0   -0.70    28.4     251, 226          27 min
-ss_hot   2      0.948, 0.961      200.0   -1.30    27.4     254, 239          5 min
-ff_cold  7      0.893, 0.898      200.0   -0.70    28.5     315, 307          3.5 min
-ff_hot   7      0.825, 0.832      200.0   -1.41    27.6     343, 335          3 min
-======== ====== ================= ======= ======== ======== ================= ==========
-
-Every corner keeps its trim code and every row of the ac bench holds. The
-wiring costs 5 to 13 mV of tuned rail, most at the slow corners, so ss_cold
-now tunes 14 mV below the top of the rail window. The gain and the
-attenuation move by 0.9 dB at most. The run times compare with 10 s at tt
-on the schematic (``signoff sim ... ac --corner tt --schematic``, which now
-reads a 0.950 V rail without the estimated wire loads), because the
-extracted netlist has every finger as its own device (4,158 MOS against 132
-in the schematic). The other benches were not run on the extracted core.
+Against the schematic with its estimated wire loads, the extracted core
+raises the tuned rail by 1.4 mV at tt (0.8695 to 0.8709 V) and by about
+2.5 mV at ss_cold, and every corner keeps its trim code (``signoff sim ...
+ac``, one corner a run). The figures of the whole run on the extracted core
+are in Tuned rail over the corners, above.
 
 The core alone is held by its own row in signoff/ladder_core.toml: the
 core_ac bench drives it from a 100 ohm differential source at a fixed 0.95 V
 rail and trim code 5, loads it with the output buffer and 0.5 pF a side, and
-reads the cut-off at N3. From ``signoff run signoff/ladder_core.toml``
-(extracted):
+reads the cut-off at N3. It simulates Magic's own netlist, fingers and all.
+From the whole run of signoff/ladder_core.toml:
 
 ======== =========== ============== ==================
 Corner   f-3dB (MHz) gain at 10 MHz attenuation at
                      (dB)           600 MHz (dB)
 ======== =========== ============== ==================
-tt       193.3       -0.50          28.3
-ss_cold  68.8        -0.30          55.1
-ff_hot   357.4       -0.77          12.7
+tt       199.2       -0.70          27.2
+ss_cold  75.3        -0.39          52.5
+ff_hot   359.7       -0.96          12.3
 ======== =========== ============== ==================
 
 The row bounds the cut-off to 45 to 540 MHz. That band holds every corner
-with at least a third of margin but only catches a core that no longer filters, since
-at a fixed rail the cut-off follows the unit's gm. LVS checks the wiring.
+with at least a third of margin but only catches a core that no longer
+filters, since at a fixed rail the cut-off follows the unit's gm. LVS checks
+the wiring.
