@@ -10,7 +10,7 @@ CROSSING_BENCHES := ac im3 noise regulator_dc loop function cm_loop trim_hold
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all typical test layout extracted check corners crossings sizing clean
+.PHONY: all typical test layout extracted check corners crossings sizing datasheet body-bias clean
 
 all: typical
 
@@ -76,6 +76,48 @@ crossings:
 # the unit inverter bench at every corner, for the sizing and the model
 sizing:
 	signoff sim $(CONFIG) inverter --corner tt,$(subst $(space),$(comma),$(CORNERS))
+
+# The datasheet's plots and figures. Every run that they come from is made
+# here, and the target fails when a run gives no figure or a file is missing.
+DATASHEET := build/datasheet
+DATASHEET_CONFIG := $(DATASHEET)/datasheet.toml
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_bcs
+KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+
+# name, process and temperature of each body bias run
+BODY_CORNERS := tt:tt:27 ss_cold:ss:-20 ss_hot:ss:85 ff_cold:ff:-20 ff_hot:ff:85
+
+datasheet: layout extracted
+	@mkdir -p $(DATASHEET)
+	$(PYTHON) ladder/datasheet.py configuration $(DATASHEET_CONFIG)
+	signoff sim $(DATASHEET_CONFIG) ac --corner $(DATASHEET_CORNERS) -j 2 --out $(DATASHEET)/corners \
+	  | tee $(DATASHEET)/corners.log; [ $${PIPESTATUS[0]} -eq 0 ]
+	signoff sim $(DATASHEET_CONFIG) im3 noise_sweep tuning --corner tt -j 2 --out $(DATASHEET)/typical \
+	  | tee $(DATASHEET)/typical.log; [ $${PIPESTATUS[0]} -eq 0 ]
+	@! grep -q "not measured" $(DATASHEET)/corners.log $(DATASHEET)/typical.log
+	$(MAKE) body-bias
+	@[ -n "$(PYTHON_EXE)" ] || { echo "PYTHON_EXE, the Python with the klayout module, is not set"; exit 1; }
+	$(PYTHON_EXE) ladder/layout_image.py build/layout/ladder_core.gds $(DATASHEET)/layout.png
+	$(PYTHON) ladder/datasheet.py plots $(DATASHEET) --layout $(DATASHEET)/layout.png --out doc
+
+# The body bias bench is no sign-off row and runs a fixed 0.9 V rail, so it
+# goes straight to ngspice with the kit's MOS corner models.
+body-bias:
+	@for entry in $(BODY_CORNERS); do \
+	  IFS=: read corner process temperature <<< "$$entry"; \
+	  folder=$(DATASHEET)/body_bias/$$corner; \
+	  mkdir -p $$folder; \
+	  { echo "set num_threads=1"; \
+	    echo "set ng_nomodcheck"; \
+	    for library in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(KIT_NGSPICE)/osdi/$$library.osdi"; done; } > $$folder/.spiceinit; \
+	  { head -n 1 benches/body_bias.sp; \
+	    echo ".lib $(KIT_NGSPICE)/models/cornerMOSlv.lib mos_$$process"; \
+	    echo ".temp $$temperature"; \
+	    tail -n +2 benches/body_bias.sp; } > $$folder/run.sp; \
+	  (cd $$folder && ngspice -b run.sp > run.log 2>&1) || { tail -n 20 $$folder/run.log; exit 1; }; \
+	  grep -q "^unit_gm_ratio_rail" $$folder/run.log || { tail -n 20 $$folder/run.log; exit 1; }; \
+	  echo "body bias $$corner: $$(grep -E '^(nmos|pmos|unit)_' $$folder/run.log | tr -s ' ' | paste -sd ' ')"; \
+	done
 
 clean:
 	rm -rf build
