@@ -1,4 +1,4 @@
-maeladderfilter forward body bias against the tuned rail
+maeladderfilter forward body bias of the unit against its rail
 * NMOS unit, gate and drain at half a 0.9 V rail
 vng ngate 0 0.45
 vnd ndrain 0 0.45
@@ -13,7 +13,8 @@ epb pbody 0 psource nbody 1
 xmp pdrain pgate psource pbody sg13_lv_pmos w=2.8u l=0.2u ng=1
 
 * Unit inverter on its own rail with both bodies forward biased by v(nbody).
-* A diode replica with the same bias holds input and output at the trip point.
+* A diode replica with the same bias holds input and output at the trip point,
+* xun gives gm and xdn the drain capacitance.
 vunit urail 0 0.9
 eib ibody 0 nbody 0 1
 eub ubody 0 urail nbody 1

@@ -78,6 +78,11 @@ pending list.
     make layout   # the ladder core's GDS, from layout/ladder_core.tcl
     make check    # pytest and the layout, then signoff run on every configuration in signoff/
 
+`make datasheet` makes the runs behind doc/datasheet.rst and redraws its
+plots (doc/datasheet_*.png) with ladder/datasheet.py. It needs matplotlib and,
+for the picture of the core, `$PYTHON_EXE` with the klayout module.
+`make body-bias` alone runs the forward body bias bench at five corners.
+
 `make sizing` runs the unit inverter bench at every corner and `make corners`
 runs the ac bench at the four corners other than tt. `make crossings` runs
 the shortest bench of each block, two at a time, at the crossings of the
@@ -97,4 +102,4 @@ the checks need and calls `make check`.
 | layout/ | the Magic script that draws the ladder core from the kit's device generators |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, with their own inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | sizing, design review and design failures |
+| doc/ | sizing, design review, design failures, and the datasheet with its plots |
