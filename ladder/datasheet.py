@@ -231,6 +231,11 @@ def forward_limit(table, device):
     return int(np.argmin(below)) - 1
 
 
+def common_limit(table):
+    """Index of the last bias at which neither device's junction conducts."""
+    return min(forward_limit(table, "nmos"), forward_limit(table, "pmos"))
+
+
 def body_bias_tables(root):
     tables = {}
     for corner in BODY_CORNERS:
@@ -247,7 +252,7 @@ def plot_body_bias(tables, out):
         colour = COLOURS[corner]
         reference = np.interp(0.90, rail["rail_V"], rail["unit_gm_uS"])
         rail_axes.plot(rail["rail_V"], rail["unit_gm_uS"] / reference, color=colour, marker=".", label=corner)
-        limit = min(forward_limit(body, "nmos"), forward_limit(body, "pmos"))
+        limit = common_limit(body)
         body_axes.plot(body["bias_V"], body["unit_gm_uS"] / body["unit_gm_uS"][0], color=colour,
                        linewidth=0.8, linestyle=":")
         body_axes.plot(body["bias_V"][:limit + 1], body["unit_gm_uS"][:limit + 1] / body["unit_gm_uS"][0],
@@ -296,7 +301,7 @@ def print_body_bias(tables):
           "gm_ratio_body  gm_ratio_body_0.4V  nmos_dvth_0.4V  pmos_dvth_0.4V  gm_ratio_rail  "
           "cd_ratio_body  ft_ratio_body")
     for corner, (body, rail) in tables.items():
-        limit = min(forward_limit(body, "nmos"), forward_limit(body, "pmos"))
+        limit = common_limit(body)
         half = int(np.argmin(np.abs(body["bias_V"] - 0.4)))
         rail_ratio = rail["unit_gm_uS"][-1] / rail["unit_gm_uS"][0]
         speed = body["unit_gm_uS"] / (body["unit_cg_fF"] + body["unit_cd_fF"])
