@@ -73,7 +73,7 @@ bisects VTUNE within 0.80 to 1.00 V until the -3 dB frequency, taken 3 dB
 below the gain at 10 MHz, is 200 MHz. After calibration the code stays
 fixed and the pin alone follows temperature and supply.
 
-For example, at tt the tuning run below gives about 219 MHz for code 1 and
+For example, at tt the plot run below gives about 219 MHz for code 1 and
 182 MHz for code 2 with the pin at 0.855 V (interpolated between its points
 at 0.84 and 0.86 V), so the host takes code 2 and the bisection ends at
 0.871 V (corner run). The smallest code keeps the node capacitance, and with
@@ -115,8 +115,8 @@ offset run  ``signoff sim signoff/maeladderfilter.toml offset --corner tt      e
 hold run    ``signoff sim signoff/maeladderfilter.toml trim_hold --corner      extracted core, other blocks
             tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_bcs``                     schematic
 core run    ``signoff run signoff/ladder_core.toml``                           drawn layout
-tuning run  ``make datasheet`` (benches/tuning.sp at tt)                       extracted core, other blocks
-                                                                               schematic
+plot run    ``make datasheet``: ac at the six corners, and im3, noise_sweep     extracted core, other blocks
+            and tuning at tt                                                   schematic
 body run    ``make body-bias`` (benches/body_bias.sp at five corners)          single devices, schematic
 =========== ================================================================== ==============================
 
@@ -163,8 +163,7 @@ Where the worst case sits:
   code 0 leaves the lowest G and the inverters sit deepest in weak
   inversion. The stretch limit of -45 dBc is met at tt, ss_hot and the fast
   corners only. At tt the lower product (56 MHz) reads -48.3 dBc and the
-  upper one (68 MHz) -51.2 dBc (``make datasheet``, from the im3 bench's
-  record).
+  upper one (68 MHz) -51.2 dBc (plot run, from the im3 bench's record).
 - Noise is highest at ss_hot. A code held from 27 C reads up to 9.00
   nV/rtHz with bcs passives at 85 C (hold run).
 - The power limit holds at tt only. The fast corners take code 6 or 7 and
@@ -181,7 +180,8 @@ Tuning by the rail rather than the body
 ---------------------------------------
 
 The published filter tuned its cut-off by forward body bias in FD-SOI, where
-the buried oxide insulates the back gate and the bias can swing by volts.
+the buried oxide insulates the back gate from the source and drain, so a
+wide forward bias draws no junction current.
 SG13G2 is bulk CMOS, so the body of each device meets its source and drain
 in a pn junction, and forward bias is limited by those junctions. We
 therefore tune through the inverters' rail. The body run puts numbers on
@@ -231,7 +231,8 @@ models. We still tune through the rail, for these reasons:
 - The forward limit falls with temperature, from 0.80 V at -20 C to 0.60 V
   at 85 C at ss, because the junction current at a given bias grows by
   about 7,800 times between the two (12.5 pA against 97 nA per NMOS unit at
-  0.6 V). The range shrinks at 85 C, where the slow corner needs it most.
+  0.6 V). At ss and 85 C the body then gives 2.66 times against the rail
+  window's 3.17 times.
 - A forward-biased junction adds capacitance. At the limit the unit's drain
   capacitance is 15 to 20% higher, so gm/(2 pi C) rises less than gm (2.84
   against 3.28 times at tt). Node N3 is already 34 to 82% device parasitics
@@ -243,8 +244,8 @@ models. We still tune through the rail, for these reasons:
   forward-biased source junction and latch-up are not in these figures, so
   the limit above is an optimistic one.
 
-The rail reaches the same range with 0.2 V of control, with no junction
-near conduction, on a regulator that the filter needs in any case.
+The rail gives a similar range with 0.2 V of control, with no junction near
+conduction, on a regulator that the filter needs in any case.
 
 .. figure:: datasheet_body_bias.png
 
@@ -263,29 +264,29 @@ missing.
 .. figure:: datasheet_response.png
 
    Response from the differential source EMF after the tuning search at
-   every corner, from the ac bench's ac.txt (``make datasheet``, extracted
-   core, other blocks schematic). The model's curves will be drawn on the
+   every corner, from the ac bench's ac.txt (plot run, extracted core, other
+   blocks schematic). The model's curves will be drawn on the
    same axes, dashed, through model_response in ladder/datasheet.py once the
    model is part of the project.
 
 .. figure:: datasheet_tuning.png
 
-   Cut-off against VTUNE for each trim code at tt (tuning run, extracted
-   core). The grey band is 194 to 206 MHz and the dashed line the 0.855 V
+   Cut-off against VTUNE for each trim code at tt (plot run, tuning bench,
+   extracted core). The grey band is 194 to 206 MHz and the dashed line the 0.855 V
    threshold of the calibration.
 
 .. figure:: datasheet_two_tone.png
 
    Output spectrum of the two-tone test at tt, 250 ns window after the
-   tuning search and 150 ns of settling, against the 60 MHz tone (im3 bench
-   through ``make datasheet``, extracted core).
+   tuning search and 150 ns of settling, against the 60 MHz tone (plot run,
+   im3 bench, extracted core).
 
 .. figure:: datasheet_noise.png
 
    Input-referred noise from 1 MHz to 1 GHz at tt, referred to the
-   differential EMF of the source (benches/noise_sweep.sp through ``make
-   datasheet``, .noise, extracted core). It reads 6.66 nV/rtHz at 50 MHz,
-   as the noise bench does.
+   differential EMF of the source (plot run, benches/noise_sweep.sp,
+   .noise, extracted core). It reads 6.66 nV/rtHz at 50 MHz, as the noise
+   bench does.
 
 .. figure:: datasheet_layout.png
 

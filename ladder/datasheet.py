@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -91,7 +92,9 @@ def model_response(corner):
 # Plots
 
 def save(figure, path, caption):
-    figure.text(0.01, 0.01, caption, fontsize=7, color="dimgray", ha="left", va="bottom")
+    columns = int(figure.get_figwidth() * 100 / 5.2)
+    figure.text(0.01, 0.01, textwrap.fill(caption, columns), fontsize=7, color="dimgray",
+                ha="left", va="bottom")
     figure.savefig(path, dpi=100, metadata={"Software": GENERATOR, "Description": caption})
     plt.close(figure)
     print(f"datasheet: wrote {path}")
@@ -129,9 +132,9 @@ def plot_response(root, out):
         axes.set_ylabel("Gain from the source EMF (dB)")
         axes.grid(True, which="both", linewidth=0.3)
     figure.suptitle("Response after the tuning search, extracted core")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     save(figure, out / "datasheet_response.png",
-         "signoff sim ac at every corner (ac.txt), extracted ladder core, other blocks schematic")
+         "make datasheet: signoff sim ac at every corner (ac.txt), extracted ladder core, other blocks schematic")
     return figures
 
 
@@ -153,9 +156,9 @@ def plot_tuning(root, out):
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     axes.set_title("Cut-off against the tuning pin, tt, extracted core")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     save(figure, out / "datasheet_tuning.png",
-         "signoff sim tuning at tt (benches/tuning.sp), extracted ladder core, other blocks schematic")
+         "make datasheet: signoff sim tuning at tt (benches/tuning.sp), extracted ladder core, other blocks schematic")
     return table
 
 
@@ -183,9 +186,9 @@ def plot_two_tone(root, out):
     axes.grid(True, linewidth=0.3)
     axes.set_title("Two-tone output, 60 and 64 MHz at 70 mV peak each, tt, extracted core")
     axes.title.set_fontsize(9)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     save(figure, out / "datasheet_two_tone.png",
-         "signoff sim im3 at tt (im3.txt), 250 ns rectangular window, extracted ladder core, "
+         "make datasheet: signoff sim im3 at tt (im3.txt), 250 ns rectangular window, extracted ladder core, "
          "other blocks schematic")
     return lower, upper
 
@@ -214,9 +217,9 @@ def plot_noise(root, out):
     axes.set_ylabel("Input-referred noise (nV/rtHz)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.set_title("Input-referred noise, tt, extracted core")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     save(figure, out / "datasheet_noise.png",
-         "signoff sim noise_sweep at tt (.noise), referred to the differential source EMF, "
+         "make datasheet: signoff sim noise_sweep at tt (.noise), referred to the differential source EMF, "
          "extracted ladder core, other blocks schematic")
     return at_50m
 
@@ -275,7 +278,7 @@ def plot_body_bias(tables, out):
     junction_axes.set_title("Junction current of the NMOS unit", fontsize=9)
     junction_axes.grid(True, which="major", linewidth=0.3)
     figure.suptitle("Unit inverter (1.4/2.8 um, L = 0.2 um), sg13_lv at the kit's corner models, schematic")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     save(figure, out / "datasheet_body_bias.png",
          "ngspice benches/body_bias.sp at five corners (make body-bias), single devices, schematic. "
          "Dotted: beyond 1% junction current")
@@ -289,7 +292,7 @@ def plot_layout(raw, out):
     axes.imshow(image)
     axes.set_axis_off()
     axes.set_title("Ladder core, drawn layout", fontsize=9)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     save(figure, out / "datasheet_layout.png", "make layout (build/layout/ladder_core.gds), drawn layout")
 
 
