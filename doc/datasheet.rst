@@ -96,8 +96,8 @@ ff, 1.32 V, bcs            7        0.891      0.825     5.99 at 85 C
 These come from the hold run (extracted core, other blocks schematic). The
 cut-off is 199.97 to 200.03 MHz in every case. The typical part when hot has
 the least room, 20 mV above the bottom of the window. The ss row with bcs
-passives at 85 C is a crossing outside the five corners and has no row of
-its own.
+passives at 85 C is a crossing outside the six corners, run by ``make
+crossings`` and not in CI.
 
 Electrical characteristics
 --------------------------
@@ -173,8 +173,9 @@ Where the worst case sits:
 
 Limits marked (own) are rows of the project's own configuration, not of the
 specification. The regulator's DC loop gain is 32 to 35 dB at a crossover of
-12 to 16 MHz (corner run). The crossings of the specification's ranges other
-than ss_cold_bcs were not rerun on the extracted core for this datasheet.
+12 to 16 MHz (corner run). The crossings of the specification's ranges (``make
+crossings``, extracted core) are recorded in the Sizing document, and every
+row holds there.
 
 Tuning by the rail rather than the body
 ---------------------------------------
