@@ -183,3 +183,32 @@ the schematic. layout/merge_fingers.py joins the fingers that share all
 four nets, size and model into one multi-finger device (76 devices), with
 the junction areas summed and every wiring capacitor kept, and the benches
 simulate that netlist. The ac bench at tt takes 12 s on it.
+
+Model cut-off 11% low against the extracted core
+------------------------------------------------
+
+The first model bench (``signoff sim signoff/maeladderfilter.toml model
+--corner tt``, extracted core) predicted 178.5 MHz where the transistors
+read 200.0 MHz, against the 4% of the model agreement row. The in-band gain
+(-1.193 against -1.194 dB) and the noise at 50 MHz (6.66 against
+6.66 nV/rtHz) agreed, so the conductances were right and the capacitance was
+high. Three causes were found, one run each:
+
+1. The unit bench measured one finger alone. It has about twice the drain
+   junction and 15% more gate capacitance per finger than a finger of an
+   80-finger device, whose geometry is the extracted one. The unit is now
+   measured as the 80-finger gm_a inverter (and the quarter unit as the
+   10-finger gm_n) and scaled to one finger. Error 6.3%.
+2. The trim switch bench had the same fault, so every open trim bit carried
+   too much in series with its MIM. The switch is now measured with the 26
+   fingers of N1's middle bit. Error 4.5%.
+3. The extracted devices carry pre_layout=0, and with it the kit drops the
+   overlap and fringe capacitance that it adds to schematic devices in place
+   of wiring (about a quarter of the unit's gate capacitance). The same core
+   with its wiring capacitors removed tuned 8 mV below the schematic core,
+   while the model held the schematic devices and the extracted wiring, so it
+   counted that capacitance twice. The core's units are now measured with
+   pre_layout=0 and the schematic buffer's with the default. Error 0.14%.
+
+With all three the model agreed to within 0.07 to 0.24% at all six corners
+(the same command at every corner, extracted core).

@@ -1,0 +1,157 @@
+import copy
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ladder import model
+from ladder.model import Ladder, ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+G = 12e-3
+CUTOFF = 200e6
+WC = 2 * math.pi * CUTOFF
+
+
+def ideal_parameters():
+    """Exact gm, no parasitics, and go chosen so that every cell's residual conductance is zero.
+
+    A full cell leaves gm_c - gm_b + (na + nb + nc) go = (26 - 28 + 134 go/gm) gm,
+    so go = gm/67 with gm_n switched off.
+    """
+    gm = G / 80
+    unit = {"gm": gm, "go": gm / 67, "cgg": 0.0, "cgd": 0.0, "cdg": 0.0, "cdd": 0.0,
+            "current_poly": [], "noise": [[1e6, 1e-24], [1e9, 1e-24]]}
+    quarter = dict(unit, gm=0.0, go=0.0)
+    c1, c2, c3 = G / WC, 2 * G / WC, G / (2 * WC)
+    return {
+        "temperature_c": 27.0, "trim_code": 0, "source_ohm": 50.0, "load_f": 0.0,
+        "units": {"unit": unit, "quarter": quarter, "buffer": dict(unit), "buffer_quarter": dict(quarter)},
+        "switch": {"ron_ohm_um": 600.0, "con_f_per_um": 0.0, "coff_f_per_um": 0.0},
+        # floating capacitors of half the single-ended value
+        "capacitors": [["n1p", "n1n", c1 / 2], ["n2p", "n2n", c2 / 2], ["n3p", "n3n", c3 / 2]],
+        "switches": [],
+    }
+
+
+# Linear response
+
+def test_ideal_ladder_is_butterworth():
+    ladder = Ladder(ideal_parameters())
+    poles = ladder.poles()
+    for angle in (2 / 3, 1, 4 / 3):
+        butterworth = WC * np.exp(1j * math.pi * angle)
+        assert np.min(np.abs(poles - butterworth)) / WC < 1e-3
+
+    assert ladder.cutoff() == pytest.approx(CUTOFF, rel=1e-3)
+    assert ladder.cutoff(drop=10 * math.log10(2)) == pytest.approx(CUTOFF, rel=1e-4)
+
+    # third-order stopband, 20 log10((f/fc)^3) below the passband
+    assert ladder.gain_db(10e6)[0] - ladder.gain_db(2e9)[0] == pytest.approx(60.0, abs=0.01)
+
+
+def test_residual_conductance_at_n1_lowers_the_gain():
+    parameters = ideal_parameters()
+    base = Ladder(parameters).gain_db(1e3)[0]
+
+    # N1: G vin = (2 G + g) v with v1 = v2 = v3/2, so the gain falls by 2G/(2G + g)
+    extra = 0.1 * G
+    parameters["conductances"] = [["n1p", "0", extra], ["n1n", "0", extra]]
+    loaded = Ladder(parameters).gain_db(1e3)[0]
+    assert loaded - base == pytest.approx(20 * math.log10(2 * G / (2 * G + extra)), abs=1e-4)
+    assert loaded - base == pytest.approx(-0.4238, abs=1e-3)
+
+
+def test_trim_bit_adds_its_capacitor_only_when_closed():
+    plain = ideal_parameters()
+    trimmed = ideal_parameters()
+    for side in ("p", "n"):
+        trimmed["capacitors"].append([f"n3{side}", f"bottom{side}", 1e-12])
+        trimmed["switches"].append([f"bottom{side}", 1, 1e4])
+    frequencies = [50e6, 200e6, 600e6]
+
+    # open, with no off capacitance the bit is not there
+    assert Ladder(trimmed).response(frequencies) == pytest.approx(Ladder(plain).response(frequencies), rel=1e-9)
+
+    # closed through 0.06 ohm, the same as 1 pF to ground a side
+    trimmed["trim_code"] = 2
+    plain["capacitors"] += [["n3p", "0", 1e-12], ["n3n", "0", 1e-12]]
+    assert Ladder(trimmed).response(frequencies) == pytest.approx(Ladder(plain).response(frequencies), rel=1e-4)
+
+
+# Transient against the linear response
+
+def test_small_signal_transient_follows_the_response():
+    ladder = Ladder(ideal_parameters())
+    step = 250e-9 / 4096
+    time = np.arange(4096) * step
+    frequency = 60e6
+    amplitude = 1e-3
+    output = ladder.output(ladder.transient(amplitude * np.sin(2 * math.pi * frequency * time),
+                                            step, settle_steps=4096))
+    spectrum = 2 * np.abs(np.fft.rfft(output)) / len(output)
+    measured = spectrum[round(frequency * 250e-9)] / amplitude
+    assert measured == pytest.approx(abs(ladder.response(frequency)[0]), rel=2e-3)
+
+
+# Parameter files
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ModelError, match="no such parameter file"):
+        model.load_parameters(tmp_path / "absent.json")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(ModelError, match="not JSON"):
+        model.load_parameters(CASES / "model_garbled.json")
+
+
+@pytest.mark.parametrize("damage", ["no quarter gm", "text for a number", "trim code 8", "noise point"])
+def test_damaged_parameters_fail(tmp_path, damage):
+    parameters = copy.deepcopy(ideal_parameters())
+    if damage == "no quarter gm":
+        del parameters["units"]["quarter"]["gm"]
+    elif damage == "text for a number":
+        parameters["units"]["unit"]["cgg"] = "7f"
+    elif damage == "trim code 8":
+        parameters["trim_code"] = 8
+    else:
+        parameters["units"]["unit"]["noise"] = [[1e6, -1.0], [1e9, 1e-24]]
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(parameters))
+    with pytest.raises(ModelError):
+        model.load_parameters(path)
+
+
+def test_bench_outside_signoff_fails():
+    completed = subprocess.run([sys.executable, "ladder/model_bench.py"], cwd=ROOT, capture_output=True,
+                               text=True, timeout=60, env={"PATH": "/usr/bin:/bin"})
+    assert completed.returncode != 0
+    assert "SIGNOFF_DIR" in completed.stderr
+    assert completed.stdout == ""
+
+
+def test_jacobian_of_the_currents():
+    parameters = ideal_parameters()
+    terms = [[0, 0, 1e-6], [2, 0, 1e-4], [3, 0, 2e-3], [1, 1, -5e-5], [0, 2, 3e-5], [2, 1, 1e-4]]
+    for name in ("unit", "buffer"):
+        parameters["units"][name]["current_poly"] = terms
+    ladder = Ladder(parameters)
+    voltages = np.random.default_rng(1).uniform(-0.1, 0.1, len(ladder.nodes))
+    _, jacobian = ladder.currents(voltages)
+    delta = 1e-6
+    for column in range(len(ladder.nodes)):
+        shift = np.zeros(len(ladder.nodes))
+        shift[column] = delta
+        slope = (ladder.currents(voltages + shift)[0] - ladder.currents(voltages - shift)[0]) / (2 * delta)
+        assert jacobian[:, column] == pytest.approx(slope, rel=1e-5, abs=1e-12)
+
+    # at the trip point the Jacobian is the small-signal conductance
+    _, at_trip = ladder.currents(np.zeros(len(ladder.nodes)))
+    assert at_trip == pytest.approx(ladder.conductance, abs=1e-15)
