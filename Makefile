@@ -10,7 +10,7 @@ CROSSING_BENCHES := ac im3 noise regulator_dc loop function cm_loop trim_hold
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all typical test layout extracted check corners crossings sizing clean
+.PHONY: all typical test layout extracted check corners crossings sizing model clean
 
 all: typical
 
@@ -76,6 +76,23 @@ crossings:
 # the unit inverter bench at every corner, for the sizing and the model
 sizing:
 	signoff sim $(CONFIG) inverter --corner tt,$(subst $(space),$(comma),$(CORNERS))
+
+# The model bench at every corner, its long two-tone records and dynamic range,
+# and the im3 bench at the typical and worst corners beside it, outside CI
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ss_cold_bcs
+IM3_CORNERS := tt,ss_cold_bcs
+
+model: extracted
+	set -o pipefail; signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) \
+	  --out build/model-bench | tee build/model-bench.log
+	@! grep -q "not measured" build/model-bench.log
+	set -o pipefail; signoff sim $(CONFIG) im3 --corner $(IM3_CORNERS) -j 2 --out build/model-im3 \
+	  | tee build/model-im3.log
+	@! grep -q "not measured" build/model-im3.log
+	printf '%s\n' $(MODEL_CORNERS) | OMP_NUM_THREADS=1 xargs -P 2 -I{} \
+	  $(PYTHON) ladder/model_records.py build/model-bench/spec/model/{}/model_parameters.json --out build/model/{}
+	set -o pipefail; $(PYTHON) ladder/model_records.py \
+	  --summary $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/records.json) | tee build/model/summary.md
 
 clean:
 	rm -rf build

@@ -212,3 +212,15 @@ high. Three causes were found, one run each:
 
 With all three the model agreed to within 0.07 to 0.24% at all six corners
 (the same command at every corner, extracted core).
+
+Model transient stalled at 200 mV a tone
+----------------------------------------
+
+The first ``make model`` stopped at ss_cold_bcs on the record of 200 mV a
+tone at 60 and 64 MHz (the transient did not converge at step 70). Each step
+solved the node equations with the Jacobian of the trip point only, and at
+ss_cold_bcs with code 0 the nodes swing far enough for that iteration to
+stall. A step that stalls now takes full Newton steps with the Jacobian of
+its own voltages, and the same record then converged (-28.8 / -27.8 dBc,
+from the model). The level sweep also stops at the first level beyond
+-40 dBc, so that record is no longer needed for the dynamic range.

@@ -1,13 +1,4 @@
-"""Nodal model of the gyrator ladder, its output buffer and the bench around it.
-
-Every inverter of the core and the buffer is a two-port of the unit inverter
-scaled by its finger count, every node is a single-ended node with its own
-capacitance to ground and to its partner, and the trim banks are MIMs in
-series with their switches. One current function gives every node's current
-from the node voltages, and its Jacobian and the capacitance matrix are the
-small-signal system, so the response, the noise and the two-tone transient
-all rest on the same equations.
-"""
+"""Nodal model of the gyrator ladder, its output buffer and the bench around them."""
 
 import json
 import math
@@ -123,8 +114,8 @@ def check_parameters(parameters):
         for key in UNIT_KEYS[:6]:
             check_number(unit[key], f"units.{name}.{key}")
         for term in unit["current_poly"]:
-            if len(term) != 3:
-                raise ModelError(f"units.{name}.current_poly terms are [x power, y power, A/V^n]")
+            if len(term) != 3 or not all(isinstance(power, int) and power >= 0 for power in term[:2]):
+                raise ModelError(f"units.{name}.current_poly terms are [gate power, drain power, A/V^n]")
             check_number(term[2], f"units.{name}.current_poly")
         if len(unit["noise"]) < 2:
             raise ModelError(f"units.{name}.noise needs at least two [Hz, A2/Hz] points")
@@ -423,28 +414,65 @@ class Ladder:
                 if np.max(np.abs(change)) < tolerance:
                     break
             else:
-                raise ModelError(f"the transient did not converge at step {n}")
+                # far from the trip point the chord stalls, so take full Newton steps
+                for _ in range(iterations):
+                    current, jacobian = self.currents(guess)
+                    residual = 1.5 * self.capacitance @ guess / step - charge + current - self.drive * value
+                    change = np.linalg.solve(1.5 * self.capacitance / step + jacobian, -residual)
+                    guess = guess + change
+                    if np.max(np.abs(change)) < tolerance:
+                        break
+                else:
+                    raise ModelError(f"the transient did not converge at step {n}")
             history = [previous, guess]
             record[n] = guess
+        self.check_range(record)
         return record[settle_steps:]
+
+    def check_range(self, record):
+        """Every inverter's gate and drain must stay inside the DC sweep that its polynomial was fitted on."""
+        for name in UNIT_NAMES:
+            unit = self.parameters["units"][name]
+            mask = self.kinds == name
+            if not unit["current_poly"] or not mask.any():
+                continue
+            if "poly_range_v" not in unit:
+                raise ModelError(f"units.{name}.poly_range_v is missing")
+            nodes = np.union1d(self.gates[mask], self.drains[mask])
+            swing = float(np.max(np.abs(record[:, nodes])))
+            if swing > unit["poly_range_v"]:
+                raise ModelError(f"a node swings {swing * 1e3:.0f} mV from the trip point, outside the "
+                                 f"{unit['poly_range_v'] * 1e3:.0f} mV of the {name} polynomial")
 
     def output(self, record):
         return record @ self.readout
 
     # Terms for reports
 
-    def node_capacitance(self):
-        """Single-ended capacitance of each ladder node with its partner at ground, in F."""
-        return {name: float(self.capacitance[self.index[name], self.index[name]])
-                for name in ("n1p", "n1n", "n2p", "n2n", "n3p", "n3n")}
+    def terms(self, frequency=200e6):
+        """Each ladder node's differential capacitance a side, P-to-N mismatch and residual conductance.
 
-    def residual_conductance(self):
-        """Differential conductance left at each node by go, gm_c, gm_b and gm_n, in S a side."""
+        The trim bottom plates are folded into their nodes at frequency, and the
+        residual is the node's differential conductance less its termination's
+        gm_a, against G at N1 and N2 and against G/2 at N3, as the ac bench
+        reports it.
+        """
+        ladder = [self.index[name] for name in ("n1p", "n1n", "n2p", "n2n", "n3p", "n3n")]
+        others = [number for number in range(len(self.nodes)) if number not in ladder]
+        admittance = self.admittance(frequency)
+        folded = admittance[np.ix_(ladder, ladder)] - admittance[np.ix_(ladder, others)] @ np.linalg.solve(
+            admittance[np.ix_(others, others)], admittance[np.ix_(others, ladder)])
+        capacitance = folded.imag / (2 * math.pi * frequency)
+        big_g = FULL[0] * self.parameters["units"]["unit"]["gm"]
         result = {}
-        for node in ("n1", "n2", "n3"):
-            p, n = self.index[node + "p"], self.index[node + "n"]
-            result[node] = float((self.conductance[p, p] - self.conductance[p, n]
-                                  - self.conductance[n, p] + self.conductance[n, n]) / 2)
+        for number, (node, termination) in enumerate((("n1", big_g), ("n2", 0.0), ("n3", big_g / 2))):
+            p, n = 2 * number, 2 * number + 1
+            differential = (self.conductance[ladder[p], ladder[p]] - self.conductance[ladder[p], ladder[n]]
+                            + self.conductance[ladder[n], ladder[n]] - self.conductance[ladder[n], ladder[p]]) / 2
+            single = capacitance[p, p], capacitance[n, n]
+            result[f"{node}_capacitance_pf"] = float(sum(single) - capacitance[p, n] - capacitance[n, p]) / 2 * 1e12
+            result[f"{node}_mismatch_pct"] = float(200 * (single[0] - single[1]) / sum(single))
+            result[f"residual_{node}_pct"] = float(100 * (differential - termination) / (termination or big_g))
         return result
 
 

@@ -155,3 +155,43 @@ def test_jacobian_of_the_currents():
     # at the trip point the Jacobian is the small-signal conductance
     _, at_trip = ladder.currents(np.zeros(len(ladder.nodes)))
     assert at_trip == pytest.approx(ladder.conductance, abs=1e-15)
+
+
+# Long records
+
+def test_level_at_interpolates_in_decibels():
+    from ladder.model_records import ModelError as RecordsError, level_at
+
+    # IM3 rises 2 dB a dB from -60 dBc at 10 mV, so -40 dBc is at 10^(20/40) x 10 mV
+    levels = np.array([10e-3, 20e-3, 50e-3, 100e-3])
+    products = [-60 + 40 * math.log10(level / 10e-3) for level in levels]
+    assert level_at(levels, products) == pytest.approx(10e-3 * 10 ** 0.5, rel=1e-9)
+    with pytest.raises(RecordsError, match="stays below"):
+        level_at(levels[:2], products[:2])
+    with pytest.raises(RecordsError, match="already"):
+        level_at(levels[2:], [-30.0, -20.0])
+
+
+def run_records(*arguments):
+    return subprocess.run([sys.executable, "ladder/model_records.py", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_records_fail_on_a_garbled_or_missing_file(tmp_path):
+    for path in (CASES / "model_garbled.json", tmp_path / "absent.json"):
+        completed = run_records(str(path), "--out", str(tmp_path / "records"))
+        assert completed.returncode != 0
+        assert "model_records:" in completed.stderr
+        assert not (tmp_path / "records" / "records.json").exists()
+
+
+def test_record_outside_the_fitted_range_fails():
+    parameters = ideal_parameters()
+    for name in ("unit", "buffer"):
+        parameters["units"][name]["current_poly"] = [[3, 0, 1e-4]]
+        parameters["units"][name]["poly_range_v"] = 0.05
+    ladder = Ladder(parameters)
+    step = 250e-9 / 4096
+    emf = 0.2 * np.sin(2 * math.pi * 60e6 * np.arange(2048) * step)
+    with pytest.raises(ModelError, match="outside"):
+        ladder.transient(emf, step)

@@ -43,8 +43,12 @@ where the row holds at every corner.
 | Rail against the pin, tuned and at 1.00 V | at most 5 mV | 0.77 mV | 3.68 mV at ff_hot |
 
 What is not met or not built yet stands in signoff/pending, which every run
-prints: the model and its agreement row, the layout of the core, the planted
-faults, the datasheet, and a bench that holds a trim code over temperature.
+prints.
+
+The model of the ladder (ladder/model.py, doc/model.rst) takes its
+parameters from block testbenches at each corner and predicts the -3 dB
+frequency of the extracted core within 0.07 to 0.24% at all six corners,
+against the 4% of the model agreement row (the model bench, extracted core).
 
 ## Ports
 
@@ -78,6 +82,8 @@ pending list.
     make layout   # the ladder core's GDS, from layout/ladder_core.tcl
     make check    # pytest and the layout, then signoff run on every configuration in signoff/
 
+`make model` runs the model bench at every corner and then the model's long
+two-tone records and dynamic range, recorded in doc/model.rst.
 `make sizing` runs the unit inverter bench at every corner and `make corners`
 runs the ac bench at the four corners other than tt. `make crossings` runs
 the shortest bench of each block, two at a time, at the crossings of the
@@ -93,7 +99,7 @@ the checks need and calls `make check`.
 |---|---|
 | cells/ | one SPICE subcircuit a file; maeladderfilter.sp is the top level |
 | benches/ | ngspice testbenches, the shared fixture and the tuning search |
-| ladder/ | Python measurements that the benches call as post scripts |
+| ladder/ | Python measurements that the benches call as post scripts, and the model of the ladder with its bench and long records |
 | layout/ | the Magic script that draws the ladder core from the kit's device generators |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, with their own inputs in tests/cases/, and the planted faults in tests/faults/ |
