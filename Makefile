@@ -10,7 +10,7 @@ CROSSING_BENCHES := ac im3 noise regulator_dc loop function cm_loop trim_hold
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all typical test layout extracted check corners crossings sizing datasheet body-bias clean
+.PHONY: all typical test layout extracted check corners crossings sizing model datasheet body-bias clean
 
 all: typical
 
@@ -118,6 +118,23 @@ body-bias:
 	  grep -q "^unit_gm_ratio_rail" $$folder/run.log || { tail -n 20 $$folder/run.log; exit 1; }; \
 	  echo "body bias $$corner: $$(grep -E '^(nmos|pmos|unit)_' $$folder/run.log | tr -s ' ' | paste -sd ' ')"; \
 	done
+
+# The model bench at every corner, its long two-tone records and dynamic range,
+# and the im3 bench at the typical and worst corners beside it, outside CI
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot ss_cold_bcs
+IM3_CORNERS := tt,ss_cold_bcs
+
+model: extracted
+	set -o pipefail; signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) \
+	  --out build/model-bench | tee build/model-bench.log
+	@! grep -q "not measured" build/model-bench.log
+	set -o pipefail; signoff sim $(CONFIG) im3 --corner $(IM3_CORNERS) -j 2 --out build/model-im3 \
+	  | tee build/model-im3.log
+	@! grep -q "not measured" build/model-im3.log
+	printf '%s\n' $(MODEL_CORNERS) | OMP_NUM_THREADS=1 xargs -P 2 -I{} \
+	  $(PYTHON) ladder/model_records.py build/model-bench/spec/model/{}/model_parameters.json --out build/model/{}
+	set -o pipefail; $(PYTHON) ladder/model_records.py \
+	  --summary $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/records.json) | tee build/model/summary.md
 
 clean:
 	rm -rf build

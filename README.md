@@ -116,6 +116,8 @@ plots (doc/datasheet_*.png) with ladder/datasheet.py. It needs matplotlib and,
 for the picture of the core, `$PYTHON_EXE` with the klayout module.
 `make body-bias` alone runs the forward body bias bench at five corners.
 
+`make model` runs the model bench at every corner and then the model's long
+two-tone records and dynamic range, recorded in doc/model.rst.
 `make sizing` runs the unit inverter bench at every corner and `make corners`
 runs the ac bench at the four corners other than tt. `make crossings` runs
 the shortest bench of each block, two at a time, at the crossings of the
@@ -131,7 +133,7 @@ calls `make check`.
 |---|---|
 | cells/ | one SPICE subcircuit a file; maeladderfilter.sp is the top level |
 | benches/ | ngspice testbenches, the shared fixture and the tuning search |
-| ladder/ | Python measurements that the benches call as post scripts |
+| ladder/ | Python measurements that the benches call as post scripts, and the model of the ladder with its bench and long records |
 | layout/ | the Magic script that draws the ladder core from the kit's device generators |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, with their own inputs in tests/cases/, and the planted faults in tests/faults/ |
