@@ -87,7 +87,7 @@ KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 # name, process and temperature of each body bias run
 BODY_CORNERS := tt:tt:27 ss_cold:ss:-20 ss_hot:ss:85 ff_cold:ff:-20 ff_hot:ff:85
 
-datasheet: layout extracted
+datasheet: layout extracted model
 	@mkdir -p $(DATASHEET)
 	$(PYTHON) ladder/datasheet.py configuration $(DATASHEET_CONFIG)
 	signoff sim $(DATASHEET_CONFIG) ac --corner $(DATASHEET_CORNERS) -j 2 --out $(DATASHEET)/corners \

@@ -117,6 +117,8 @@ hold run    ``signoff sim signoff/maeladderfilter.toml trim_hold --corner      e
 core run    ``signoff run signoff/ladder_core.toml``                           drawn layout
 plot run    ``make datasheet``: ac at the six corners, and im3, noise_sweep     extracted core, other blocks
             and tuning at tt                                                   schematic
+model run   ``make model``: the model bench at the six corners, its records    model, from block benches on
+            and the im3 bench at tt and ss_cold_bcs                            the extracted core
 body run    ``make body-bias`` (benches/body_bias.sp at five corners)          single devices, schematic
 =========== ================================================================== ==============================
 
@@ -266,9 +268,8 @@ missing.
 
    Response from the differential source EMF after the tuning search at
    every corner, from the ac bench's ac.txt (plot run, extracted core, other
-   blocks schematic). The model's curves will be drawn on the
-   same axes, dashed, through model_response in ladder/datasheet.py once the
-   model is part of the project.
+   blocks schematic), and dashed, the model from the model bench's
+   parameters at the same corner (model run).
 
 .. figure:: datasheet_tuning.png
 
@@ -298,9 +299,66 @@ missing.
 Figures from the model
 ----------------------
 
-The Python model of the ladder (finite gm, residual output conductance,
-parasitic and mismatch capacitance, device noise) will give the agreement of
-its -3 dB frequency with the extracted core at each corner, IM3 against tone
-frequency from long two-tone spectra, the dynamic range and the NSNR. These
-figures come with the model and are not part of this datasheet yet, and the
-model_agreement row is still open.
+The Python model of the ladder (ladder/model.py, described in the Model
+document) is a nodal model of the core, the buffer and the bench around
+them. It takes every inverter's two-port and polynomial, the trim switch
+and the MIMs from block testbenches at the tuned rail, and the wiring from
+the extracted netlist, and it solves the same node equations for the
+response, the noise and the long two-tone records. Its figures come from
+``make model`` (the model bench at every corner and the records from its
+parameters), named the model run below.
+
+Its -3 dB frequency against the extracted transistors (the model bench,
+which is also the model_agreement row of CI):
+
+=========== ============== ========= ======== ============ ============ ==============
+Corner      f-3dB, core /  Error     Gain at 10 MHz,       600 MHz,     Noise at 50 MHz,
+            model (MHz)    (%)       core / model (dB)     core / model core / model
+                                                           (dB)         (nV/rtHz)
+=========== ============== ========= ===================== ============ ==============
+tt          200.03, 200.30 0.14      -1.194, -1.193        27.13, 27.07 6.657, 6.658
+ss_cold     199.99, 200.40 0.21      -0.704, -0.701        26.90, 26.80 6.960, 6.961
+ss_hot      199.99, 200.41 0.21      -1.456, -1.452        25.92, 25.81 8.558, 8.558
+ff_cold     200.04, 200.23 0.09      -0.924, -0.924        27.80, 27.77 5.062, 5.062
+ff_hot      199.97, 200.12 0.07      -1.623, -1.623        26.90, 26.88 5.989, 5.990
+ss_cold_bcs 200.00, 200.48 0.24      -0.683, -0.680        28.06, 27.95 7.307, 7.308
+=========== ============== ========= ===================== ============ ==============
+
+The limit of the row is 4%. The noise agrees so closely because the model
+adds up the very noise currents that the unit bench measures, with the
+node equations that carry them to the output.
+
+IM3 against tone frequency comes from records of 2^16 coherent samples,
+with the tones 4 MHz apart at 70 mV peak each. The model holds the rail
+ideal, so it has no rail ripple, and it reads the two products within
+0.8 dB of each other. At 60 and 64 MHz the model gives -47.6 dBc at tt and
+-39.7 dBc at ss_cold_bcs, against -48.3 and -38.7 dBc from the im3 bench
+(extracted core), whose lower product carries the rail's 4 MHz ripple. IM3
+grows toward the band edge as the node swings grow, most at the slow
+corners (ss_cold_bcs: -42.1 dBc at 10 MHz, -31.1 dBc at 196 MHz).
+
+.. figure:: datasheet_im3_frequency.png
+
+   Worst third-order product and input intercept against the lower tone,
+   at every corner (model run).
+
+The dynamic range is the input-referred noise integrated from 1 to 200 MHz
+against the tone level (peak, each of two) that gives -40 dBc at 60 and
+64 MHz, and NSNR is that range less 10 log10 of the power in mW:
+
+=========== ============== ============= =========== ======== ==========
+Corner      Tone at        Noise, 1 to   Dynamic     Power    NSNR
+            -40 dBc (mV)   200 MHz (uV)  range (dB)  (mW)     (dB)
+=========== ============== ============= =========== ======== ==========
+tt          111.7          104.6         57.6        11.90    46.8
+ss_cold     76.2           109.5         53.8        5.92     46.1
+ss_hot      112.2          134.6         55.4        8.25     46.2
+ff_cold     114.1          79.4          60.1        20.70    47.0
+ff_hot      117.9          94.1          59.0        32.14    43.9
+ss_cold_bcs 68.4           114.4         52.5        5.08     45.5
+=========== ============== ============= =========== ======== ==========
+
+These come from the model run, with the power from the top level of the
+model bench (extracted core). The slow and cold corners set the floor: the
+lowest inversion level there reaches -40 dBc at 68 mV a tone, just under
+the specification's 70 mV.

@@ -1,6 +1,7 @@
 """Plots and figures of the datasheet. make datasheet runs this file, which wrote the PNGs in doc/."""
 
 import argparse
+import json
 import sys
 import textwrap
 from pathlib import Path
@@ -13,6 +14,7 @@ import numpy as np
 
 from measure import (MeasurementError, ac_figures, gain_db, im3_products, read_ac, read_transient,
                      read_wrdata, coherent_window, spectrum)
+from model import Ladder, ModelError, load_parameters
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_bcs"]
 BODY_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -80,13 +82,28 @@ def tagged_rows(path, tag, columns):
     return {name: table[:, index] for index, name in enumerate(columns)}
 
 
-def model_response(corner):
-    """The Python model's response at a corner, as (frequency, gain in dB), or None.
+def model_response(model_root, corner, frequency):
+    """The model's gain in dB at a corner, from the parameters of its model bench run."""
+    path = run_file(model_root, "model-bench", "model", corner, "model_parameters.json")
+    try:
+        return Ladder(load_parameters(path)).gain_db(frequency)
+    except ModelError as error:
+        raise MeasurementError(f"{path}: {error}") from None
 
-    This is where the model's curve joins the extracted one in the response
-    plot. The model is not part of the project yet, so it returns None.
-    """
-    return None
+
+def model_records(model_root, corner):
+    path = Path(model_root) / "model" / corner / "records.json"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file (did make model run at {corner}?)")
+    try:
+        records = json.loads(path.read_text())
+        passband = [(float(entry["low_mhz"]), float(entry["im3_dbc"]), float(entry["iip3_mv"]))
+                    for entry in records["passband"]]
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path}: unreadable records ({error})") from None
+    if len(passband) < 2:
+        raise MeasurementError(f"{path}: fewer than 2 tone pairs")
+    return records, passband
 
 
 # Plots
@@ -100,7 +117,7 @@ def save(figure, path, caption):
     print(f"datasheet: wrote {path}")
 
 
-def plot_response(root, out):
+def plot_response(root, model_root, out):
     figure, (whole, passband) = plt.subplots(1, 2, figsize=(9, 4.2))
     figures = {}
     for corner in CORNERS:
@@ -111,12 +128,9 @@ def plot_response(root, out):
         for axes in (whole, passband):
             axes.semilogx(frequency / 1e6, gain, color=COLOURS[corner], linewidth=1, label=label)
 
-        modelled = model_response(corner)
-        if modelled is not None:
-            model_frequency, model_gain = modelled
-            for axes in (whole, passband):
-                axes.semilogx(model_frequency / 1e6, model_gain, color=COLOURS[corner],
-                              linewidth=1, linestyle="--")
+        model_gain = model_response(model_root, corner, frequency)
+        for axes in (whole, passband):
+            axes.semilogx(frequency / 1e6, model_gain, color=COLOURS[corner], linewidth=1, linestyle="--")
 
     whole.set_xlim(1, 2000)
     whole.set_ylim(-70, 5)
@@ -131,10 +145,11 @@ def plot_response(root, out):
         axes.set_xlabel("Frequency (MHz)")
         axes.set_ylabel("Gain from the source EMF (dB)")
         axes.grid(True, which="both", linewidth=0.3)
-    figure.suptitle("Response after the tuning search, extracted core")
+    figure.suptitle("Response after the tuning search, extracted core (solid) and model (dashed)")
     figure.tight_layout(rect=(0, 0.07, 1, 1))
     save(figure, out / "datasheet_response.png",
-         "make datasheet: signoff sim ac at every corner (ac.txt), extracted ladder core, other blocks schematic")
+         "make datasheet: signoff sim ac at every corner (ac.txt), extracted ladder core, other blocks "
+         "schematic; dashed, the model from the model bench's parameters at the same corner (make model)")
     return figures
 
 
@@ -191,6 +206,32 @@ def plot_two_tone(root, out):
          "make datasheet: signoff sim im3 at tt (im3.txt), 250 ns rectangular window, extracted ladder core, "
          "other blocks schematic")
     return lower, upper
+
+
+def plot_im3_frequency(model_root, out):
+    figure, (im3, iip3) = plt.subplots(1, 2, figsize=(9, 4.2))
+    summary = {}
+    for corner in CORNERS:
+        records, passband = model_records(model_root, corner)
+        low, level, intercept = (np.array(column) for column in zip(*passband))
+        im3.plot(low, level, marker=".", color=COLOURS[corner], linewidth=1, label=corner)
+        iip3.plot(low, intercept, marker=".", color=COLOURS[corner], linewidth=1, label=corner)
+        summary[corner] = records
+    im3.axhline(-36, color="gray", linewidth=0.8, linestyle="--")
+    im3.set_ylabel("Worst third-order product (dBc)")
+    im3.set_title("IM3, two tones 4 MHz apart, 70 mV peak each")
+    iip3.set_ylabel("IIP3, peak differential per tone (mV)")
+    iip3.set_title("Input third-order intercept")
+    for axes in (im3, iip3):
+        axes.set_xlabel("Lower tone (MHz)")
+        axes.grid(True, linewidth=0.3)
+        axes.title.set_fontsize(9)
+    im3.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    save(figure, out / "datasheet_im3_frequency.png",
+         "make model: long two-tone records of the model (2^16 samples, coherent) at every corner, "
+         "from the model bench's parameters on the extracted core")
+    return summary
 
 
 def plot_noise(root, out):
@@ -332,6 +373,8 @@ def main():
     plots.add_argument("root", type=Path, help="folder of the runs (build/datasheet)")
     plots.add_argument("--layout", type=Path, required=True, help="PNG of the core from layout_image.py")
     plots.add_argument("--out", type=Path, default=Path("doc"))
+    plots.add_argument("--model", type=Path, default=Path("build"),
+                       help="folder that holds make model's model-bench and model runs (build)")
     arguments = parser.parse_args()
 
     if arguments.command == "configuration":
@@ -340,7 +383,7 @@ def main():
         return
 
     try:
-        figures = plot_response(arguments.root, arguments.out)
+        figures = plot_response(arguments.root, arguments.model, arguments.out)
         for corner, values in figures.items():
             print(f"datasheet: ac {corner}: " + ", ".join(f"{name} = {value:.4g}" for name, value in values.items()))
         plot_tuning(arguments.root, arguments.out)
@@ -351,6 +394,9 @@ def main():
         plot_body_bias(tables, arguments.out)
         print_body_bias(tables)
         plot_layout(arguments.layout, arguments.out)
+        for corner, records in plot_im3_frequency(arguments.model, arguments.out).items():
+            print(f"datasheet: model {corner}: -40 dBc at {records['tone_at_minus_40_dbc_mv']:.1f} mV a tone, "
+                  f"dynamic range {records['dynamic_range_db']:.1f} dB, NSNR {records['nsnr_db']:.1f} dB")
     except MeasurementError as error:
         sys.exit(f"datasheet: {error}")
 

@@ -48,15 +48,20 @@ passives (ss_cold_bcs), a corner of our own.
 | Code held from 27 C: rail, noise | 0.80 to 1.00 V, 10 nV/rtHz | | 0.820 V at tt and 85 C, 8.56 nV/rtHz at ss_hot |
 | Mismatch, 30 samples at tt: rail, gain, power | as above | | 0.869 to 0.873 V, -1.49 to -0.84 dB, 11.7 to 12.1 mW |
 
-The model and its agreement row are not built yet and stand in
-signoff/pending, with the datasheet and the fault that must move a figure of
-the model. Two budgets of the architecture are missed, though the limits
-hold: IM3 reaches only -38.7 dBc at ss_cold_bcs and -40.2 dBc at ss_cold
-against a budget of -40 dBc, because the ladder itself is no more linear
-there (an ideal rail gives -39.0 dBc at ss_cold_bcs), and the 600 MHz
-attenuation at ss_hot is 25.9 dB against 26 dB. The crossings of the
-specification's ranges are recorded in doc/sizing.rst (The crossings), and
-every row holds there.
+The Python model of the ladder (ladder/model.py) takes its parameters from
+block testbenches at each corner and predicts the -3 dB frequency of the
+extracted core within 0.07 to 0.24% at all six corners, against 4%
+(model_agreement, met in the same run). The datasheet (doc/datasheet.rst)
+gives the electrical characteristics over the corners with the model's IM3
+against tone frequency, dynamic range and NSNR, and doc/model.rst describes
+the model. signoff/pending is empty.
+
+Two budgets of the architecture are missed, though the limits hold: IM3
+reaches only -38.7 dBc at ss_cold_bcs and -40.2 dBc at ss_cold against a
+budget of -40 dBc, because the ladder itself is no more linear there (an
+ideal rail gives -39.0 dBc at ss_cold_bcs), and the 600 MHz attenuation at
+ss_hot is 25.9 dB against 26 dB. The crossings of the specification's ranges
+are recorded in doc/sizing.rst (The crossings), and every row holds there.
 
 ## Calibration
 
@@ -110,6 +115,8 @@ pending list.
     make layout     # the ladder core's GDS, from layout/ladder_core.tcl
     make extracted  # its extracted netlist, fingers merged, which the benches simulate
     make check      # pytest, the layout and its extraction, then signoff run on every configuration in signoff/
+    make model      # the model bench at every corner, its long two-tone records and dynamic range
+    make datasheet  # the datasheet's runs and its PNGs in doc/
 
 `make datasheet` makes the runs behind doc/datasheet.rst and redraws its
 plots (doc/datasheet_*.png) with ladder/datasheet.py. It needs matplotlib and,
