@@ -36,7 +36,8 @@ vbreakn copy_b2n copy_n2n dc 0 ac 1
 alter vsp ac = 0
 alter vsn ac = 0
 ac lin 1 1meg 1meg
-let cm_loop_gain = real(v(copy_n2p)/v(copy_b2p))
+* magnitude, not the real part, so that any phase at 1 MHz cannot hide gain
+let cm_loop_gain = mag(v(copy_n2p)/v(copy_b2p))
 print cm_loop_gain
 .endc
 .end
