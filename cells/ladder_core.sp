@@ -27,9 +27,12 @@ xt3 OUTP OUTN OUTP OUTN VRAIL VSS transconductor_half
 * (10.3, 20.7 and 5.2 pF a side). A trim unit is 0.16 of C at every node, so
 * that one code scales the three nodes alike. The fixed part brings each node
 * to 0.61 of C with every trim bit off, which is all that N3's own parasitics
-* leave.
-xc1 n1p n1n cap_cmim w=29.1u l=29.1u
-xc2 n2p n2n cap_cmim w=56.2u l=56.2u
+* leave. The fixed MIM is two anti-parallel halves, so that each side sees
+* the bottom plate of one half.
+xc1a n1n n1p cap_cmim w=33.1u l=12.8u
+xc1b n1p n1n cap_cmim w=33.1u l=12.8u
+xc2a n2n n2p cap_cmim w=47u l=33.6u
+xc2b n2p n2n cap_cmim w=47u l=33.6u
 xtrim1p n1p VSS TRIM0 TRIM1 TRIM2 trim_bank side=33.1u fingers=13
 xtrim1n n1n VSS TRIM0 TRIM1 TRIM2 trim_bank side=33.1u fingers=13
 xtrim2p n2p VSS TRIM0 TRIM1 TRIM2 trim_bank side=47u fingers=25

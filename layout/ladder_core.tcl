@@ -10,29 +10,39 @@ set quarter_wn 0.35
 set quarter_wp 0.7
 set gate_l 0.2
 set replica_fingers 8
-set fixed_side {n1 29.1 n2 56.2}
 set trim_side {n1 33.1 n2 47 n3 23.4}
+set fixed_half {n1 {33.1 12.8} n2 {47 33.6}}
 set switch_fingers {n1 13 n2 25 n3 6}
 set switch_w 10
 set switch_l 0.13
 
 # Floorplan
 set device_space 1.0
-set track_pitch 0.7
-set track_width 0.3
-# The NMOS hangs below its gate bar and the PMOS stands above its own, so the
-# row grows with the finger widths.
-set row_pitch [expr {11.6 + ($unit_wn - 0.8) + ($unit_wp - 1.6)}]
-set cap_gap 3.0
-set trunk_pitch 2.0
+set row_pitch 16.8
+set strap_width 2.0
+set gate_strap_width 1.6
+set stack_offset 8.0
+set stack_width 6.0
+set unit_gap 1.0
+set bank_gap 20.0
+set plate_gap 12.0
+set trunk_pitch 3.5
+set trunk_width 2.0
 
+# Transconductor rows, bottom to top, with the node arrays between them. Every
+# row's left half drives a P node, so the rows whose outputs are crossed in
+# the schematic are drawn from their N half. Each entry is
+# {instance size left_gate right_gate p_out n_out}.
 set ladder {
-    xgin full INP INN n1n n1p
-    xt1  full n1p n1n n1p n1n
-    xg12 full n1p n1n n2n n2p
-    xg21 full n2p n2n n1p n1n
-    xg23 full n2p n2n OUTN OUTP
-    xg32 half OUTP OUTN n2p n2n
+    xgin full INN  INP  n1p  n1n
+    xt1  full n1p  n1n  n1p  n1n
+    array n1   -    -    -    -
+    xg21 full n2p  n2n  n1p  n1n
+    xg12 full n1n  n1p  n2p  n2n
+    array n2   -    -    -    -
+    xg32 half OUTP OUTN n2p  n2n
+    xg23 full n2n  n2p  OUTP OUTN
+    array n3   -    -    -    -
     xt3  half OUTP OUTN OUTP OUTN
 }
 
@@ -47,20 +57,44 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Odd metals run horizontally and even ones vertically, so a via's lower and
-# upper metal are stretched along their own direction.
-proc via {level x y} {
-    set lower [expr {$level == 5 ? "m5" : "m$level"}]
+# A via array over a rectangle, with its two metals around it. Magic fills the
+# contact area with cuts at the kit's pitch.
+proc via_area {level x1 y1 x2 y2} {
+    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
+    lassign [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] y1 y2
+    set lower "m$level"
     set upper "m[expr {$level + 1}]"
-    set cut [expr {$level == 5 ? 0.9 : 0.2}]
-    set h [expr {$cut / 2.0}]
-    if {$level == 5} {
-        rect m5 [expr {$x - $h - 0.1}] [expr {$y - $h - 0.1}] [expr {$x + $h + 0.1}] [expr {$y + $h + 0.1}]
-        rect m6 [expr {$x - $h - 0.4}] [expr {$y - $h - 0.4}] [expr {$x + $h + 0.4}] [expr {$y + $h + 0.4}]
-        rect via5 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-        return
+    set margin [expr {$level >= 5 ? 0.0 : 0.06}]
+    rect $lower [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    rect $upper [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    rect via$level $x1 $y1 $x2 $y2
+}
+
+# Metal on every level from first to last over one rectangle, with via
+# arrays between them. TopVia1 needs 0.42 um of TopMetal1 around its cuts.
+proc stack {first last x1 y1 x2 y2} {
+    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
+    lassign [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] y1 y2
+    for {set level $first} {$level < $last} {incr level} {
+        if {$level == 5} {
+            rect m5 $x1 $y1 $x2 $y2
+            rect m6 $x1 $y1 $x2 $y2
+            via_area 5 [expr {$x1 + 0.32}] [expr {$y1 + 0.32}] [expr {$x2 - 0.32}] [expr {$y2 - 0.32}]
+        } elseif {$level == 6} {
+            via_area 6 $x1 $y1 $x2 $y2
+        } else {
+            via_area $level [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+        }
     }
-    foreach {metal odd} [list $lower [expr {$level % 2}] $upper [expr {($level + 1) % 2}]] {
+    rect m$first $x1 $y1 $x2 $y2
+    rect m$last $x1 $y1 $x2 $y2
+}
+
+# A single cut between two levels, its metals stretched along their own
+# direction (odd metals horizontal, even ones vertical)
+proc via {level x y} {
+    set h 0.1
+    foreach {metal odd} [list m$level [expr {$level % 2}] m[expr {$level + 1}] [expr {($level + 1) % 2}]] {
         if {$odd} {
             rect $metal [expr {$x - $h - 0.05}] [expr {$y - $h - 0.005}] [expr {$x + $h + 0.05}] [expr {$y + $h + 0.005}]
         } else {
@@ -114,14 +148,14 @@ proc mos_cell {kind w l nf {pitch {}}} {
     return $name
 }
 
-proc cap_cell {side} {
+proc cap_cell {w l} {
     global geometry
-    set name [string map {. p} "cmim_$side"]
+    set name [string map {. p} "cmim_${w}x${l}"]
     if {[info exists geometry($name)]} {return $name}
     load $name
     box values 0 0 0 0
-    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $side l $side guard 0 doports 0]]
-    set geometry($name) [dict create plate [expr {$side / 2.0 + 0.6}] top [expr {$side / 2.0 - 0.2}]]
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l guard 0 doports 0]]
+    set geometry($name) [dict create half_w [expr {$w / 2.0}] half_l [expr {$l / 2.0}]]
     return $name
 }
 
@@ -132,56 +166,32 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
 
-# Trunk bookkeeping: each net's vertical Metal4 trunk takes every point that
-# a Metal3 track or a plate connects at, and is drawn last.
-proc trunk_point {net y} {
-    global trunk_points
-    lappend trunk_points($net) $y
-}
-
-proc trunk_x {net} {
-    global trunk_x
-    return [dict get $trunk_x $net]
+# Edge columns, mirrored about x = 0: the VRAIL and VSS stacks at the rows'
+# rail ends, the TRIM trunks and the gate trunks between neighbouring rows
+proc edge_x {name} {
+    return [dict get $::edge $name]
 }
 
 # A row of devices
 # Each slot is {nf wn wp gate drain}, and wp 0 makes an NMOS-only slot. The
-# slots are centered on x = 0 with their gate bars on fixed lines, and each
-# net in tracks gets a Metal3 track in the gap above the NMOS bars.
-proc device_row {base gate_offset slots tracks {extend {}}} {
-    global gate_l device_space track_pitch track_width switch_l geometry
-    set gate_n [expr {$base + $gate_offset}]
-    set gate_p [expr {$gate_n + [dict get $::row_shape gap]}]
-    set track_y {}
-    set k 0
-    foreach net $tracks {
-        dict set track_y $net [expr {$gate_n + 0.6 + $k * $track_pitch}]
-        incr k
-    }
-
-    # widths first, to center the row
-    set cells {}
-    set width 0
+# slots run from left to right starting at x0, their gate bars on fixed
+# lines. Gates and drains reach the nets' straps (y centres in straps) on
+# Metal2. Returns the left and right ends and each net's span.
+proc device_slots {x0 gate_n gate_p rail_bottom rail_top slots straps {drain_half 0.85}} {
+    global gate_l device_space switch_l geometry
+    set x $x0
+    set spans {}
     foreach slot $slots {
         lassign $slot nf wn wp gate drain
         set l [expr {$wp == 0 ? $switch_l : $gate_l}]
         set ncell [mos_cell nmos $wn $l $nf]
-        set pitch [dict get $geometry($ncell) pitch]
-        set pcell [expr {$wp == 0 ? "" : [mos_cell pmos $wp $l $nf $pitch]}]
-        lappend cells [list $ncell $pcell]
-        set width [expr {$width + $nf * [dict get $geometry($ncell) pitch] + $device_space}]
-    }
-    set x [expr {round(-($width - $device_space) / 2.0 * 100) / 100.0}]
-    set left $x
-
-    set spans {}
-    foreach slot $slots pair $cells {
-        lassign $slot nf wn wp gate drain
-        lassign $pair ncell pcell
         set shape $geometry($ncell)
         set pitch [dict get $shape pitch]
+        set pcell [expr {$wp == 0 ? "" : [mos_cell pmos $wp $l $nf $pitch]}]
         place $ncell [expr {$x - [dict get $shape first]}] [expr {$gate_n - [dict get $shape gate]}]
         set drain_bottom [expr {$gate_n - [dict get $shape gate] + [dict get $shape contact]}]
+        set gate_y [dict get $straps $gate]
+        set drain_y [dict get $straps $drain]
         if {$pcell ne ""} {
             set pshape $geometry($pcell)
             if {abs([dict get $pshape pitch] - $pitch) > 0.001} {
@@ -189,44 +199,48 @@ proc device_row {base gate_offset slots tracks {extend {}}} {
             }
             place $pcell [expr {$x - [dict get $pshape first]}] [expr {$gate_p - [dict get $pshape gate]}]
             set drain_top [expr {$gate_p - [dict get $pshape gate] + [dict get $pshape contact]}]
-            set strap_top $gate_p
+            set link_top $gate_p
+            set gate_via [expr {$gate_y < $gate_n + 0.5 ? $gate_n + 0.5 : ($gate_y > $gate_p - 0.5 ? $gate_p - 0.5 : $gate_y)}]
         } else {
-            set drain_top [expr {[dict get $track_y $drain] + 0.15}]
-            set strap_top [expr {[dict get $track_y $gate] + 0.25}]
+            set drain_top $drain_y
+            set link_top [expr {$gate_y + 0.25}]
+            set gate_via $gate_y
         }
         set right [expr {$x + $nf * $pitch}]
 
         # gate links between the bars on every fourth source column, one of
-        # them with the via up to the gate's track
+        # them with the via up to the gate's strap
         set gate_index [expr {2 * ($nf / 4) + 1}]
         set gate_column [expr {$x + $gate_index * $pitch}]
         for {set j 1} {$j <= $nf} {incr j 2} {
             if {$j % 8 == 1 || $j == $gate_index} {
                 set column [expr {$x + $j * $pitch}]
-                rect m1 [expr {$column - 0.15}] $gate_n [expr {$column + 0.15}] $strap_top
+                rect m1 [expr {$column - 0.15}] $gate_n [expr {$column + 0.15}] $link_top
             }
         }
-        set y [dict get $track_y $gate]
-        via 1 $gate_column $y
-        via 2 $gate_column $y
-        rect m2 [expr {$gate_column - 0.1}] [expr {$y - 0.375}] [expr {$gate_column + 0.1}] [expr {$y + 0.375}]
+        via 1 $gate_column $gate_via
+        rect m2 [expr {$gate_column - 0.1}] [expr {min($gate_via, $gate_y) - 0.4}] \
+            [expr {$gate_column + 0.1}] [expr {max($gate_via, $gate_y) + 0.4}]
+        via 2 $gate_column $gate_y
 
-        # sources down to VSS and up to VRAIL, drains on Metal2 to their track
+        # sources down to VSS and up to VRAIL, drains on Metal2 to their strap
         for {set j 0} {$j <= $nf} {incr j} {
             set column [expr {$x + $j * $pitch}]
             if {$j % 2} {
-                rect m1 [expr {$column - 0.13}] [expr {$base + 0.4}] [expr {$column + 0.13}] $drain_bottom
+                rect m1 [expr {$column - 0.13}] [expr {$rail_bottom - 0.4}] [expr {$column + 0.13}] $drain_bottom
                 if {$pcell ne ""} {
-                    rect m1 [expr {$column - 0.13}] $drain_top [expr {$column + 0.13}] \
-                        [expr {$gate_p + [dict get $::row_shape rail] + 0.4}]
+                    rect m1 [expr {$column - 0.13}] $drain_top [expr {$column + 0.13}] [expr {$rail_top + 0.4}]
                 }
             } else {
                 rect m1 [expr {$column - 0.13}] [expr {$drain_bottom - 0.35}] [expr {$column + 0.13}] $drain_bottom
                 if {$pcell ne ""} {
                     rect m1 [expr {$column - 0.13}] $drain_top [expr {$column + 0.13}] [expr {$drain_top + 0.35}]
                 }
-                rect m2 [expr {$column - 0.1}] $drain_bottom [expr {$column + 0.1}] $drain_top
-                via 2 $column [dict get $track_y $drain]
+                set low [expr {min($drain_bottom, $drain_y - $drain_half - 0.1)}]
+                set high [expr {max($drain_top, $drain_y + $drain_half + 0.1)}]
+                rect m2 [expr {$column - 0.1}] $low [expr {$column + 0.1}] $high
+                rect m3 [expr {$column - 0.15}] [expr {$drain_y - $drain_half - 0.05}] [expr {$column + 0.15}] [expr {$drain_y + $drain_half + 0.05}]
+                rect via2 [expr {$column - 0.1}] [expr {$drain_y - $drain_half}] [expr {$column + 0.1}] [expr {$drain_y + $drain_half}]
             }
         }
         foreach net [list $gate $drain] {
@@ -234,180 +248,327 @@ proc device_row {base gate_offset slots tracks {extend {}}} {
         }
         set x [expr {$right + $device_space}]
     }
-    set right [expr {$x - $device_space}]
+    return [dict create left $x0 right [expr {$x - $device_space}] spans $spans]
+}
 
-    # tracks, stretched to their trunks or to extra points
-    foreach net $tracks {
-        set y [dict get $track_y $net]
-        set xs [expr {[dict exists $spans $net] ? [dict get $spans $net] : {}}]
-        if {[dict exists $extend $net]} {lappend xs {*}[dict get $extend $net]}
-        if {[dict exists $::trunk_x $net]} {
-            lappend xs [trunk_x $net]
-            trunk_point $net $y
-            via 3 [trunk_x $net] $y
+proc slots_width {slots} {
+    global gate_l switch_l device_space geometry
+    set width 0
+    foreach slot $slots {
+        lassign $slot nf wn wp
+        set l [expr {$wp == 0 ? $switch_l : $gate_l}]
+        set ncell [mos_cell nmos $wn $l $nf]
+        set width [expr {$width + $nf * [dict get $geometry($ncell) pitch] + $device_space}]
+    }
+    return [expr {$width - $device_space}]
+}
+
+# Supply rails of a row: Metal1 with its tap and Metal2 to Metal5 over it,
+# out to a via stack a little past the devices. VSS goes on up to a
+# TopMetal1 finger and VRAIL to a TopMetal2 finger, each out to its strap at
+# the edge, so that no row current runs far in the lower metals.
+proc rail {net y1 y2 left right well} {
+    global stack_offset stack_width
+    if {$well eq "p"} {
+        set tap [list [expr {$y1 + 0.2}] [expr {$y1 + 1.0}]]
+        set vias [list [expr {$y1 + 1.1}] [expr {$y2 - 0.06}]]
+        set implant psd
+        set contact psc
+    } else {
+        set tap [list [expr {$y2 - 1.0}] [expr {$y2 - 0.2}]]
+        set vias [list [expr {$y1 + 0.06}] [expr {$y2 - 1.1}]]
+        set implant nsd
+        set contact nsc
+    }
+    lassign $tap t1 t2
+    rect $implant [expr {$left - 0.5}] $t1 [expr {$right + 0.5}] $t2
+    rect $contact [expr {$left - 0.3}] [expr {$t1 + 0.15}] [expr {$right + 0.3}] [expr {$t2 - 0.15}]
+    lassign $vias v1 v2
+    set reach [expr {$right + $stack_offset + $stack_width}]
+    set band [expr {$right + $stack_offset - 0.5}]
+    set devices [expr {$right + 0.5}]
+    foreach layer {m1 m2 m3} {rect $layer -$reach $y1 $reach $y2}
+    foreach layer {m4 m5} {rect $layer -$devices $y1 $devices $y2}
+    via_area 1 [expr {-$band + 0.1}] $v1 [expr {$band - 0.1}] $v2
+    via_area 2 [expr {-$band + 0.1}] $v1 [expr {$band - 0.1}] $v2
+    via_area 3 -$devices [expr {$y1 + 0.06}] $devices [expr {$y2 - 0.06}]
+    via_area 4 -$devices [expr {$y1 + 0.06}] $devices [expr {$y2 - 0.06}]
+    foreach side {-1 1} {
+        set inner [expr {$side * ($right + $stack_offset)}]
+        set outer [expr {$side * $reach}]
+        if {$net eq "VSS"} {
+            stack 1 6 $inner $y1 $outer [expr {$y2 + 1.0}]
+            rect m6 $inner $y1 [expr {$side * [lindex $::vss_strap 1]}] [expr {$y2 + 1.0}]
+        } else {
+            stack 1 7 $inner $y1 $outer $y2
+            rect m7 $inner [expr {$y1 - 1.0}] [expr {$side * [lindex $::vrail_strap 1]}] [expr {$y2 + 1.0}]
         }
-        set low [tcl::mathfunc::min {*}$xs]
-        set high [tcl::mathfunc::max {*}$xs]
-        rect m3 [expr {$low - 0.15}] [expr {$y - $track_width / 2}] [expr {$high + 0.15}] [expr {$y + $track_width / 2}]
     }
-
-    # substrate tap under the VSS rail
-    rect psd [expr {$left - 0.5}] [expr {$base + 0.1}] [expr {$right + 0.5}] [expr {$base + 0.7}]
-    rect psc [expr {$left - 0.3}] [expr {$base + 0.25}] [expr {$right + 0.3}] [expr {$base + 0.55}]
-    rect m1 $::vss_inner $base [expr {-$::vss_inner}] [expr {$base + 0.8}]
-    foreach side {-1 1} {via 1 [expr {$side * $::vss_strap}] [expr {$base + 0.4}]}
-
-    # n-well with its tap under the VRAIL rail
-    if {[lsearch -index 2 -not $slots 0] >= 0} {
-        set rail [expr {$gate_p + [dict get $::row_shape rail]}]
-        rect nwell [expr {$left - 1.0}] [expr {$gate_p - 0.3}] [expr {$right + 1.0}] [expr {$rail + 1.3}]
-        rect nsd [expr {$left - 0.5}] [expr {$rail - 0.1}] [expr {$right + 0.5}] [expr {$rail + 0.9}]
-        rect nsc [expr {$left - 0.3}] [expr {$rail + 0.25}] [expr {$right + 0.3}] [expr {$rail + 0.55}]
-        rect m1 $::vrail_inner $rail [expr {-$::vrail_inner}] [expr {$rail + 0.8}]
-        foreach side {-1 1} {via 1 [expr {$side * $::vrail_strap}] [expr {$rail + 0.4}]}
-    }
-    return [dict create left $left right $right track_y $track_y]
 }
 
-# One transconductor, its P and N halves mirrored about x = 0. The gm_b and
-# gm_n pairs alternate in four pieces each about the axis.
-proc transconductor_row {base size inp inn outp outn} {
-    global unit_wn unit_wp quarter_wn quarter_wp
+# Straps of a row: the drain straps run on Metal3 to TopMetal1 and the gate
+# straps on Metal3 to Metal5, with via arrays all along.
+proc strap {net y x1 x2 kind} {
+    global strap_width gate_strap_width
+    set half [expr {($kind eq "drain" ? $strap_width : $gate_strap_width) / 2.0}]
+    stack 3 [expr {$kind eq "drain" ? 6 : 5}] $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# A strap carried on Metal3 to Metal5 from a trunk at x to a strap's end at
+# end. Its via arrays keep clear of both, whose own arrays differ in shape.
+proc strap_out {y x end width} {
+    set half [expr {$width / 2.0}]
+    set sign [expr {$end > $x ? 1 : -1}]
+    foreach layer {m3 m4 m5} {
+        rect $layer [expr {$x - $sign * 1.0}] [expr {$y - $half}] $end [expr {$y + $half}]
+    }
+    set v1 [expr {$x + $sign * 1.3}]
+    set v2 [expr {$end - $sign * 0.4}]
+    if {($v2 - $v1) * $sign > 0.5} {
+        via_area 3 $v1 [expr {$y - $half + 0.06}] $v2 [expr {$y + $half - 0.06}]
+        via_area 4 $v1 [expr {$y - $half + 0.06}] $v2 [expr {$y + $half - 0.06}]
+    }
+}
+
+# One transconductor row, its left half driving p_out, the right half its
+# mirror image with P and N exchanged. From the edge inwards: gm_a, gm_c,
+# gm_b and gm_n, each cross-coupled pair in four pieces ABBA within the half
+# so that both devices of a pair share one centroid.
+proc transconductor_row {base size left_gate right_gate p_out n_out} {
+    global unit_wn unit_wp quarter_wn quarter_wp row_shape
     lassign [set ::${size}_fingers] na nb nc nn
-    set b1 [expr {($nb + 1) / 2}]
-    set b2 [expr {$nb / 2}]
-    set n1 [expr {($nn + 1) / 2}]
-    set n2 [expr {$nn / 2}]
-    set slots [list \
-        [list $na $unit_wn $unit_wp $inp $outp] \
-        [list $nc $unit_wn $unit_wp $outp $outp] \
-        [list $b1 $unit_wn $unit_wp $outn $outp] \
-        [list $b2 $unit_wn $unit_wp $outp $outn] \
-        [list $n1 $quarter_wn $quarter_wp $outn $outp] \
-        [list $n2 $quarter_wn $quarter_wp $outp $outn] \
-        [list $n2 $quarter_wn $quarter_wp $outn $outp] \
-        [list $n1 $quarter_wn $quarter_wp $outp $outn] \
-        [list $b2 $unit_wn $unit_wp $outn $outp] \
-        [list $b1 $unit_wn $unit_wp $outp $outn] \
-        [list $nc $unit_wn $unit_wp $outn $outn] \
-        [list $na $unit_wn $unit_wp $inn $outn]]
-    return [device_row $base [dict get $::row_shape nmos_gate] $slots [lsort -unique [list $inp $inn $outp $outn]]]
+
+    # half a pair each side, as even as the count allows
+    set b [expr {$nb / 2}]
+    set n_left [expr {($nn + 1) / 2}]
+    set n_right [expr {$nn - $n_left}]
+    set left_pieces [list \
+        [list [expr {($b + 1) / 2}] A b] [list [expr {$b / 2}] B b] \
+        [list [expr {($b + 1) / 2}] B b] [list [expr {$b / 2}] A b] \
+        [list [expr {($n_left + 1) / 2}] A n] [list [expr {$n_right / 2}] B n] \
+        [list [expr {($n_right + 1) / 2}] B n] [list [expr {$n_left / 2}] A n]]
+
+    set left [list [list $na $unit_wn $unit_wp $left_gate $p_out] [list $nc $unit_wn $unit_wp $p_out $p_out]]
+    foreach piece $left_pieces {
+        lassign $piece count type kind
+        if {$count == 0} continue
+        if {$kind eq "b"} {set wn $unit_wn; set wp $unit_wp} else {set wn $quarter_wn; set wp $quarter_wp}
+        if {$type eq "A"} {
+            lappend left [list $count $wn $wp $n_out $p_out]
+        } else {
+            lappend left [list $count $wn $wp $p_out $n_out]
+        }
+    }
+    set right {}
+    foreach slot [lreverse $left] {
+        lassign $slot nf wn wp gate drain
+        set swap [dict create $p_out $n_out $n_out $p_out $left_gate $right_gate]
+        lappend right [list $nf $wn $wp [dict get $swap $gate] [dict get $swap $drain]]
+    }
+
+    set gate_n [expr {$base + [dict get $row_shape gate_n]}]
+    set gate_p [expr {$base + [dict get $row_shape gate_p]}]
+    set y [dict create $p_out [expr {$base + [dict get $row_shape p_strap]}] \
+        $n_out [expr {$base + [dict get $row_shape n_strap]}]]
+    if {$left_gate ne $p_out} {
+        dict set y $left_gate [expr {$base + [dict get $row_shape left_gate]}]
+        dict set y $right_gate [expr {$base + [dict get $row_shape right_gate]}]
+    }
+    set rail_bottom [expr {$base + [dict get $row_shape vss_top]}]
+    set rail_top [expr {$base + [dict get $row_shape vrail_bottom]}]
+    set half [expr {[slots_width $left] + $::device_space / 2.0}]
+    set lrow [device_slots [expr {-$half}] $gate_n $gate_p $rail_bottom $rail_top $left $y]
+    set rrow [device_slots [expr {$::device_space / 2.0}] $gate_n $gate_p $rail_bottom $rail_top $right $y]
+
+    # supplies
+    rail VSS $base [expr {$base + [dict get $row_shape vss_top]}] -$half $half p
+    set vrail_bottom [expr {$base + [dict get $row_shape vrail_bottom]}]
+    rail VRAIL $vrail_bottom [expr {$vrail_bottom + 2.0}] -$half $half n
+    rect nwell [expr {-$half - 1.0}] [expr {$gate_p - 0.3}] [expr {$half + 1.0}] [expr {$vrail_bottom + 2.5}]
+
+    # straps over the span of the devices that use them
+    set spans [dict merge [dict get $lrow spans] {}]
+    dict for {net range} [dict get $rrow spans] {dict lappend spans $net {*}$range}
+    dict for {net range} $spans {
+        set low [tcl::mathfunc::min {*}$range]
+        set high [tcl::mathfunc::max {*}$range]
+        set kind [expr {$net eq $p_out || $net eq $n_out ? "drain" : "gate"}]
+        dict set spans $net [list $low $high]
+        strap $net [dict get $y $net] $low $high $kind
+    }
+    return [dict create y $y spans $spans half $half]
 }
 
-# One node's capacitor array and trim switches
-# Five columns by three rows: the P bank on the left, the N bank on the
-# right, the fixed MIM in the middle. Bit 2 takes a column and a corner, bit
-# 1 two units of the next column, bit 0 the middle column. Each bit's bottom
-# plates are joined on Metal5 and dropped on Metal4 to a Metal3 bar of the
-# switch row below.
+# The common-mode replica, a lone inverter with its gate on its drain
+proc replica_row {base} {
+    global replica_fingers unit_wn unit_wp row_shape
+    set gate_n [expr {$base + [dict get $row_shape gate_n]}]
+    set gate_p [expr {$base + [dict get $row_shape gate_p]}]
+    set y [dict create VCM [expr {$base + [dict get $row_shape left_gate]}]]
+    set slots [list [list $replica_fingers $unit_wn $unit_wp VCM VCM]]
+    set half [expr {[slots_width $slots] / 2.0}]
+    device_slots [expr {-$half}] $gate_n $gate_p [expr {$base + [dict get $row_shape vss_top]}] \
+        [expr {$base + [dict get $row_shape vrail_bottom]}] $slots $y
+    rail VSS $base [expr {$base + [dict get $row_shape vss_top]}] -$half $half p
+    set vrail_bottom [expr {$base + [dict get $row_shape vrail_bottom]}]
+    rail VRAIL $vrail_bottom [expr {$vrail_bottom + 2.0}] -$half $half n
+    rect nwell [expr {-$half - 1.0}] [expr {$gate_p - 0.3}] [expr {$half + 1.0}] [expr {$vrail_bottom + 2.5}]
+    strap VCM [dict get $y VCM] [expr {-$half - 0.3}] [expr {$half + 0.3}] gate
+    return [dict get $y VCM]
+}
+
+# One node's capacitors
+# Each side is a bank of three by three units: bit 2 at the corners, bit 1
+# above and below the middle, bit 0 in the middle, so that every bit has the
+# bank's centre as its centroid. The middle row's inner place holds half of
+# the floating capacitor, drawn from the other node, so that each node sees
+# the bottom plate of one half. The outer middle place is a dummy. The N bank
+# is the mirror image of the P bank.
+# Every unit has its own switch in the strip below it, its drain stacked
+# straight up to the bottom plate. The strip's VSS is a TopMetal1 plate.
+# Returns the array's top edge and the units' TopMetal1 areas for the plates.
 proc node_array {base node netp netn} {
-    global trim_side fixed_side switch_fingers switch_w cap_gap geometry
+    global trim_side fixed_half switch_fingers switch_w switch_l unit_gap bank_gap geometry tops
     set side [dict get $trim_side $node]
-    set fixed [expr {[dict exists $fixed_side $node] ? [dict get $fixed_side $node] : 0}]
-    set pitch [expr {max($side, $fixed) + 1.2 + $cap_gap}]
     set fingers [dict get $switch_fingers $node]
-
-    # plates, groups and drops
-    set units {
-        0 0 p2  0 1 p2  0 2 p2  1 2 p2  1 0 p1  1 1 p1  2 0 p0
-        4 0 n2  4 1 n2  4 2 n2  3 2 n2  3 0 n1  3 1 n1  2 2 n0
-    }
-    set drops [dict create p2 {0 0 0} p1 {1 0 0} p0 {2 0 -3} n0 {2 2 3} n1 {3 0 0} n2 {4 0 0}]
-    if {$fixed > 0} {dict set drops fixed {2 1 0}}
-
-    set slots {}
-    set tracks {TRIM0 TRIM1 TRIM2}
-    set extend {}
-    foreach {group bit gate} {p2 2 TRIM2 p1 1 TRIM1 p0 0 TRIM0 n0 0 TRIM0 n1 1 TRIM1 n2 2 TRIM2} {
-        set net "${node}_$group"
-        lappend slots [list [expr {$fingers << $bit}] $switch_w 0 $gate $net]
-    }
-    foreach group {p2 p1 p0 fixed n0 n1 n2} {
-        if {![dict exists $drops $group]} continue
-        lassign [dict get $drops $group] column row offset
-        set x [expr {($column - 2) * $pitch + $offset}]
-        set net [expr {$group eq "fixed" ? $netn : "${node}_$group"}]
-        lappend tracks $net
-        dict set extend $net $x
-    }
-    set row [device_row $base [dict get $::switch_shape nmos_gate] $slots $tracks $extend]
-    set track_y [dict get $row track_y]
-    set bottom [expr {[dict get $track_y [lindex $tracks end]] + 4.0}]
-    set cell [cap_cell $side]
-    set plate [dict get $geometry($cell) plate]
-    set top [dict get $geometry($cell) top]
-    set center {}
-    foreach {column row group} $units {
-        set x [expr {($column - 2) * $pitch}]
-        set y [expr {$bottom + ($row + 0.5) * $pitch}]
-        place $cell $x $y
-        dict set center $column,$row [list $x $y]
-    }
-    if {$fixed > 0} {
-        set fixed_cell [cap_cell $fixed]
-        set y [expr {$bottom + 1.5 * $pitch}]
-        place $fixed_cell 0 $y
-        dict set center 2,1 [list 0 $y]
-        set fixed_plate [dict get $geometry($fixed_cell) plate]
-        set fixed_top [dict get $geometry($fixed_cell) top]
-    }
+    set cell [cap_cell $side $side]
+    set cellw [expr {$side + 1.2}]
+    set pitch_x [expr {$cellw + $unit_gap}]
+    set switch [mos_cell nmos $switch_w $switch_l $fingers]
+    set shape $geometry($switch)
+    set switch_width [expr {$fingers * [dict get $shape pitch]}]
     load $::top
 
-    # bottom plates: straps within a bit, then one drop a bit. Via4 must stay
-    # 0.81 um clear of a MIM, so each drop leaves its plate on a Metal5 tab.
-    foreach {a b} {0,0 0,1 0,1 0,2 1,0 1,1 4,0 4,1 4,1 4,2 3,0 3,1} {
-        lassign [dict get $center $a] x ya
-        lassign [dict get $center $b] x yb
-        rect m5 [expr {$x - 1.0}] [expr {$ya + $plate - 0.5}] [expr {$x + 1.0}] [expr {$yb - $plate + 0.5}]
+    # strip, from its base: VSS rail, switch, TRIM tracks, drain plate
+    set gate_offset [expr {1.0 + 2.0 + 1.0 + $switch_w + 0.22}]
+    set track_offset [expr {$gate_offset + 0.6}]
+    set plate_offset [expr {$gate_offset - 0.22 - $switch_w / 2.0}]
+    set edge_offset [expr {$track_offset + 1.2}]
+    set strip [expr {$edge_offset + 0.9}]
+    set pitch_y [expr {$cellw + $strip}]
+
+    # bank places {column row} from the outer column and the bottom row
+    set layout {
+        0 0 2  1 0 1  2 0 2
+        0 1 d  1 1 0  2 1 f
+        0 2 2  1 2 1  2 2 2
     }
-    foreach {a b} {0,2 1,2 3,2 4,2} {
-        lassign [dict get $center $a] xa y
-        lassign [dict get $center $b] xb y
-        rect m5 [expr {$xa + $plate - 0.5}] [expr {$y - 1.0}] [expr {$xb - $plate + 0.5}] [expr {$y + 1.0}]
-    }
-    dict for {group drop} $drops {
-        lassign $drop column row offset
-        lassign [dict get $center $column,$row] x y
-        set edge [expr {$group eq "fixed" ? $fixed_plate : $plate}]
-        set x [expr {$x + $offset}]
-        set tab [expr {$y - $edge}]
-        rect m5 [expr {$x - 0.5}] [expr {$tab - 1.6}] [expr {$x + 0.5}] $tab
-        via 4 $x [expr {$tab - 1.1}]
-        set net [expr {$group eq "fixed" ? $netn : "${node}_$group"}]
-        set bar [dict get $track_y $net]
-        rect m4 [expr {$x - 0.25}] [expr {$bar - 0.15}] [expr {$x + 0.25}] [expr {$tab - 1.0}]
-        via 3 $x $bar
+    set suffix {}
+    set units {}
+    foreach {column row kind} $layout {
+        if {$kind in {0 1 2}} {
+            set count [expr {[dict exists $suffix $kind] ? [dict get $suffix $kind] : 0}]
+            dict set suffix $kind [expr {$count + 1}]
+            set letter [expr {$kind == 0 ? "" : [string index "abcd" $count]}]
+            lappend units [list $column $row $kind $letter]
+        } else {
+            lappend units [list $column $row $kind ""]
+        }
     }
 
-    # top plates: the P set and the fixed top, the N set
-    set strap 2.0
-    foreach {a b} {0,0 1,0 0,1 1,1 0,2 1,2 1,0 2,0 3,0 4,0 3,1 4,1 3,2 4,2 2,2 3,2} {
-        lassign [dict get $center $a] xa y
-        lassign [dict get $center $b] xb y
-        rect m6 [expr {$xa + $top - 1.0}] [expr {$y - $strap / 2}] [expr {$xb - $top + 1.0}] [expr {$y + $strap / 2}]
-    }
-    foreach {a b} {0,0 0,1 0,1 0,2 4,0 4,1 4,1 4,2} {
-        lassign [dict get $center $a] x ya
-        lassign [dict get $center $b] x yb
-        rect m6 [expr {$x - $strap / 2}] [expr {$ya + $top - 1.0}] [expr {$x + $strap / 2}] [expr {$yb - $top + 1.0}]
-    }
-    if {$fixed > 0} {
-        lassign [dict get $center 2,0] x ya
-        lassign [dict get $center 2,1] x yb
-        rect m6 [expr {$x - $strap / 2}] [expr {$ya + $top - 1.0}] [expr {$x + $strap / 2}] [expr {$yb - $fixed_top + 1.0}]
+    set tracks_of_row {0 {TRIM2 TRIM1} 1 {TRIM0} 2 {TRIM2 TRIM1}}
+    # strips: VSS rail with its tap and a TopMetal1 plate, TRIM tracks to both edges
+    set span [expr {$bank_gap / 2.0 + 3 * $pitch_x}]
+    for {set row 0} {$row < 3} {incr row} {
+        set strip_base [expr {$base + $row * $pitch_y}]
+        set outer [lindex $::vss_strap 1]
+        set rail_base [expr {$strip_base + 1.0}]
+        rect psd [expr {-$span}] [expr {$rail_base + 0.2}] $span [expr {$rail_base + 1.0}]
+        rect psc [expr {-$span + 0.2}] [expr {$rail_base + 0.35}] [expr {$span - 0.2}] [expr {$rail_base + 0.85}]
+        foreach layer {m1 m2} {
+            rect $layer [expr {-$span}] $rail_base $span [expr {$rail_base + 2.0}]
+        }
+        via_area 1 [expr {-$span + 0.1}] [expr {$rail_base + 1.1}] [expr {$span - 0.1}] [expr {$rail_base + 1.94}]
+        via_area 2 [expr {-$span + 0.1}] [expr {$rail_base + 1.1}] [expr {$span - 0.1}] [expr {$rail_base + 1.94}]
+        stack 3 6 [expr {-$span}] $rail_base $span [expr {$rail_base + 2.0}]
+        rect m6 -$outer $rail_base $outer [expr {$strip_base + $edge_offset - 0.3}]
+        set k 0
+        foreach track [dict get $tracks_of_row $row] {
+            set ty [expr {$strip_base + $track_offset + $k * 0.7}]
+            rect m3 [expr {-[edge_x $track] - 0.3}] [expr {$ty - 0.15}] [expr {[edge_x $track] + 0.3}] [expr {$ty + 0.15}]
+            foreach s {-1 1} {via 3 [expr {$s * [edge_x $track]}] $ty}
+            dict lappend ::trim_points $track $ty
+            incr k
+        }
     }
 
-    # node exits on TopMetal1 to the trunks
-    foreach {net column sign} [list $netp 0,1 -1 $netn 4,1 1] {
-        lassign [dict get $center $column] x y
-        set xt [trunk_x $net]
-        rect m6 [expr {$x + $sign * ($top - 1.0)}] [expr {$y - $strap / 2}] $xt [expr {$y + $strap / 2}]
-        via 5 $xt $y
-        rect m5 [expr {$xt - 0.6}] [expr {$y - 2.2}] [expr {$xt + 0.6}] [expr {$y + 0.55}]
-        via 4 $xt [expr {$y - 1.7}]
-        trunk_point $net [expr {$y - 1.7}]
+    set plates {}
+    foreach bank {p n} {
+        set sign [expr {$bank eq "p" ? -1 : 1}]
+        set own [expr {$bank eq "p" ? $netp : $netn}]
+        set other [expr {$bank eq "p" ? $netn : $netp}]
+        foreach unit $units {
+            lassign $unit column row kind letter
+            set x [expr {$sign * ($bank_gap / 2.0 + $cellw / 2.0 + (2 - $column) * $pitch_x)}]
+            set strip_base [expr {$base + $row * $pitch_y}]
+            set y [expr {$strip_base + $strip + $cellw / 2.0}]
+            set gate_y [expr {$strip_base + $gate_offset}]
+            set edge_y [expr {$y - $cellw / 2.0}]
+            if {$kind in {0 1 2}} {
+                place $cell $x $y
+                lappend plates [list $own [expr {$x - $side / 2.0 + 1.0}] [expr {$y - $side / 2.0 + 1.0}] \
+                    [expr {$x + $side / 2.0 - 1.0}] [expr {$y + $side / 2.0 - 1.0}]]
+
+                # switch under the unit, drain stacked up to the bottom plate
+                set x0 [expr {$x - $switch_width / 2.0}]
+                set tracks [dict get $tracks_of_row $row]
+                set straps [dict create]
+                set k 0
+                foreach track $tracks {
+                    dict set straps $track [expr {$strip_base + $track_offset + $k * 0.7}]
+                    incr k
+                }
+                set drain "${node}_${bank}_$kind$letter"
+                set plate_y [expr {$strip_base + $plate_offset}]
+                set plate_half [expr {$switch_w / 2.0 - 0.6}]
+                dict set straps $drain $plate_y
+                device_slots $x0 $gate_y 0 [expr {$strip_base + 3.0}] 0 \
+                    [list [list $fingers $switch_w 0 TRIM$kind $drain]] $straps $plate_half
+                set px1 [expr {$x0 - 0.3}]
+                set px2 [expr {$x0 + $switch_width + 0.3}]
+                stack 3 5 $px1 [expr {$plate_y - $plate_half - 0.1}] $px2 [expr {$plate_y + $plate_half + 0.1}]
+                rect m5 $px1 [expr {$plate_y - $plate_half - 0.1}] $px2 [expr {$edge_y + 0.7}]
+            } elseif {$kind eq "f" && [dict exists $fixed_half $node]} {
+                # floating half: top plate on the other node, bottom plate on this one
+                lassign [dict get $fixed_half $node] fw fl
+                set fcell [cap_cell $fw $fl]
+                set fy [expr {$edge_y + $fl / 2.0 + 0.6}]
+                place $fcell $x $fy
+                set tab [expr {$bank eq "p" ? 2.0 : -2.0 - 3.0}]
+                set ty [expr {$fy + $tab}]
+                set inner [expr {$x - $sign * ($fw / 2.0 - 1.0)}]
+                set reach [expr {-$sign * ($::plate_gap / 2.0 + 2.9)}]
+                rect m6 $inner $ty $reach [expr {$ty + 3.0}]
+                lappend plates [list $other $reach $ty [expr {$reach + $sign * 1.9}] [expr {$ty + 3.0}]]
+
+                # bottom plate down into the strip, up to this node's plate
+                set bx1 [expr {$x - 4.0}]
+                set bx2 [expr {$x + 4.0}]
+                set by2 [expr {$edge_y + 0.7}]
+                set by1 [expr {$by2 - 5.0}]
+                box values [um [expr {$bx1 - 1.8}]] [um [expr {$by1 - 1.8}]] [um [expr {$bx2 + 1.8}]] [um [expr {$edge_y - 0.5}]]
+                erase m6
+                rect m5 $bx1 $by1 $bx2 $by2
+                stack 5 6 $bx1 $by1 $bx2 [expr {$by1 + 2.5}]
+                lappend plates [list $own $bx1 $by1 $bx2 [expr {$by1 + 2.5}]]
+            } else {
+                # dummy unit, both plates on VSS
+                place $cell $x $y
+                set bx1 [expr {$x - 4.0}]
+                set bx2 [expr {$x + 4.0}]
+                set by2 [expr {$edge_y + 0.7}]
+                set by1 [expr {$by2 - 5.0}]
+                rect m5 $bx1 $by1 $bx2 $by2
+                stack 5 6 $bx1 $by1 $bx2 [expr {$by1 + 2.5}]
+                rect m6 [expr {$x - 3.0}] [expr {$by1 + 1.0}] [expr {$x + 3.0}] [expr {$y - $side / 2.0 + 3.0}]
+                dict lappend ::dummy_tops $node [list $x $y]
+            }
+        }
     }
-    return [expr {$bottom + 3 * $pitch}]
+
+    set ::array_extent($node) [list [expr {$bank_gap / 2.0 + 3 * $pitch_x}] $base [expr {$base + 3 * $pitch_y}]]
+    lappend tops {*}$plates
+    return [expr {$base + 3 * $pitch_y}]
 }
 
 # Build
@@ -415,79 +576,233 @@ set top ladder_core
 load $top
 box values 0 0 0 0
 
-set row_shape [dict create nmos_gate [expr {3.0 + $unit_wn - 0.8}] gap 3.3 rail [expr {2.5 + $unit_wp - 1.6}]]
-set switch_shape [dict create nmos_gate [expr {2.2 + $switch_w}]]
+# row shape, from the row's base: VSS rail, P strap over the NMOS, NMOS gate
+# bar, the two gate straps, PMOS gate bar, N strap over the PMOS, VRAIL rail.
+# Both drain straps keep 1.3 um to their rails, so that P and N see the same
+# capacitance to the supplies.
+set row_shape [dict create vss_top 2.0 p_strap 4.3 gate_n 4.4 left_gate 6.4 right_gate 8.3 \
+    gate_p 9.4 n_strap 10.4 vrail_bottom 12.7]
 
-# Supplies and trunks stand outside the widest array, mirrored about x = 0
-set widest 0
-dict for {node side} $trim_side {
-    set fixed [expr {[dict exists $fixed_side $node] ? [dict get $fixed_side $node] : 0}]
-    set widest [expr {max($widest, 2.5 * (max($side, $fixed) + 1.2 + $cap_gap))}]
+# edge columns outside the widest array, from the inside out: TRIM trunks,
+# the VSS strap on TopMetal1 and the VRAIL strap on TopMetal2 above it
+set widest [expr {$bank_gap / 2.0 + 3 * ([dict get $trim_side n2] + 1.2 + $unit_gap)}]
+set x [expr {$widest + 4.0}]
+set edge [dict create]
+foreach name {TRIM0 TRIM1 TRIM2} {
+    dict set edge $name $x
+    set x [expr {$x + $trunk_pitch}]
 }
-set vrail_strap [expr {-($widest + 2.0)}]
-set vss_strap [expr {$vrail_strap - 3.0}]
-set vrail_inner [expr {$vrail_strap - 0.6}]
-set vss_inner [expr {$vss_strap - 0.6}]
-set trunk_x [dict create]
-set x [expr {$vss_strap - 3.0}]
-foreach {p n} {INP INN n1p n1n n2p n2n OUTP OUTN} {
-    dict set trunk_x $p $x
-    dict set trunk_x $n [expr {-$x}]
-    set x [expr {$x - $trunk_pitch}]
-}
-foreach bit {TRIM0 TRIM1 TRIM2} {
-    dict set trunk_x $bit $x
-    set x [expr {$x - $trunk_pitch}]
-}
+set outer_edge [expr {$widest + 35.0}]
+set vss_strap [list [expr {$widest + 13.0}] $outer_edge]
+set vrail_strap [list [expr {$widest + 7.0}] $outer_edge]
+set plate_outer [expr {$widest + 2.0}]
 
-# transconductor rows, the replica at the bottom
+set tops {}
+set trim_points {}
+set dummy_tops {}
+set vss_plates {}
+set rows {}
 set base 0
-device_row $base [dict get $row_shape nmos_gate] [list [list $replica_fingers $unit_wn $unit_wp VCM VCM]] {VCM}
-set vcm_y [expr {$base + [dict get $row_shape nmos_gate] + 0.6}]
-foreach {name size inp inn outp outn} $ladder {
+set vcm_y [replica_row $base]
+foreach {name size left_gate right_gate p_out n_out} $ladder {
+    if {$name eq "array"} {
+        set node $size
+        set netp [dict get {n1 n1p n2 n2p n3 OUTP} $node]
+        set netn [dict get {n1 n1n n2 n2n n3 OUTN} $node]
+        set array_base($node) [expr {$base + $row_pitch}]
+        set array_top($node) [node_array $array_base($node) $node $netp $netn]
+        set base [expr {$array_top($node) + 1.0 - $row_pitch}]
+        continue
+    }
     set base [expr {$base + $row_pitch}]
-    transconductor_row $base $size $inp $inn $outp $outn
+    set row [transconductor_row $base $size $left_gate $right_gate $p_out $n_out]
+    dict set row base $base
+    dict set row nets [list $left_gate $right_gate $p_out $n_out]
+    dict set rows $name $row
 }
-set block_top [expr {$base + $row_pitch}]
+set top_edge [expr {$base + $row_pitch}]
 
-# node arrays above, each over its switch row, N3 nearest since it is the
-# node most sensitive to wiring
-set base [expr {$block_top + 1.0}]
-foreach {node netp netn} {n3 OUTP OUTN n1 n1p n1n n2 n2p n2n} {
-    set base [expr {[node_array $base $node $netp $netn] + 4.0}]
+# Gate trunks between the gyrator rows: each row's input comes from its
+# neighbour's output just past the devices, the P side on the left. On each
+# side the inner trunk joins two straps that lie between the outer trunk's,
+# so that no strap crosses a trunk.
+proc extend {name net x} {
+    set row [dict get $::rows $name]
+    set y [dict get [dict get $row y] $net]
+    lassign [dict get [dict get $row spans] $net] low high
+    lassign [dict get $row nets] left_gate right_gate p_out n_out
+    set width [expr {$net eq $p_out || $net eq $n_out ? $::strap_width : $::gate_strap_width}]
+    if {$x < 0} {set end $low} else {set end $high}
+    strap_out $y $x $end $width
+    return $y
 }
-set top_edge $base
 
-# supply straps on Metal2
+foreach {lower upper} {xg21 xg12 xg32 xg23} {
+    lassign [dict get [dict get $rows $lower] nets] lower_left lower_right lower_p lower_n
+    lassign [dict get [dict get $rows $upper] nets] upper_left upper_right upper_p upper_n
+    set half [expr {max([dict get [dict get $rows $lower] half], [dict get [dict get $rows $upper] half])}]
+    foreach {side offset from_row from_net to_row to_net} [list \
+        -1 3.0 $upper $upper_p $lower $lower_left \
+        -1 6.0 $lower $lower_p $upper $upper_right \
+         1 6.0 $upper $upper_n $lower $lower_right \
+         1 3.0 $lower $lower_n $upper $upper_left] {
+        set x [expr {$side * ($half + $offset)}]
+        set y1 [extend $from_row $from_net $x]
+        set y2 [extend $to_row $to_net $x]
+        stack 4 5 [expr {$x - 1.0}] [expr {min($y1, $y2) - 0.8}] [expr {$x + 1.0}] [expr {max($y1, $y2) + 0.8}]
+    }
+}
+
+# Inputs: each gm_a gate strap of the first row out past its devices, down
+# and along the bottom edge to the pins beside the centre
+set bottom_edge -16.0
+set input_y -3.0
+set row [dict get $rows xgin]
+set half [dict get $row half]
+foreach {net side} {INN -1 INP 1} {
+    set y [dict get [dict get $row y] $net]
+    lassign [dict get [dict get $row spans] $net] low high
+    set drop [expr {$side * ($half + 3.0)}]
+    strap_out $y [expr {$drop + $side * 0.5}] [expr {$side < 0 ? $low : $high}] $gate_strap_width
+    rect m4 [expr {$drop - 1.5}] [expr {$input_y - 1.5}] [expr {$drop + 1.5}] [expr {$y + 0.8}]
+    set pin_x [expr {$side * 3.0}]
+    stack 3 4 [expr {min($drop, $pin_x) - 1.5}] [expr {$input_y - 1.5}] [expr {max($drop, $pin_x) + 1.5}] [expr {$input_y + 1.5}]
+    rect m4 [expr {$pin_x - 1.5}] $bottom_edge [expr {$pin_x + 1.5}] $input_y
+    set pin($net) [list m4 $pin_x [expr {$bottom_edge + 0.5}]]
+}
+
+# TRIM trunks on both edges, pins at the bottom edge
+foreach bit {TRIM0 TRIM1 TRIM2} {
+    set high [tcl::mathfunc::max {*}[dict get $trim_points $bit]]
+    foreach side {-1 1} {
+        set x [expr {$side * [edge_x $bit]}]
+        rect m4 [expr {$x - 0.5}] $bottom_edge [expr {$x + 0.5}] [expr {$high + 0.3}]
+    }
+    set pin($bit) [list m4 [expr {-[edge_x $bit]}] [expr {$bottom_edge + 0.5}]]
+}
+
+# Node plates on TopMetal2, the P node left of the centre and the N node
+# right of it, each over its drivers, its array and its loads. Over the
+# rows a plate stops short of the supply fingers. A plate is cut into
+# stripes below the kit's 30 um limit for metal without slits, with short
+# bridges across the cuts.
+set stripes {}
+set count [expr {int(ceil(($plate_outer - $plate_gap / 2.0 + 3.0) / 31.0))}]
+set stripe_width [expr {($plate_outer - $plate_gap / 2.0 - 3.0 * ($count - 1)) / $count}]
+for {set k 0} {$k < $count} {incr k} {
+    set a [expr {$plate_gap / 2.0 + $k * ($stripe_width + 3.0)}]
+    lappend stripes [list $a [expr {$a + $stripe_width}]]
+}
+
+proc plate {y1 y2 reach} {
+    foreach side {-1 1} {
+        foreach stripe $::stripes {
+            lassign $stripe a b
+            if {$a >= $reach} continue
+            rect m7 [expr {$side * $a}] $y1 [expr {$side * min($b, $reach)}] $y2
+        }
+        set count [expr {int(($y2 - $y1) / 30.0)}]
+        if {$count == 0} continue
+        for {set k 0} {$k <= $count} {incr k} {
+            set y [expr {$y1 + ($k + 0.5) * ($y2 - $y1) / ($count + 1)}]
+            rect m7 [expr {$side * $::plate_gap / 2.0}] [expr {$y - 4.0}] [expr {$side * $reach}] [expr {$y + 4.0}]
+        }
+    }
+}
+
+# TopVia2 arrays only where a stripe is above
+proc plate_via {x1 y1 x2 y2} {
+    set low [expr {min($x1, $x2)}]
+    set high [expr {max($x1, $x2)}]
+    foreach stripe $::stripes {
+        lassign $stripe a b
+        foreach {s1 s2} [list $a $b [expr {-$b}] [expr {-$a}]] {
+            set v1 [expr {max($low, $s1)}]
+            set v2 [expr {min($high, $s2)}]
+            if {$v2 - $v1 >= 1.89} {via_area 6 $v1 $y1 $v2 $y2}
+        }
+    }
+}
+
+# Over each row a plate stops 4 um past the devices, and the rows' supply
+# fingers start 8 um past them.
+set groups {n1 {{xgin xt1} xg21} n2 {xg12 xg32} n3 {xg23 xt3}}
+dict for {node group} $groups {
+    lassign $group below above
+    set previous {}
+    foreach name $below {
+        set base [dict get [dict get $rows $name] base]
+        set reach [expr {[dict get [dict get $rows $name] half] + 4.0}]
+        plate [expr {$base + 1.5}] [expr {$base + 13.0}] $reach
+        if {$previous ne ""} {
+            plate [expr {$previous + 12.5}] [expr {$base + 2.0}] [expr {min($reach, $previous_reach)}]
+        }
+        set previous $base
+        set previous_reach $reach
+    }
+    plate [expr {$previous + 12.5}] [expr {$array_base($node) + 2.5}] $previous_reach
+    plate [expr {$array_base($node) + 2.0}] $array_top($node) $plate_outer
+    set base [dict get [dict get $rows $above] base]
+    set reach [expr {[dict get [dict get $rows $above] half] + 4.0}]
+    plate [expr {$array_top($node) - 0.5}] [expr {$base + 2.0}] $reach
+    set last_top [expr {$node eq "n3" ? 16.5 : 13.0}]
+    plate [expr {$base + 1.5}] [expr {$base + $last_top}] $reach
+    set plate_top [expr {$base + $last_top}]
+}
+
+# drain straps up to their own plate
+dict for {name row} $rows {
+    lassign [dict get $row nets] left_gate right_gate p_out n_out
+    foreach {net side} [list $p_out -1 $n_out 1] {
+        set y [dict get [dict get $row y] $net]
+        lassign [dict get [dict get $row spans] $net] low high
+        if {$side < 0} {
+            set x1 $low
+            set x2 [expr {min($high, -$plate_gap / 2.0 - 0.5)}]
+        } else {
+            set x1 [expr {max($low, $plate_gap / 2.0 + 0.5)}]
+            set x2 $high
+        }
+        plate_via $x1 [expr {$y - $strap_width / 2.0}] $x2 [expr {$y + $strap_width / 2.0}]
+    }
+}
+
+# units up to their plate
+foreach unit $tops {
+    lassign $unit net x1 y1 x2 y2
+    plate_via $x1 $y1 $x2 $y2
+}
+
+# Supplies: VSS on TopMetal1 and VRAIL on TopMetal2 on both edges, VSS joined
+# along the bottom edge and by every strip's plate, VRAIL along both edges
+set top_edge [expr {$plate_top + 25.0}]
 foreach side {-1 1} {
-    set x [expr {$side * $vrail_strap}]
-    rect m2 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $block_top
-    set x [expr {$side * $vss_strap}]
-    rect m2 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $top_edge
+    lassign $vss_strap a b
+    rect m6 [expr {$side * $a}] $bottom_edge [expr {$side * $b}] [expr {$plate_top + 3.0}]
+    lassign $vrail_strap a b
+    rect m7 [expr {$side * $a}] $bottom_edge [expr {$side * $b}] $top_edge
+}
+rect m6 -[lindex $vss_strap 1] $bottom_edge [lindex $vss_strap 1] [expr {$bottom_edge + 10.0}]
+rect m7 -[lindex $vrail_strap 1] $bottom_edge [lindex $vrail_strap 1] [expr {$bottom_edge + 10.0}]
+rect m7 -[lindex $vrail_strap 1] [expr {$plate_top + 5.0}] [lindex $vrail_strap 1] $top_edge
+
+# Outputs: each N3 plate down to TopMetal1 and out under the VRAIL strap
+foreach {net side} {OUTP -1 OUTN 1} {
+    set x [expr {$side * 9.0}]
+    stack 6 7 [expr {$x - 1.5}] [expr {$plate_top - 3.0}] [expr {$x + 1.5}] $plate_top
+    rect m6 [expr {$x - 1.5}] [expr {$plate_top - 3.0}] [expr {$x + 1.5}] $top_edge
+    set pin($net) [list m6 $x [expr {$top_edge - 1.0}]]
 }
 
-# trunks on Metal4
-foreach {net points} [array get trunk_points] {
-    set x [trunk_x $net]
-    set low [tcl::mathfunc::min {*}$points]
-    set high [tcl::mathfunc::max {*}$points]
-    rect m4 [expr {$x - 0.25}] [expr {$low - 0.3}] [expr {$x + 0.25}] [expr {$high + 0.3}]
-    set trunk_low($net) $low
-}
+set middle [expr {($top_edge + $bottom_edge) / 2.0}]
+set pin(VRAIL) [list m7 [expr {-([lindex $vrail_strap 1] - 3.0)}] $middle]
+set pin(VSS) [list m6 [expr {-([lindex $vss_strap 1] - 3.0)}] $middle]
+set pin(VCM) [list m3 0 $vcm_y]
 
 # ports, in the schematic's order
 set index 1
-foreach {name layer x y} [list \
-    VRAIL m2 $vrail_strap 1.0 \
-    VSS m2 $vss_strap 1.0 \
-    INP m4 [trunk_x INP] $trunk_low(INP) \
-    INN m4 [trunk_x INN] $trunk_low(INN) \
-    OUTP m4 [trunk_x OUTP] $trunk_low(OUTP) \
-    OUTN m4 [trunk_x OUTN] $trunk_low(OUTN) \
-    VCM m3 0 $vcm_y \
-    TRIM0 m4 [trunk_x TRIM0] $trunk_low(TRIM0) \
-    TRIM1 m4 [trunk_x TRIM1] $trunk_low(TRIM1) \
-    TRIM2 m4 [trunk_x TRIM2] $trunk_low(TRIM2)] {
+foreach name {VRAIL VSS INP INN OUTP OUTN VCM TRIM0 TRIM1 TRIM2} {
+    lassign $pin($name) layer x y
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
     port make $index
