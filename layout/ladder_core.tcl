@@ -22,7 +22,7 @@ set row_pitch 16.8
 set strap_width 2.0
 set gate_strap_width 1.6
 set stack_offset 8.0
-set stack_width 6.0
+set stack_width 8.0
 set unit_gap 1.0
 set bank_gap 20.0
 set plate_gap 12.0
@@ -267,7 +267,7 @@ proc slots_width {slots} {
 # out to a via stack a little past the devices. VSS goes on up to a
 # TopMetal1 finger and VRAIL to a TopMetal2 finger, each out to its strap at
 # the edge, so that no row current runs far in the lower metals.
-proc rail {net y1 y2 left right well} {
+proc rail {net y1 y2 left right well {pads {}}} {
     global stack_offset stack_width
     if {$well eq "p"} {
         set tap [list [expr {$y1 + 0.2}] [expr {$y1 + 1.0}]]
@@ -284,8 +284,9 @@ proc rail {net y1 y2 left right well} {
     rect $implant [expr {$left - 0.5}] $t1 [expr {$right + 0.5}] $t2
     rect $contact [expr {$left - 0.3}] [expr {$t1 + 0.15}] [expr {$right + 0.3}] [expr {$t2 - 0.15}]
     lassign $vias v1 v2
-    set reach [expr {$right + $stack_offset + $stack_width}]
-    set band [expr {$right + $stack_offset - 0.5}]
+    if {$pads eq ""} {set pads $right}
+    set reach [expr {$pads + $stack_offset + $stack_width}]
+    set band [expr {$right + 2.0}]
     set devices [expr {$right + 0.5}]
     foreach layer {m1 m2 m3} {rect $layer -$reach $y1 $reach $y2}
     foreach layer {m4 m5} {rect $layer -$devices $y1 $devices $y2}
@@ -294,14 +295,14 @@ proc rail {net y1 y2 left right well} {
     via_area 3 -$devices [expr {$y1 + 0.06}] $devices [expr {$y2 - 0.06}]
     via_area 4 -$devices [expr {$y1 + 0.06}] $devices [expr {$y2 - 0.06}]
     foreach side {-1 1} {
-        set inner [expr {$side * ($right + $stack_offset)}]
+        set inner [expr {$side * ($pads + $stack_offset)}]
         set outer [expr {$side * $reach}]
         if {$net eq "VSS"} {
-            stack 1 6 $inner $y1 $outer [expr {$y2 + 1.0}]
-            rect m6 $inner $y1 [expr {$side * [lindex $::vss_strap 1]}] [expr {$y2 + 1.0}]
+            stack 1 6 $inner $y1 $outer [expr {$y1 + 5.0}]
+            rect m6 $inner $y1 [expr {$side * [lindex $::vss_strap 1]}] [expr {$y1 + 5.0}]
         } else {
-            stack 1 7 $inner $y1 $outer $y2
-            rect m7 $inner [expr {$y1 - 1.0}] [expr {$side * [lindex $::vrail_strap 1]}] [expr {$y2 + 1.0}]
+            stack 1 7 $inner [expr {$y2 - 5.0}] $outer $y2
+            rect m7 $inner [expr {$y2 - 5.5}] [expr {$side * [lindex $::vrail_strap 1]}] [expr {$y2 + 0.5}]
         }
     }
 }
@@ -316,17 +317,27 @@ proc strap {net y x1 x2 kind} {
 
 # A strap carried on Metal3 to Metal5 from a trunk at x to a strap's end at
 # end. Its via arrays keep clear of both, whose own arrays differ in shape.
-proc strap_out {y x end width} {
+proc strap_out {y x end width {crossing {}}} {
     set half [expr {$width / 2.0}]
     set sign [expr {$end > $x ? 1 : -1}]
-    foreach layer {m3 m4 m5} {
-        rect $layer [expr {$x - $sign * 1.0}] [expr {$y - $half}] $end [expr {$y + $half}]
+    rect m3 [expr {$x - $sign * 1.0}] [expr {$y - $half}] $end [expr {$y + $half}]
+    set pieces [list [expr {$x - $sign * 1.0}] $end]
+    if {$crossing ne ""} {
+        set pieces [list [expr {$x - $sign * 1.0}] [expr {$crossing - $sign * 1.6}] [expr {$crossing + $sign * 1.6}] $end]
     }
-    set v1 [expr {$x + $sign * 1.3}]
-    set v2 [expr {$end - $sign * 0.4}]
-    if {($v2 - $v1) * $sign > 0.5} {
-        via_area 3 $v1 [expr {$y - $half + 0.06}] $v2 [expr {$y + $half - 0.06}]
-        via_area 4 $v1 [expr {$y - $half + 0.06}] $v2 [expr {$y + $half - 0.06}]
+    set first 1
+    foreach {a b} $pieces {
+        foreach layer {m4 m5} {rect $layer $a [expr {$y - $half}] $b [expr {$y + $half}]}
+        set v2 [expr {$b - $sign * 0.4}]
+        set v1 [expr {$a + $sign * ($first ? 0.1 : 0.4)}]
+        if {($v2 - $v1) * $sign > 0.3} {
+            via_area 3 $v1 [expr {$y - $half + 0.06}] $v2 [expr {$y + $half - 0.06}]
+        }
+        set v1 [expr {$a + $sign * ($first ? 2.3 : 0.4)}]
+        if {($v2 - $v1) * $sign > 0.5} {
+            via_area 4 $v1 [expr {$y - $half + 0.06}] $v2 [expr {$y + $half - 0.06}]
+        }
+        set first 0
     }
 }
 
@@ -334,8 +345,9 @@ proc strap_out {y x end width} {
 # mirror image with P and N exchanged. From the edge inwards: gm_a, gm_c,
 # gm_b and gm_n, each cross-coupled pair in four pieces ABBA within the half
 # so that both devices of a pair share one centroid.
-proc transconductor_row {base size left_gate right_gate p_out n_out} {
-    global unit_wn unit_wp quarter_wn quarter_wp row_shape
+# The left half of a row, from the edge inwards
+proc half_slots {size left_gate p_out n_out} {
+    global unit_wn unit_wp quarter_wn quarter_wp
     lassign [set ::${size}_fingers] na nb nc nn
 
     # half a pair each side, as even as the count allows
@@ -359,6 +371,12 @@ proc transconductor_row {base size left_gate right_gate p_out n_out} {
             lappend left [list $count $wn $wp $p_out $n_out]
         }
     }
+    return $left
+}
+
+proc transconductor_row {base size left_gate right_gate p_out n_out} {
+    global row_shape
+    set left [half_slots $size $left_gate $p_out $n_out]
     set right {}
     foreach slot [lreverse $left] {
         lassign $slot nf wn wp gate drain
@@ -381,14 +399,19 @@ proc transconductor_row {base size left_gate right_gate p_out n_out} {
     set rrow [device_slots [expr {$::device_space / 2.0}] $gate_n $gate_p $rail_bottom $rail_top $right $y]
 
     # supplies
-    rail VSS $base [expr {$base + [dict get $row_shape vss_top]}] -$half $half p
+    rail VSS $base [expr {$base + [dict get $row_shape vss_top]}] -$half $half p $::pad_x
     set vrail_bottom [expr {$base + [dict get $row_shape vrail_bottom]}]
-    rail VRAIL $vrail_bottom [expr {$vrail_bottom + 2.0}] -$half $half n
+    rail VRAIL $vrail_bottom [expr {$vrail_bottom + 2.0}] -$half $half n $::pad_x
     rect nwell [expr {-$half - 1.0}] [expr {$gate_p - 0.3}] [expr {$half + 1.0}] [expr {$vrail_bottom + 2.5}]
 
-    # straps over the span of the devices that use them
+    # straps over the span of the devices that use them, the drain straps over
+    # the whole row, so that a neighbour's gates reach either of them at
+    # either end
     set spans [dict merge [dict get $lrow spans] {}]
     dict for {net range} [dict get $rrow spans] {dict lappend spans $net {*}$range}
+    foreach net [list $p_out $n_out] {
+        dict lappend spans $net [expr {-$half - 0.3}] [expr {$half + 0.3}]
+    }
     dict for {net range} $spans {
         set low [tcl::mathfunc::min {*}$range]
         set high [tcl::mathfunc::max {*}$range]
@@ -597,6 +620,8 @@ set vss_strap [list [expr {$widest + 13.0}] $outer_edge]
 set vrail_strap [list [expr {$widest + 7.0}] $outer_edge]
 set plate_outer [expr {$widest + 2.0}]
 
+# the rows' supply stacks stand past the widest row and its trunks
+set pad_x [expr {[slots_width [half_slots full g p n]] + $device_space / 2.0}]
 set tops {}
 set trim_points {}
 set dummy_tops {}
@@ -623,17 +648,17 @@ foreach {name size left_gate right_gate p_out n_out} $ladder {
 set top_edge [expr {$base + $row_pitch}]
 
 # Gate trunks between the gyrator rows: each row's input comes from its
-# neighbour's output just past the devices, the P side on the left. On each
-# side the inner trunk joins two straps that lie between the outer trunk's,
-# so that no strap crosses a trunk.
-proc extend {name net x} {
+# neighbour's output just past the devices, on the side of the gm_a that it
+# drives. Where an outer trunk's strap passes the inner trunk it drops to
+# Metal3.
+proc extend {name net x {crossing {}}} {
     set row [dict get $::rows $name]
     set y [dict get [dict get $row y] $net]
     lassign [dict get [dict get $row spans] $net] low high
     lassign [dict get $row nets] left_gate right_gate p_out n_out
     set width [expr {$net eq $p_out || $net eq $n_out ? $::strap_width : $::gate_strap_width}]
     if {$x < 0} {set end $low} else {set end $high}
-    strap_out $y $x $end $width
+    strap_out $y $x $end $width $crossing
     return $y
 }
 
@@ -641,15 +666,28 @@ foreach {lower upper} {xg21 xg12 xg32 xg23} {
     lassign [dict get [dict get $rows $lower] nets] lower_left lower_right lower_p lower_n
     lassign [dict get [dict get $rows $upper] nets] upper_left upper_right upper_p upper_n
     set half [expr {max([dict get [dict get $rows $lower] half], [dict get [dict get $rows $upper] half])}]
-    foreach {side offset from_row from_net to_row to_net} [list \
-        -1 3.0 $upper $upper_p $lower $lower_left \
-        -1 6.0 $lower $lower_p $upper $upper_right \
-         1 6.0 $upper $upper_n $lower $lower_right \
-         1 3.0 $lower $lower_n $upper $upper_left] {
-        set x [expr {$side * ($half + $offset)}]
-        set y1 [extend $from_row $from_net $x]
-        set y2 [extend $to_row $to_net $x]
-        stack 4 5 [expr {$x - 1.0}] [expr {min($y1, $y2) - 0.8}] [expr {$x + 1.0}] [expr {max($y1, $y2) + 0.8}]
+    foreach {side inner outer} [list \
+        -1 [list $upper $upper_p $lower $lower_left] [list $lower $lower_n $upper $upper_left] \
+         1 [list $upper $upper_n $lower $lower_right] [list $lower $lower_p $upper $upper_right]] {
+        set xi [expr {$side * ($half + 3.0)}]
+        set xo [expr {$side * ($half + 6.0)}]
+        lassign $inner from_row from_net to_row to_net
+        set y1 [extend $from_row $from_net $xi]
+        set y2 [extend $to_row $to_net $xi]
+        set low [expr {min($y1, $y2) - 0.8}]
+        set high [expr {max($y1, $y2) + 0.8}]
+        stack 4 5 [expr {$xi - 1.0}] $low [expr {$xi + 1.0}] $high
+
+        # the outer trunk's straps pass under the inner trunk on Metal3
+        lassign $outer from_row from_net to_row to_net
+        set ys {}
+        foreach {row net} [list $from_row $from_net $to_row $to_net] {
+            set y [dict get [dict get [dict get $rows $row] y] $net]
+            set crossing [expr {$y > $low - 1.2 && $y < $high + 1.2 ? $xi : ""}]
+            lappend ys [extend $row $net $xo $crossing]
+        }
+        lassign $ys y1 y2
+        stack 4 5 [expr {$xo - 1.0}] [expr {min($y1, $y2) - 0.8}] [expr {$xo + 1.0}] [expr {max($y1, $y2) + 0.8}]
     }
 }
 
