@@ -14,6 +14,7 @@ rsn srcn inn 50
 .save @n.xdut.xreg.xload_diode.nsg13_lv_pmos[vds] @n.xdut.xreg.xload_diode.nsg13_lv_pmos[vdss]
 .save @n.xdut.xreg.xload_output.nsg13_lv_pmos[vds] @n.xdut.xreg.xload_output.nsg13_lv_pmos[vdss]
 .save @n.xdut.xreg.xtail.nsg13_lv_nmos[vds] @n.xdut.xreg.xtail.nsg13_lv_nmos[vdss]
+.save @n.xdut.xreg.xpass.nsg13_lv_pmos[vds] @n.xdut.xreg.xpass.nsg13_lv_pmos[vdss]
 
 .control
 dc vtune 0.8 1.0 0.01
@@ -35,7 +36,13 @@ foreach device reference diode output tail
   end
 end
 
+* The pass device may leave saturation at the top of the window at the lowest
+* supply, so its margin is printed apart from the OTA's.
+let pass = @n.xdut.xreg.xpass.nsg13_lv_pmos[vds] - @n.xdut.xreg.xpass.nsg13_lv_pmos[vdss]
+let pass_sat_margin_mv = 1000 * vecmin(pass)
+
 print rail_error_mv
 print ota_sat_margin_mv
+print pass_sat_margin_mv
 .endc
 .end

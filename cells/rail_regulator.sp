@@ -14,18 +14,22 @@ xsense_top VSENSE sense_tap VSS rppd w=3u l=50u
 xsense_bottom1 sense_tap sense_mid VSS rppd w=3u l=50u
 xsense_bottom2 sense_mid VSS VSS rppd w=3u l=50u
 
-* The speed-up capacitor compensates the sense divider against the pair's input capacitance,
-* so the pair sees 2/3 of the rail up to the crossover. With less, the loop loses gain and
-* phase above 1 MHz.
-xsense_speedup VSENSE sense_tap cap_cmim w=75u l=75u         ; 8.4 pF
+* The speed-up capacitor is larger than the pair's input capacitance needs for a flat divider,
+* so the pair sees more than 2/3 of the rail from a few MHz up. The lead buys loop gain at
+* 4 MHz for the rail impedance, and its slow step settles with about 60 ns.
+xsense_speedup VSENSE sense_tap cap_cmim w=96u l=96u         ; 13.8 pF
 
 * Input pair
-xinput_sense mirror sense_tap tail VSS sg13_lv_nmos w=256u l=4u ng=32      ; L = 4 um because this kit's NMOS has a low output resistance at short L
-xinput_reference gate reference_tap tail VSS sg13_lv_nmos w=256u l=4u ng=32
+* L = 2 um gives nearly twice the gm of a 4 um pair in the same gate area, which the loop
+* gain at 4 MHz needs. The area is kept, so the reference tap still settles in about 50 ns.
+xinput_sense mirror sense_tap tail VSS sg13_lv_nmos w=512u l=2u ng=64
+xinput_reference gate reference_tap tail VSS sg13_lv_nmos w=512u l=2u ng=64
 
 * PMOS mirror
-xload_diode mirror mirror VDD VDD sg13_lv_pmos w=512u l=1u ng=64          ; VSG in the middle of the pass gate's range over the corners, which centres the error
-xload_output gate mirror VDD VDD sg13_lv_pmos w=512u l=1u ng=64
+* The OTA's gain is only 25 to 30, so the rail error grows as the pass gate moves. This width
+* sets the mirror's VSG, where the error is zero, inside the gate's range over the corners.
+xload_diode mirror mirror VDD VDD sg13_lv_pmos w=400u l=1u ng=50
+xload_output gate mirror VDD VDD sg13_lv_pmos w=400u l=1u ng=50
 
 * Tail
 xtail tail VBN VSS VSS sg13_lv_nmos w=800u l=1u ng=160      ; forty bias diode units, 400 uA, for the gm that sets the rail impedance at a few MHz
@@ -33,12 +37,21 @@ xtail tail VBN VSS VSS sg13_lv_nmos w=800u l=1u ng=160      ; forty bias diode u
 * Pass device
 * L = 0.13 um has two thirds of the gate capacitance of 0.2 um and more current at the
 * fast corners, where the filter draws the most. The width is set by ff at 85 C with
-* VDD = 1.14 V and the pin at 1.00 V, 56 mA through 0.14 V.
+* VDD = 1.14 V and the pin at 1.00 V, 56 mA through 0.14 V, where it runs in triode.
 xpass VOUT gate VDD VDD sg13_lv_pmos w=12000u l=0.13u ng=2400
+
+* Compensation
+* The gate node is the dominant pole and the rail the second one, at its load conductance
+* against the decoupling. With the pin at 0.80 V at ss and -20 C the filter draws 0.5 mA and
+* that pole falls to 6 MHz. The capacitor feeds the rail back to the gate, so above a few MHz
+* the pass device also loads the rail with about gm Cc/(Cc + Cgate), which moves the pole up
+* with the load current. The resistor puts a zero near 9 MHz, below the crossover.
+xmiller_resistor gate miller VSS rppd w=2u l=11.5u          ; 1.5 kohm
+xmiller_capacitor miller VOUT cap_cmim w=89u l=89u          ; 11.9 pF
 
 * Rail decoupling
 * 192 pF lowers the rail impedance at the tones' second harmonics and sum (120 to 128 MHz),
-* which also mix into the third-order products, and still leaves 64 deg of margin at tt.
+* which also mix into the third-order products.
 xdecap VSS VOUT VSS VSS sg13_lv_nmos w=1600u l=10u ng=160     ; inverted thin oxide
 
 * estimated wire loads
@@ -49,5 +62,6 @@ cwsensemid sense_mid VSS 5f
 cwmirror mirror VSS 10f
 cwtail tail VSS 10f
 cwgate gate VSS 50f
+cwmiller miller VSS 10f
 
 .ends
