@@ -17,6 +17,12 @@ op
 let supply = v(vdd)
 alter @vdd[pwl] = [ 0 0 20n $&supply ]
 
+* The bias current and the tuning pin come from blocks on the same supply,
+* so they ramp with it and the bias starts up in the bench.
+alter @ibias[pwl] = [ 0 0 20n 10u ]
+let pin = tune_v
+alter @vtune[pwl] = [ 0 0 20n $&pin ]
+
 * trim pins from logic on the same supply, so they ramp with it
 let trim_high = tune_bit0*supply
 alter @vtrim0[pwl] = [ 0 0 20n $&trim_high ]
@@ -34,8 +40,9 @@ let vdiff = v(outp) - v(outn)
 let vrail = v(vrail)
 let vocm = (v(outp) + v(outn))/2
 let power = -v(vdd)*i(vdd)
+let supply_current = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt vemf vdiff vrail vocm power
+wrdata function.txt vemf vdiff vrail vocm power supply_current
 .endc
 .end

@@ -1,9 +1,10 @@
-"""Idle power, start-up time and tone transfer of the function bench."""
+"""Idle power, start-up time and excursion, and tone transfer of the function bench."""
 
 import argparse
 import sys
 
-from measure import MeasurementError, function_figures, print_figures, read_transient, run_folder, spice_time
+from measure import (MeasurementError, function_figures, print_figures, read_transient, run_folder,
+                     spice_time, startup_excursion)
 
 
 def main():
@@ -15,9 +16,11 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        names = ["vemf", "vdiff", "vrail", "vocm", "power"]
-        time, *vectors = read_transient(run_folder() / arguments.data, names)
-        print_figures(function_figures(time, *vectors, tones_at=arguments.tones_at))
+        names = ["vemf", "vdiff", "vrail", "vocm", "power", "supply_current"]
+        time, source, output, rail, common_mode, power, current = read_transient(run_folder() / arguments.data, names)
+        figures = function_figures(time, source, output, rail, common_mode, power, tones_at=arguments.tones_at)
+        figures.update(startup_excursion(time, rail, current, tones_at=arguments.tones_at))
+        print_figures(figures)
     except MeasurementError as error:
         sys.exit(f"function_post: {error}")
 

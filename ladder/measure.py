@@ -323,3 +323,31 @@ def function_figures(time, source, output, rail, common_mode, power, tones_at,
         "pass_db": gains[low],
         "reject_db": gains[low] - gains[high],
     }
+
+
+def startup_excursion(time, rail, supply_current, tones_at, idle=IDLE):
+    """Rail's peak and its excursion above the final value, and the peak supply current, before the tones."""
+    step = uniform_step(time)
+    margin = 1e-3 * step
+    if abs(time[0]) > margin:
+        raise MeasurementError(f"the record starts at {time[0] * 1e9:.6g} ns, not at the supply ramp (t = 0)")
+    if tones_at - idle < time[0] - margin or tones_at > time[-1]:
+        raise MeasurementError(f"the {idle * 1e9:g} ns idle window before the tones "
+                               f"({tones_at * 1e9:.6g} ns) is not inside the record")
+
+    # The idle window is part of the span, so the peak is never below the final value.
+    before = time < tones_at - margin
+    quiet = before & (time >= tones_at - idle - margin)
+    final = float(np.mean(rail[quiet]))
+    peak = float(np.max(rail[before]))
+
+    current = float(np.max(supply_current[before]))
+    if current <= 0:
+        raise MeasurementError(f"peak supply current is {current * 1e3:.6g} mA, "
+                               f"so the deck must write the current drawn from the supply")
+
+    return {
+        "rail_peak_v": peak,
+        "rail_overshoot_mv": (peak - final) * 1e3,
+        "supply_peak_ma": current * 1e3,
+    }

@@ -278,6 +278,18 @@ def power_up(rail_tau=50e-9, common_mode_tau=30e-9, amplitude=0.07, pass_db=-1.0
     return time, source, output, rail, common_mode, power
 
 
+def supply_current(time, peak=0.05, tau=20e-9):
+    """Drawn current that rises over the 20 ns ramp to its peak, then falls to 8 mA."""
+    return np.where(time < 20e-9, peak * time / 20e-9, 8e-3 + (peak - 8e-3) * np.exp(-(time - 20e-9) / tau))
+
+
+def function_file(folder, record, current=None):
+    names = ["time", "vemf", "vdiff", "vrail", "vocm", "power", "supply_current"]
+    if current is None:
+        current = supply_current(record[0])
+    write_wrdata(folder / "function.txt", "time", dict(zip(names, (*record, current))))
+
+
 def exponential_settling(final, tau):
     """When final (1 - exp(-t / tau)) comes within 5 mV of its mean over the idle window."""
     start, stop = TONES_AT - 100e-9, TONES_AT
@@ -296,11 +308,11 @@ def test_function_known_record(tmp_path, amplitude):
     assert result["pass_db"] == pytest.approx(-1.0, abs=1e-3)
     assert result["reject_db"] == pytest.approx(29.0, abs=1e-3)
 
-    names = ["time", "vemf", "vdiff", "vrail", "vocm", "power"]
-    write_wrdata(tmp_path / "function.txt", "time", dict(zip(names, record)))
+    function_file(tmp_path, record)
     result = figures(run_post("function_post.py", tmp_path, "--tones-at", "600n"))
-    assert result == pytest.approx({"power_mw": 9.4, "startup_ns": 259.5,
-                                    "pass_db": -1.0, "reject_db": 29.0}, abs=0.05)
+    assert result == pytest.approx({"power_mw": 9.4, "startup_ns": 259.5, "pass_db": -1.0, "reject_db": 29.0,
+                                    "rail_peak_v": 0.9, "rail_overshoot_mv": 0.0, "supply_peak_ma": 50.0},
+                                   abs=0.05)
 
 
 def test_function_common_mode_sets_startup():
@@ -321,9 +333,7 @@ def test_function_never_settles_fails(tmp_path):
     with pytest.raises(MeasurementError, match="vrail never settles"):
         measure.function_figures(time, source, output, rail, common_mode, power, tones_at=TONES_AT)
 
-    names = ["time", "vemf", "vdiff", "vrail", "vocm", "power"]
-    write_wrdata(tmp_path / "function.txt", "time",
-                 dict(zip(names, (time, source, output, rail, common_mode, power))))
+    function_file(tmp_path, (time, source, output, rail, common_mode, power))
     assert_fails(run_post("function_post.py", tmp_path, "--tones-at", "600n"), "vrail never settles")
 
 
@@ -355,6 +365,61 @@ def test_function_needs_tone_start(tmp_path):
     completed = run_post("function_post.py", tmp_path)
     assert completed.returncode != 0
     assert "--tones-at" in completed.stderr
+
+
+# Start-up excursion
+
+def overshoot_record(bump, at=400e-9):
+    """Rail of power_up with a bump of the given height (V) and 10 ns width at a time."""
+    time, source, output, rail, common_mode, power = power_up()
+    rail = rail + bump * np.exp(-((time - at) / 5e-9) ** 2)
+    return time, rail
+
+
+def test_overshoot_known_bump():
+    time, rail = overshoot_record(0.03)
+    result = measure.startup_excursion(time, rail, supply_current(time), tones_at=TONES_AT)
+
+    # final value is the mean of 0.9 (1 - exp(-t / 50 ns)) over 500 to 600 ns
+    final = 0.9 - 0.9 * 0.5 * (np.exp(-10) - np.exp(-12))
+    assert result["rail_overshoot_mv"] == pytest.approx((0.9 * (1 - np.exp(-8)) + 0.03 - final) * 1e3, abs=0.05)
+    assert result["rail_overshoot_mv"] == pytest.approx(30.0, abs=0.5)
+    assert result["rail_peak_v"] == pytest.approx(0.93, abs=1e-3)
+    assert result["supply_peak_ma"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_undershoot_is_no_overshoot():
+    time, rail = overshoot_record(-0.03)
+    result = measure.startup_excursion(time, rail, supply_current(time), tones_at=TONES_AT)
+    assert 0 <= result["rail_overshoot_mv"] < 0.1
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.04), (0.04, 0.02)])
+def test_overshoot_takes_the_higher_bump(first, second):
+    time, rail = overshoot_record(first, at=400e-9)
+    rail = rail + second * np.exp(-((time - 450e-9) / 5e-9) ** 2)
+    current = supply_current(time, peak=0.03) + 0.07 * np.exp(-((time - 200e-9) / 2e-9) ** 2)
+    result = measure.startup_excursion(time, rail, current, tones_at=TONES_AT)
+    assert result["rail_overshoot_mv"] == pytest.approx(40.0, abs=0.5)
+    assert result["supply_peak_ma"] == pytest.approx(70.0 + 8.0, abs=0.5)
+
+
+def test_rail_after_the_tones_is_not_counted():
+    time, rail = overshoot_record(0.1, at=700e-9)
+    result = measure.startup_excursion(time, rail, supply_current(time), tones_at=TONES_AT)
+    assert result["rail_overshoot_mv"] < 0.1
+
+
+def test_current_of_the_wrong_sign_fails():
+    time, rail = overshoot_record(0.03)
+    with pytest.raises(MeasurementError, match="current drawn"):
+        measure.startup_excursion(time, rail, -supply_current(time), tones_at=TONES_AT)
+
+
+def test_missing_supply_current_fails(tmp_path):
+    names = ["time", "vemf", "vdiff", "vrail", "vocm", "power"]
+    write_wrdata(tmp_path / "function.txt", "time", dict(zip(names, power_up())))
+    assert_fails(run_post("function_post.py", tmp_path, "--tones-at", "600n"), "no vector supply_current")
 
 
 @pytest.mark.parametrize("text, seconds", [
