@@ -6,6 +6,11 @@ schematic. Fingers in parallel (same model, width and length, same gate and
 bulk, and the same two diffusion nets) are joined into one device with ng
 fingers, whose width, junction areas and perimeters are the sums of its
 fingers'. Capacitors and MIMs pass through unchanged.
+
+The kit's model card divides the outer gate fringe (cfrw) by ng, so a device
+of ng = N carries the fringe of one finger where Magic's netlist has N. The
+other N - 1 fingers' fringe goes back in as linear capacitors from the gate to
+each diffusion net, beside the merged device.
 """
 
 import argparse
@@ -15,6 +20,20 @@ from collections import OrderedDict
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\S+)\s+(.*)$", re.I)
 SUMMED = ("ad", "as", "pd", "ps")
+DEVICE = re.compile(r"^X.*\ssg13_\S+(\s|$)", re.I)
+
+# Outer fringe of one finger on each side, cfrw (F for 1 um of width) times
+# the capacitance width w + dwq, from the kit's MOS parameter file with
+# rfmode = 0. In PSP 103 it is bias-independent and the same on the drain and
+# the source side at every corner and temperature (checked at tt, ss and ff
+# on single fingers against ng = N). The model hangs it behind its gate
+# resistance, which these capacitors bypass. At full gate drive that leaves
+# about 5% of the fringe as a gm Rg transcapacitance, some fF on nodes of
+# several pF.
+FRINGE = {
+    "sg13_lv_nmos": (2e-16, -10e-9),
+    "sg13_lv_pmos": (1e-16, 15e-9),
+}
 
 
 class NetlistError(Exception):
@@ -45,6 +64,10 @@ def merge(lines):
     for line in lines:
         match = MOS.match(line)
         if not match:
+            if DEVICE.match(line):
+                raise NetlistError(f"unparsed device line: {line}")
+            if line.startswith("+"):
+                raise NetlistError(f"continuation lines are not read: {line}")
             others.append(line)
             continue
         name, drain, gate, source, bulk, model, rest = match.groups()
@@ -54,6 +77,10 @@ def merge(lines):
                 raise NetlistError(f"{name} has no {key}")
         if int(parameters.get("ng", "1")) != 1:
             raise NetlistError(f"{name} already has ng={parameters['ng']}")
+        if model.lower() not in FRINGE:
+            raise NetlistError(f"{name}: no gate fringe known for {model}")
+        if value_of(parameters.get("rfmode", "0")) != 0:
+            raise NetlistError(f"{name}: rfmode changes the gate fringe and is not merged")
 
         # one orientation for the diffusion nets, areas follow
         if drain > source:
@@ -64,6 +91,7 @@ def merge(lines):
         groups.setdefault(key, []).append(parameters)
 
     merged = []
+    restored = 0.0
     for index, (key, fingers) in enumerate(groups.items()):
         model, width, length, drain, gate, source, bulk = key
         total = {name: sum(value_of(finger[name]) for finger in fingers) for name in SUMMED}
@@ -74,7 +102,15 @@ def merge(lines):
             f"w={value_of(width) * len(fingers):.6g} l={length} ng={len(fingers)} "
             f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}"
             + (f" {extra}" if extra else ""))
-    return others, merged, sum(len(fingers) for fingers in groups.values())
+
+        # fringe of the fingers that the merged device no longer counts
+        per_micron, width_offset = FRINGE[model.lower()]
+        fringe = (len(fingers) - 1) * per_micron * (value_of(width) + width_offset) * 1e6
+        for side, net in (("drain", drain), ("source", source)):
+            if fringe > 0 and net != gate:
+                merged.append(f"Cfringe_{side}{index} {gate} {net} {fringe:.6g}")
+                restored += fringe
+    return others, merged, sum(len(fingers) for fingers in groups.values()), restored
 
 
 def main():
@@ -88,7 +124,7 @@ def main():
             lines = [line.rstrip("\n") for line in handle]
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise NetlistError(f"{arguments.extracted}: no .subckt")
-        others, merged, fingers = merge(lines)
+        others, merged, fingers, restored = merge(lines)
         if not merged:
             raise NetlistError(f"{arguments.extracted}: no MOS device")
     except (OSError, NetlistError) as error:
@@ -99,7 +135,9 @@ def main():
     with open(arguments.output, "w") as handle:
         handle.write("* written by layout/merge_fingers.py from " + arguments.extracted + "\n")
         handle.write("\n".join(others[:end] + merged + others[end:]) + "\n")
-    print(f"merge_fingers: {fingers} fingers into {len(merged)} devices")
+    devices = sum(line.startswith("XM") for line in merged)
+    print(f"merge_fingers: {fingers} fingers into {devices} devices, "
+          f"{restored * 1e12:.4g} pF of gate fringe put back")
 
 
 if __name__ == "__main__":
