@@ -1,5 +1,6 @@
 """Merged core netlist against Magic's full one, core alone at a fixed rail."""
 
+import argparse
 import math
 import os
 import re
@@ -42,6 +43,8 @@ def fingers(path):
         if not match:
             continue
         parameters = dict(word.split("=", 1) for word in match.group(2).split() if "=" in word)
+        if "w" not in parameters:
+            raise BenchError(f"{path}: a device without w: {line}")
         count, width = totals.get(match.group(1), (0, 0.0))
         totals[match.group(1)] = (count + int(parameters.get("ng", "1")), width + spice_number(parameters["w"]))
     return totals
@@ -53,7 +56,7 @@ def same_fingers(drawn, merged):
         for model in drawn)
 
 
-# Same source, load and rail as the core_ac bench; the trim code is set here.
+# source, load and rail of the core_ac bench, at a given trim code
 def deck(header, netlist, code):
     bits = [f"vtrim{bit} trim{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(3)]
     return "\n".join([
@@ -102,6 +105,11 @@ def simulate(folder, name, text):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--merged", type=Path, default=MERGED,
+                        help=f"merged netlist (default {MERGED.relative_to(ROOT)})")
+    merged_path = parser.parse_args().merged
+
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -109,19 +117,19 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, full = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"])
 
-    if not MERGED.is_file():
-        raise BenchError(f"{MERGED.relative_to(ROOT)} is missing; run make extracted")
+    if not merged_path.is_file():
+        raise BenchError(f"{merged_path} is missing, so run make extracted")
 
     # a merged netlist from another layout would compare as a design change
-    drawn, merged = fingers(full), fingers(MERGED)
+    drawn, merged = fingers(full), fingers(merged_path)
     if not drawn or not same_fingers(drawn, merged):
-        raise BenchError(f"{MERGED.relative_to(ROOT)} does not hold the fingers of {full} "
-                         f"({merged} against {drawn}); run make extracted")
+        raise BenchError(f"{merged_path} does not hold the fingers of {full} "
+                         f"({merged} against {drawn}), so run make extracted")
 
     printed = {}
     for code in CODES:
         results = {kind: simulate(folder, f"{kind}_code{code}", deck(header, path, code))
-                   for kind, path in (("full", full), ("merged", MERGED))}
+                   for kind, path in (("full", full), ("merged", merged_path))}
         cutoff = (results["merged"]["f3db_mhz"] / results["full"]["f3db_mhz"] - 1) * 100
         attenuation = results["merged"]["atten_600m_db"] - results["full"]["atten_600m_db"]
         suffix = f"_code{code}"
