@@ -1,9 +1,9 @@
-"""Worst third-order product of the im3 bench, tones at 60 and 64 MHz."""
+"""Third-order products of the im3 bench, tones at 60 and 64 MHz."""
 
 import argparse
 import sys
 
-from measure import MeasurementError, im3_dbc, print_figures, read_transient, run_folder, spice_time
+from measure import MeasurementError, print_figures, read_transient, run_folder, spice_time, third_order_products
 
 
 def main():
@@ -15,7 +15,12 @@ def main():
 
     try:
         time, source, output = read_transient(run_folder() / arguments.data, ["vemf", "vdiff"])
-        print_figures({"im3_dbc": im3_dbc(time, source, output, tones_at=arguments.tones_at)})
+        products = third_order_products(time, source, output, tones_at=arguments.tones_at)
+
+        # the row holds the worse difference product, the others are printed beside it
+        figures = {"im3_dbc": max(products["lower"], products["upper"])}
+        figures.update({f"im3_{name}_dbc": value for name, value in products.items()})
+        print_figures(figures)
     except MeasurementError as error:
         sys.exit(f"im3_post: {error}")
 

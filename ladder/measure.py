@@ -238,9 +238,15 @@ def ratio_db(numerator, denominator):
 
 # Two-tone linearity
 
-def im3_products(time, source, output, low=60e6, high=64e6, tones_at=None,
-                 duration=WINDOW, settling=SETTLING):
-    """Lower and upper third-order products in dBc, each against its nearer tone."""
+def third_order_products(time, source, output, low=60e6, high=64e6, tones_at=None,
+                         duration=WINDOW, settling=SETTLING):
+    """Third-order products in dBc, each against its nearer tone.
+
+    lower is 2f1-f2, upper 2f2-f1, sum_lower 2f1+f2 and sum_upper 2f2+f1,
+    with f1 the lower tone.
+    """
+    if not 0 < low < high:
+        raise MeasurementError(f"tones at {low / 1e6:g} and {high / 1e6:g} MHz must be positive and rising")
     if tones_at is None:
         tones_at = time[0]
     span = coherent_window(time, duration, earliest=tones_at + settling)
@@ -248,14 +254,23 @@ def im3_products(time, source, output, low=60e6, high=64e6, tones_at=None,
     source_amplitude = spectrum(source[span])
     output_amplitude = spectrum(output[span])
 
-    tones = (low, high, 2 * low - high, 2 * high - low)
-    bins = {frequency: tone_bin(frequency, duration, count) for frequency in tones}
+    products = {"lower": 2 * low - high, "upper": 2 * high - low,
+                "sum_lower": 2 * low + high, "sum_upper": 2 * high + low}
+    bins = {frequency: tone_bin(frequency, duration, count) for frequency in (low, high, *products.values())}
     for frequency in (low, high):
         check_source_tone(source_amplitude, bins[frequency], frequency)
 
-    lower = ratio_db(output_amplitude[bins[2 * low - high]], output_amplitude[bins[low]])
-    upper = ratio_db(output_amplitude[bins[2 * high - low]], output_amplitude[bins[high]])
-    return lower, upper
+    result = {}
+    for name, frequency in products.items():
+        nearer = low if abs(frequency - low) < abs(frequency - high) else high
+        result[name] = ratio_db(output_amplitude[bins[frequency]], output_amplitude[bins[nearer]])
+    return result
+
+
+def im3_products(time, source, output, **options):
+    """Lower and upper difference products (2f1-f2, 2f2-f1) in dBc."""
+    products = third_order_products(time, source, output, **options)
+    return products["lower"], products["upper"]
 
 
 def im3_dbc(time, source, output, **options):

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasurementError, im3_products, read_transient, spectrum  # noqa: E402
+from measure import MeasurementError, read_transient, spectrum, third_order_products  # noqa: E402
 from model import Ladder, ModelError, load_parameters  # noqa: E402
 
 # 2^16 samples in a coherent 4 us window, 250 kHz bins
@@ -23,6 +23,7 @@ LOWER_TONES = (10e6, 30e6, 60e6, 100e6, 140e6, 180e6, 196e6)
 LEVELS = (35e-3, 50e-3, 70e-3, 100e-3, 140e-3, 200e-3)
 IM3_TARGET = -40.0
 NOISE_BAND = (1e6, 200e6)
+PRODUCTS = ("lower", "upper", "sum_lower", "sum_upper")
 
 
 def two_tone(ladder, low, amplitude):
@@ -36,10 +37,16 @@ def two_tone(ladder, low, amplitude):
 
 
 def im3(ladder, low, amplitude):
+    """Every third-order product in dBc, keyed lower_dbc and so on, and the record."""
     time, emf, output = two_tone(ladder, low, amplitude)
-    lower, upper = im3_products(time, emf, output, low=low, high=low + SPACING, tones_at=0,
-                                duration=DURATION, settling=SETTLING)
-    return lower, upper, (time, output)
+    products = third_order_products(time, emf, output, low=low, high=low + SPACING, tones_at=0,
+                                    duration=DURATION, settling=SETTLING)
+    return {f"{name}_dbc": value for name, value in products.items()}, (time, output)
+
+
+def described(products):
+    return (f"2f1-f2 {products['lower_dbc']:.2f}, 2f2-f1 {products['upper_dbc']:.2f}, "
+            f"2f1+f2 {products['sum_lower_dbc']:.2f}, 2f2+f1 {products['sum_upper_dbc']:.2f} dBc")
 
 
 def level_at(levels, products, target=IM3_TARGET):
@@ -73,27 +80,27 @@ def records(path, folder):
     # across the passband at the specification's level
     passband = []
     for low in LOWER_TONES:
-        lower, upper, record = im3(ladder, low, TONE)
-        worst = max(lower, upper)
-        passband.append({"low_mhz": low / 1e6, "lower_dbc": lower, "upper_dbc": upper, "im3_dbc": worst,
+        products, record = im3(ladder, low, TONE)
+        worst = max(products["lower_dbc"], products["upper_dbc"])
+        passband.append({"low_mhz": low / 1e6, **products, "im3_dbc": worst,
                          "iip3_mv": TONE * 10 ** (-worst / 40) * 1e3})
         if low == 60e6:
             write_spectrum(folder / "spectrum_60m_70mv.txt", *record)
-        print(f"{corner}: {low / 1e6:g}/{(low + SPACING) / 1e6:g} MHz, {TONE * 1e3:g} mV: "
-              f"IM3 {lower:.2f} / {upper:.2f} dBc", flush=True)
+        print(f"{corner}: {low / 1e6:g}/{(low + SPACING) / 1e6:g} MHz, {TONE * 1e3:g} mV: {described(products)}",
+              flush=True)
 
     # level for IM3 at -40 dBc, tones at 60 and 64 MHz, up to the first level above it
     levels = []
     for amplitude in LEVELS:
         if amplitude == TONE:
             row = next(row for row in passband if row["low_mhz"] == 60)
-            lower, upper = row["lower_dbc"], row["upper_dbc"]
+            products = {f"{name}_dbc": row[f"{name}_dbc"] for name in PRODUCTS}
         else:
-            lower, upper, _ = im3(ladder, 60e6, amplitude)
-        levels.append({"tone_mv": amplitude * 1e3, "lower_dbc": lower, "upper_dbc": upper,
-                       "im3_dbc": max(lower, upper)})
-        print(f"{corner}: 60/64 MHz, {amplitude * 1e3:g} mV: IM3 {lower:.2f} / {upper:.2f} dBc", flush=True)
-        if max(lower, upper) >= IM3_TARGET and amplitude > TONE:
+            products, _ = im3(ladder, 60e6, amplitude)
+        worst = max(products["lower_dbc"], products["upper_dbc"])
+        levels.append({"tone_mv": amplitude * 1e3, **products, "im3_dbc": worst})
+        print(f"{corner}: 60/64 MHz, {amplitude * 1e3:g} mV: {described(products)}", flush=True)
+        if worst >= IM3_TARGET and amplitude > TONE:
             break
     largest = level_at(np.array([row["tone_mv"] for row in levels]) / 1e3, [row["im3_dbc"] for row in levels])
 
@@ -138,21 +145,28 @@ def summary(paths, transistors):
             raise ModelError(f"{path}: no such records file")
         results.append(json.loads(path.read_text()))
 
+    # each product of the model beside the same product of the transistors
+    print("Third-order products at 60 and 64 MHz, 70 mV a tone (dBc), model / im3 bench")
+    print()
     rows = []
     for result in results:
-        row = next(row for row in result["passband"] if row["low_mhz"] == 60)
-        bench = "not run"
+        model = next(row for row in result["passband"] if row["low_mhz"] == 60)
+        bench = None
         record = transistors / result["corner"] / "im3.txt"
         if record.is_file():
             time, emf, output = read_transient(record, ["vemf", "vdiff"])
-            lower, upper = im3_products(time, emf, output, tones_at=0)
-            bench = f"{lower:.1f} / {upper:.1f}"
-        rows.append([result["corner"], result["trim_code"], f"{result['rail_v']:.3f}",
-                     f"{row['lower_dbc']:.1f} / {row['upper_dbc']:.1f}", bench,
-                     f"{result['tone_at_minus_40_dbc_mv']:.1f}", f"{result['noise_uv_rms']:.1f}",
-                     f"{result['dynamic_range_db']:.1f}", f"{result['power_mw']:.2f}", f"{result['nsnr_db']:.1f}"])
-    print(table(["Corner", "Code", "Rail (V)", "Model IM3 (dBc)", "im3 bench (dBc)", "-40 dBc (mV)",
-                 "Noise (uV)", "DR (dB)", "Power (mW)", "NSNR (dB)"], rows))
+            bench = third_order_products(time, emf, output, tones_at=0)
+        cells = [f"{model[f'{name}_dbc']:.1f} / " + (f"{bench[name]:.1f}" if bench else "not run")
+                 for name in PRODUCTS]
+        rows.append([result["corner"], result["trim_code"], f"{result['rail_v']:.3f}", *cells])
+    print(table(["Corner", "Code", "Rail (V)", "2f1-f2 56 MHz", "2f2-f1 68 MHz", "2f1+f2 184 MHz",
+                 "2f2+f1 188 MHz"], rows))
+    print()
+
+    rows = [[result["corner"], f"{result['tone_at_minus_40_dbc_mv']:.1f}", f"{result['noise_uv_rms']:.1f}",
+             f"{result['dynamic_range_db']:.1f}", f"{result['power_mw']:.2f}", f"{result['nsnr_db']:.1f}"]
+            for result in results]
+    print(table(["Corner", "-40 dBc (mV)", "Noise (uV)", "DR (dB)", "Power (mW)", "NSNR (dB)"], rows))
     print()
 
     rows = []

@@ -133,8 +133,9 @@ def test_real_response_fails(tmp_path):
 
 # Two-tone linearity
 
-def two_tone(time, lower_dbc, upper_dbc, low=60e6, high=64e6):
+def two_tone(time, lower_dbc, upper_dbc, low=60e6, high=64e6, sum_lower_dbc=-60.0, sum_upper_dbc=-66.0):
     # The output tones differ by 1 dB, so a product taken against the wrong tone reads 1 dB off.
+    # Both sum products lie nearer the upper tone.
     source = 0.07 * (np.sin(2 * np.pi * low * time) + np.sin(2 * np.pi * high * time + 1.0))
     low_tone, high_tone = 0.063, 0.063 * 10 ** (-1 / 20)
     output = (0.004
@@ -142,6 +143,8 @@ def two_tone(time, lower_dbc, upper_dbc, low=60e6, high=64e6):
               + high_tone * np.sin(2 * np.pi * high * time + 0.6)
               + low_tone * 10 ** (lower_dbc / 20) * np.sin(2 * np.pi * (2 * low - high) * time + 2.0)
               + high_tone * 10 ** (upper_dbc / 20) * np.sin(2 * np.pi * (2 * high - low) * time - 1.1)
+              + high_tone * 10 ** (sum_lower_dbc / 20) * np.sin(2 * np.pi * (2 * low + high) * time + 0.4)
+              + high_tone * 10 ** (sum_upper_dbc / 20) * np.sin(2 * np.pi * (2 * high + low) * time - 2.2)
               + 1e-3 * np.sin(2 * np.pi * 2 * low * time))
     return source, output
 
@@ -156,16 +159,56 @@ def test_worst_product_in_both_orders(tmp_path, lower_dbc, upper_dbc):
     assert measure.im3_dbc(IM3_TIME, source, output) == pytest.approx(-42.0, abs=0.01)
 
     write_wrdata(tmp_path / "im3.txt", "time", {"time": IM3_TIME, "vemf": source, "vdiff": output})
-    assert figures(run_post("im3_post.py", tmp_path)) == pytest.approx({"im3_dbc": -42.0}, abs=0.01)
+    assert figures(run_post("im3_post.py", tmp_path)) == pytest.approx({
+        "im3_dbc": -42.0, "im3_lower_dbc": lower_dbc, "im3_upper_dbc": upper_dbc,
+        "im3_sum_lower_dbc": -60.0, "im3_sum_upper_dbc": -66.0}, abs=0.01)
+
+
+@pytest.mark.parametrize("sum_lower_dbc, sum_upper_dbc", [(-58.0, -71.0), (-71.0, -58.0)])
+def test_sum_products_each_against_the_upper_tone(tmp_path, sum_lower_dbc, sum_upper_dbc):
+    source, output = two_tone(IM3_TIME, -50.0, -53.0, sum_lower_dbc=sum_lower_dbc, sum_upper_dbc=sum_upper_dbc)
+    products = measure.third_order_products(IM3_TIME, source, output)
+    assert products == pytest.approx({"lower": -50.0, "upper": -53.0, "sum_lower": sum_lower_dbc,
+                                      "sum_upper": sum_upper_dbc}, abs=0.01)
+
+    write_wrdata(tmp_path / "im3.txt", "time", {"time": IM3_TIME, "vemf": source, "vdiff": output})
+    result = figures(run_post("im3_post.py", tmp_path))
+    assert result["im3_sum_lower_dbc"] == pytest.approx(sum_lower_dbc, abs=0.01)
+    assert result["im3_sum_upper_dbc"] == pytest.approx(sum_upper_dbc, abs=0.01)
+
+
+def test_sum_products_stay_out_of_the_im3_row(tmp_path):
+    source, output = two_tone(IM3_TIME, -50.0, -53.0, sum_lower_dbc=-30.0, sum_upper_dbc=-31.0)
+    assert measure.im3_dbc(IM3_TIME, source, output) == pytest.approx(-50.0, abs=0.01)
+
+    write_wrdata(tmp_path / "im3.txt", "time", {"time": IM3_TIME, "vemf": source, "vdiff": output})
+    assert figures(run_post("im3_post.py", tmp_path))["im3_dbc"] == pytest.approx(-50.0, abs=0.01)
 
 
 def test_clean_two_tone_reads_below_minus_100(tmp_path):
     source = 0.07 * (np.sin(2 * np.pi * 60e6 * IM3_TIME) + np.sin(2 * np.pi * 64e6 * IM3_TIME + 1.0))
     output = 0.01 + 0.9 * source
-    assert measure.im3_dbc(IM3_TIME, source, output) < -100
+    assert max(measure.third_order_products(IM3_TIME, source, output).values()) < -100
 
     write_wrdata(tmp_path / "im3.txt", "time", {"time": IM3_TIME, "vemf": source, "vdiff": output})
-    assert figures(run_post("im3_post.py", tmp_path))["im3_dbc"] < -100
+    assert max(figures(run_post("im3_post.py", tmp_path)).values()) < -100
+
+
+def test_record_too_coarse_for_the_sum_products_fails(tmp_path):
+    # 64 samples in 250 ns put the Nyquist frequency at 128 MHz, above the tones
+    time = np.arange(97) * 250e-9 / 64
+    source, output = two_tone(time, -50.0, -50.0)
+    with pytest.raises(MeasurementError, match="184 MHz is above the Nyquist"):
+        measure.third_order_products(time, source, output)
+
+    write_wrdata(tmp_path / "im3.txt", "time", {"time": time, "vemf": source, "vdiff": output})
+    assert_fails(run_post("im3_post.py", tmp_path), "above the Nyquist")
+
+
+def test_tones_out_of_order_fail():
+    source, output = two_tone(IM3_TIME, -50.0, -50.0)
+    with pytest.raises(MeasurementError, match="rising"):
+        measure.third_order_products(IM3_TIME, source, output, low=64e6, high=60e6)
 
 
 def test_record_of_wrong_length_fails(tmp_path):

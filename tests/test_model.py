@@ -195,3 +195,55 @@ def test_record_outside_the_fitted_range_fails():
     emf = 0.2 * np.sin(2 * math.pi * 60e6 * np.arange(2048) * step)
     with pytest.raises(ModelError, match="outside"):
         ladder.transient(emf, step)
+
+
+def records_file(folder, corner, lower, upper, sum_lower, sum_upper):
+    from ladder.model_records import LOWER_TONES, SPACING
+
+    passband = [{"low_mhz": low / 1e6, "lower_dbc": lower - 10, "upper_dbc": upper - 10,
+                 "sum_lower_dbc": sum_lower - 10, "sum_upper_dbc": sum_upper - 10,
+                 "im3_dbc": max(lower, upper) - 10, "iip3_mv": 500.0} for low in LOWER_TONES]
+    row = next(row for row in passband if row["low_mhz"] == 60)
+    row.update(lower_dbc=lower, upper_dbc=upper, sum_lower_dbc=sum_lower, sum_upper_dbc=sum_upper,
+               im3_dbc=max(lower, upper))
+    assert SPACING == 4e6
+    path = folder / corner / "records.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({
+        "corner": corner, "rail_v": 0.878, "trim_code": 2, "passband": passband, "levels": [],
+        "tone_at_minus_40_dbc_mv": 111.7, "noise_uv_rms": 104.6, "dynamic_range_db": 57.6,
+        "power_mw": 11.9, "nsnr_db": 46.8}))
+    return path
+
+
+def test_summary_sets_each_product_beside_the_transistors(tmp_path):
+    from tests.test_measure import IM3_TIME, two_tone, write_wrdata
+
+    # the bench's products differ from the model's and among themselves
+    bench = tmp_path / "im3"
+    (bench / "tt").mkdir(parents=True)
+    source, output = two_tone(IM3_TIME, -48.3, -51.2, sum_lower_dbc=-62.0, sum_upper_dbc=-67.0)
+    write_wrdata(bench / "tt" / "im3.txt", "time", {"time": IM3_TIME, "vemf": source, "vdiff": output})
+    paths = [records_file(tmp_path / "model", "tt", -48.2, -47.6, -60.4, -64.9),
+             records_file(tmp_path / "model", "ss_cold_bcs", -39.7, -40.1, -50.0, -53.0)]
+
+    completed = run_records("--summary", *map(str, paths), "--transistors", str(bench))
+    assert completed.returncode == 0, completed.stderr
+    # the first table holds the products
+    first = completed.stdout.split("\n\n")[1]
+    rows = {line.split()[0]: line for line in first.splitlines() if line.startswith(("tt ", "ss_"))}
+    assert rows["tt"].split()[3:15] == ["-48.2", "/", "-48.3", "-47.6", "/", "-51.2",
+                                        "-60.4", "/", "-62.0", "-64.9", "/", "-67.0"]
+    assert rows["ss_cold_bcs"].split()[3:] == ["-39.7", "/", "not", "run", "-40.1", "/", "not", "run",
+                                               "-50.0", "/", "not", "run", "-53.0", "/", "not", "run"]
+
+
+def test_summary_of_records_without_sum_products_fails(tmp_path):
+    path = records_file(tmp_path, "tt", -48.2, -47.6, -60.4, -64.9)
+    records = json.loads(path.read_text())
+    for row in records["passband"]:
+        del row["sum_lower_dbc"]
+    path.write_text(json.dumps(records))
+    completed = run_records("--summary", str(path), "--transistors", str(tmp_path / "absent"))
+    assert completed.returncode != 0
+    assert "model_records:" in completed.stderr and "sum_lower_dbc" in completed.stderr
