@@ -146,8 +146,6 @@ def summary(paths, transistors):
         results.append(json.loads(path.read_text()))
 
     # each product of the model beside the same product of the transistors
-    print("Third-order products at 60 and 64 MHz, 70 mV a tone (dBc), model / im3 bench")
-    print()
     rows = []
     for result in results:
         model = next(row for row in result["passband"] if row["low_mhz"] == 60)
@@ -159,6 +157,8 @@ def summary(paths, transistors):
         cells = [f"{model[f'{name}_dbc']:.1f} / " + (f"{bench[name]:.1f}" if bench else "not run")
                  for name in PRODUCTS]
         rows.append([result["corner"], result["trim_code"], f"{result['rail_v']:.3f}", *cells])
+    print("Third-order products at 60 and 64 MHz, 70 mV a tone (dBc), model / im3 bench")
+    print()
     print(table(["Corner", "Code", "Rail (V)", "2f1-f2 56 MHz", "2f2-f1 68 MHz", "2f1+f2 184 MHz",
                  "2f2+f1 188 MHz"], rows))
     print()

@@ -247,3 +247,13 @@ def test_summary_of_records_without_sum_products_fails(tmp_path):
     completed = run_records("--summary", str(path), "--transistors", str(tmp_path / "absent"))
     assert completed.returncode != 0
     assert "model_records:" in completed.stderr and "sum_lower_dbc" in completed.stderr
+
+
+def test_summary_with_a_garbled_bench_record_fails(tmp_path):
+    path = records_file(tmp_path / "model", "tt", -48.2, -47.6, -60.4, -64.9)
+    (tmp_path / "im3" / "tt").mkdir(parents=True)
+    (tmp_path / "im3" / "tt" / "im3.txt").write_text(" time vemf vdiff\n 0.0 1.0 2.0\n 1.0e-9 1.0 2.x\n")
+    completed = run_records("--summary", str(path), "--transistors", str(tmp_path / "im3"))
+    assert completed.returncode != 0
+    assert "line 3: cannot parse" in completed.stderr
+    assert completed.stdout == ""
