@@ -20,7 +20,7 @@ MEASURE_FREQUENCY = 10e6
 SWEEP = 0.25
 SWEEP_STEP = 0.01
 POLYNOMIAL_ORDER = 9
-SWITCH_FINGERS = 26
+SWITCH_FINGERS = 25
 SWITCH_WIDTH_UM = 10.0 * SWITCH_FINGERS
 
 # ngspice reports most failures in its log and still exits 0
@@ -31,7 +31,6 @@ FAILURE = re.compile(r"^\s*error|\berror:|timestep too small|simulation\(s\) abo
 CORE_NETS = {"INP": "inp", "INN": "inn", "VCM": "vcm", "OUTP": "n3p", "OUTN": "n3n",
              "n1p": "n1p", "n1n": "n1n", "n2p": "n2p", "n2n": "n2n",
              "VSS": GROUND, "VRAIL": GROUND, "TRIM0": GROUND, "TRIM1": GROUND, "TRIM2": GROUND}
-BOTTOM = re.compile(r"^xtrim[123][pn]_bottom[012]$")
 
 
 class BenchError(Exception):
@@ -209,9 +208,9 @@ def unit_deck(header, rail):
 def switch_deck(header, supply, mims):
     """A trim switch of 10 um fingers, on and off, and one MIM of every size in the core.
 
-    The switch has the fingers of N1's middle bit, so that its drain junction
-    per finger is that of the drawn switches (one finger alone has about half
-    as much again).
+    The switch has the fingers of the switch under an N2 unit, so that its
+    drain junction per finger is that of the drawn switches (one finger alone
+    has about half as much again).
     """
     width = f"w={SWITCH_WIDTH_UM:g}u l=0.13u ng={SWITCH_FINGERS}"
     lines = [
@@ -285,12 +284,38 @@ def spice_number(text):
     return float(match.group(1)) * scale.get(match.group(2).lower(), 1.0)
 
 
-def core_node(net, line):
+def core_node(net, line, bottoms=()):
     if net in CORE_NETS:
         return CORE_NETS[net]
-    if BOTTOM.match(net):
+    if net in bottoms:
         return net
     raise BenchError(f"net {net} of the extracted core has no node in the model: {line}")
+
+
+def trim_switches(lines):
+    """Each trim switch's bottom plate net, trim bit and width (um), from the switches themselves.
+
+    The extraction names a unit's bottom plate after the schematic only where
+    the match is unambiguous, so a bottom plate is known as the net between a
+    TRIM-gated switch and a MIM rather than by its name.
+    """
+    switches = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) < 6 or fields[0][0].upper() != "X" or not fields[5].startswith("sg13_lv_"):
+            continue
+        if not fields[2].startswith("TRIM"):
+            continue
+        parameters = dict(word.split("=", 1) for word in fields[6:])
+        diffusions = [fields[1], fields[3]]
+        if "VSS" not in diffusions or fields[4] != "VSS":
+            raise BenchError(f"trim switch not between its bottom plate and VSS: {line}")
+        diffusions.remove("VSS")
+        bottom = diffusions[0]
+        if bottom in CORE_NETS:
+            raise BenchError(f"trim switch drain on a core node: {line}")
+        switches.append((bottom, int(fields[2][-1]), spice_number(parameters["w"]) * 1e6))
+    return switches
 
 
 def read_core(path):
@@ -299,30 +324,31 @@ def read_core(path):
     body = re.search(r"^\.subckt ladder_core\b.*?^\.ends", text, re.M | re.S | re.I)
     if not body:
         raise BenchError(f"{path}: no subcircuit ladder_core")
-    wiring, mims, switches = [], [], []
-    for line in body.group(0).splitlines()[1:-1]:
+    lines = body.group(0).splitlines()[1:-1]
+    switches = trim_switches(lines)
+    bottoms = {bottom for bottom, _, _ in switches}
+    if len(bottoms) != len(switches):
+        raise BenchError(f"{path}: two trim switches share a bottom plate")
+    wiring, mims = [], []
+    for line in lines:
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
         kind = fields[0][0].upper()
         if kind == "C":
-            wiring.append((core_node(fields[1], line), core_node(fields[2], line), spice_number(fields[3])))
+            wiring.append((core_node(fields[1], line, bottoms), core_node(fields[2], line, bottoms),
+                           spice_number(fields[3])))
         elif kind == "X" and "cap_cmim" in fields:
             parameters = dict(word.split("=", 1) for word in fields[4:])
-            mims.append((core_node(fields[1], line), core_node(fields[2], line), parameters["l"], parameters["w"]))
-        elif kind == "X" and fields[5].startswith("sg13_lv_") and fields[2].startswith("TRIM"):
-            parameters = dict(word.split("=", 1) for word in fields[6:])
-            bottoms = [net for net in (fields[1], fields[3]) if BOTTOM.match(net)]
-            if len(bottoms) != 1 or not bottoms[0].endswith(fields[2][-1]):
-                raise BenchError(f"trim switch not between its bottom plate and VSS: {line}")
-            switches.append((bottoms[0], int(fields[2][-1]), spice_number(parameters["w"]) * 1e6))
-        elif kind == "X" and fields[5].startswith("sg13_lv_"):
+            mims.append((core_node(fields[1], line, bottoms), core_node(fields[2], line, bottoms),
+                         parameters["l"], parameters["w"]))
+        elif kind == "X" and len(fields) > 5 and fields[5].startswith("sg13_lv_"):
             continue
         else:
             raise BenchError(f"{path}: unparsed line {line!r}")
-    if not wiring or not mims or len(switches) != 18:
+    if not wiring or not mims or len(switches) != 42:
         raise BenchError(f"{path}: found {len(wiring)} wiring capacitors, {len(mims)} MIMs and "
-                         f"{len(switches)} trim switches, where 18 switches are drawn")
+                         f"{len(switches)} trim switches, where 42 are drawn (one under each unit)")
     return wiring, mims, switches
 
 

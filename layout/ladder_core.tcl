@@ -350,15 +350,15 @@ proc half_slots {size left_gate p_out n_out} {
     global unit_wn unit_wp quarter_wn quarter_wp
     lassign [set ::${size}_fingers] na nb nc nn
 
-    # half a pair each side, as even as the count allows
-    set b [expr {$nb / 2}]
-    set n_left [expr {($nn + 1) / 2}]
-    set n_right [expr {$nn - $n_left}]
-    set left_pieces [list \
-        [list [expr {($b + 1) / 2}] A b] [list [expr {$b / 2}] B b] \
-        [list [expr {($b + 1) / 2}] B b] [list [expr {$b / 2}] A b] \
-        [list [expr {($n_left + 1) / 2}] A n] [list [expr {$n_right / 2}] B n] \
-        [list [expr {($n_right + 1) / 2}] B n] [list [expr {$n_left / 2}] A n]]
+    # Each half holds as many fingers of a pair as one device has, A and B as
+    # even as the count allows, since the other half holds the mirror image.
+    set left_pieces {}
+    foreach {count kind} [list $nb b $nn n] {
+        set a [expr {($count + 1) / 2}]
+        set b [expr {$count / 2}]
+        lappend left_pieces [list [expr {($a + 1) / 2}] A $kind] [list [expr {$b / 2}] B $kind] \
+            [list [expr {($b + 1) / 2}] B $kind] [list [expr {$a / 2}] A $kind]
+    }
 
     set left [list [list $na $unit_wn $unit_wp $left_gate $p_out] [list $nc $unit_wn $unit_wp $p_out $p_out]]
     foreach piece $left_pieces {
