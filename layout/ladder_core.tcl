@@ -18,7 +18,8 @@ set switch_l 0.13
 
 # Floorplan
 set device_space 1.0
-set row_pitch 16.8
+set row_pitch 18.0
+set rail_height 2.6
 set strap_width 2.0
 set gate_strap_width 1.6
 set stack_offset 8.0
@@ -401,8 +402,8 @@ proc transconductor_row {base size left_gate right_gate p_out n_out} {
     # supplies
     rail VSS $base [expr {$base + [dict get $row_shape vss_top]}] -$half $half p $::pad_x
     set vrail_bottom [expr {$base + [dict get $row_shape vrail_bottom]}]
-    rail VRAIL $vrail_bottom [expr {$vrail_bottom + 2.0}] -$half $half n $::pad_x
-    rect nwell [expr {-$half - 1.0}] [expr {$gate_p - 0.3}] [expr {$half + 1.0}] [expr {$vrail_bottom + 2.5}]
+    rail VRAIL $vrail_bottom [expr {$vrail_bottom + $::rail_height}] -$half $half n $::pad_x
+    rect nwell [expr {-$half - 1.0}] [expr {$gate_p - 0.3}] [expr {$half + 1.0}] [expr {$vrail_bottom + $::rail_height + 0.5}]
 
     # straps over the span of the devices that use them, the drain straps over
     # the whole row, so that a neighbour's gates reach either of them at
@@ -434,8 +435,8 @@ proc replica_row {base} {
         [expr {$base + [dict get $row_shape vrail_bottom]}] $slots $y
     rail VSS $base [expr {$base + [dict get $row_shape vss_top]}] -$half $half p
     set vrail_bottom [expr {$base + [dict get $row_shape vrail_bottom]}]
-    rail VRAIL $vrail_bottom [expr {$vrail_bottom + 2.0}] -$half $half n
-    rect nwell [expr {-$half - 1.0}] [expr {$gate_p - 0.3}] [expr {$half + 1.0}] [expr {$vrail_bottom + 2.5}]
+    rail VRAIL $vrail_bottom [expr {$vrail_bottom + $::rail_height}] -$half $half n
+    rect nwell [expr {-$half - 1.0}] [expr {$gate_p - 0.3}] [expr {$half + 1.0}] [expr {$vrail_bottom + $::rail_height + 0.5}]
     strap VCM [dict get $y VCM] [expr {-$half - 0.3}] [expr {$half + 0.3}] gate
     return [dict get $y VCM]
 }
@@ -603,8 +604,8 @@ box values 0 0 0 0
 # bar, the two gate straps, PMOS gate bar, N strap over the PMOS, VRAIL rail.
 # Both drain straps keep 1.3 um to their rails, so that P and N see the same
 # capacitance to the supplies.
-set row_shape [dict create vss_top 2.0 p_strap 4.3 gate_n 4.4 left_gate 6.4 right_gate 8.3 \
-    gate_p 9.4 n_strap 10.4 vrail_bottom 12.7]
+set row_shape [dict create vss_top 2.6 p_strap 4.9 gate_n 5.0 left_gate 7.0 right_gate 8.9 \
+    gate_p 10.0 n_strap 11.0 vrail_bottom 13.3]
 
 # edge columns outside the widest array, from the inside out: TRIM trunks,
 # the VSS strap on TopMetal1 and the VRAIL strap on TopMetal2 above it
@@ -693,7 +694,7 @@ foreach {lower upper} {xg21 xg12 xg32 xg23} {
 
 # Inputs: each gm_a gate strap of the first row out past its devices, down
 # and along the bottom edge to the pins beside the centre
-set bottom_edge -16.0
+set bottom_edge -30.0
 set input_y -3.0
 set row [dict get $rows xgin]
 set half [dict get $row half]
@@ -771,19 +772,19 @@ dict for {node group} $groups {
     foreach name $below {
         set base [dict get [dict get $rows $name] base]
         set reach [expr {[dict get [dict get $rows $name] half] + 4.0}]
-        plate [expr {$base + 1.5}] [expr {$base + 13.0}] $reach
+        plate [expr {$base + 1.5}] [expr {$base + 13.6}] $reach
         if {$previous ne ""} {
-            plate [expr {$previous + 12.5}] [expr {$base + 2.0}] [expr {min($reach, $previous_reach)}]
+            plate [expr {$previous + 13.1}] [expr {$base + 2.0}] [expr {min($reach, $previous_reach)}]
         }
         set previous $base
         set previous_reach $reach
     }
-    plate [expr {$previous + 12.5}] [expr {$array_base($node) + 2.5}] $previous_reach
+    plate [expr {$previous + 13.1}] [expr {$array_base($node) + 2.5}] $previous_reach
     plate [expr {$array_base($node) + 2.0}] $array_top($node) $plate_outer
     set base [dict get [dict get $rows $above] base]
     set reach [expr {[dict get [dict get $rows $above] half] + 4.0}]
     plate [expr {$array_top($node) - 0.5}] [expr {$base + 2.0}] $reach
-    set last_top [expr {$node eq "n3" ? 16.5 : 13.0}]
+    set last_top [expr {$node eq "n3" ? 17.5 : 13.6}]
     plate [expr {$base + 1.5}] [expr {$base + $last_top}] $reach
     set plate_top [expr {$base + $last_top}]
 }
@@ -813,15 +814,15 @@ foreach unit $tops {
 
 # Supplies: VSS on TopMetal1 and VRAIL on TopMetal2 on both edges, VSS joined
 # along the bottom edge and by every strip's plate, VRAIL along both edges
-set top_edge [expr {$plate_top + 25.0}]
+set top_edge [expr {$plate_top + 33.0}]
 foreach side {-1 1} {
     lassign $vss_strap a b
     rect m6 [expr {$side * $a}] $bottom_edge [expr {$side * $b}] [expr {$plate_top + 3.0}]
     lassign $vrail_strap a b
     rect m7 [expr {$side * $a}] $bottom_edge [expr {$side * $b}] $top_edge
 }
-rect m6 -[lindex $vss_strap 1] $bottom_edge [lindex $vss_strap 1] [expr {$bottom_edge + 10.0}]
-rect m7 -[lindex $vrail_strap 1] $bottom_edge [lindex $vrail_strap 1] [expr {$bottom_edge + 10.0}]
+rect m6 -[lindex $vss_strap 1] $bottom_edge [lindex $vss_strap 1] [expr {$bottom_edge + 25.0}]
+rect m7 -[lindex $vrail_strap 1] $bottom_edge [lindex $vrail_strap 1] [expr {$bottom_edge + 25.0}]
 rect m7 -[lindex $vrail_strap 1] [expr {$plate_top + 5.0}] [lindex $vrail_strap 1] $top_edge
 
 # Outputs: each N3 plate down to TopMetal1 and out under the VRAIL strap
