@@ -18,7 +18,7 @@ set switch_l 0.13
 
 # Floorplan
 set device_space 1.0
-set row_pitch 18.0
+set row_pitch [expr {18.0 + ($unit_wn - 1.4) + ($unit_wp - 2.8)}]
 set rail_height 2.6
 set strap_width 2.0
 set gate_strap_width 1.6
@@ -26,7 +26,7 @@ set stack_offset 8.0
 set stack_width 8.0
 set unit_gap 1.0
 set bank_gap 20.0
-set plate_gap 12.0
+set plate_gap 4.0
 set trunk_pitch 3.5
 set trunk_width 2.0
 
@@ -558,16 +558,18 @@ proc node_array {base node netp netn} {
                 set fcell [cap_cell $fw $fl]
                 set fy [expr {$edge_y + $fl / 2.0 + 0.6}]
                 place $fcell $x $fy
-                set tab [expr {$bank eq "p" ? 2.0 : -2.0 - 3.0}]
-                set ty [expr {$fy + $tab}]
+                # The P bank's tab crosses above the middle and the N bank's
+                # below it, each as tall as the half allows.
+                set height [expr {min(14.0, $fl / 2.0 - 1.05)}]
+                set ty [expr {$bank eq "p" ? $fy + 0.85 : $fy - 0.85 - $height}]
                 set inner [expr {$x - $sign * ($fw / 2.0 - 1.0)}]
-                set reach [expr {-$sign * ($::plate_gap / 2.0 + 2.9)}]
-                rect m6 $inner $ty $reach [expr {$ty + 3.0}]
-                lappend plates [list $other $reach $ty [expr {$reach + $sign * 1.9}] [expr {$ty + 3.0}]]
+                set reach [expr {-$sign * ($::bank_gap / 2.0 - 0.9)}]
+                rect m6 $inner $ty $reach [expr {$ty + $height}]
+                lappend plates [list $other $reach $ty [expr {-$sign * $::plate_gap / 2.0}] [expr {$ty + $height}]]
 
                 # bottom plate down into the strip, up to this node's plate
-                set bx1 [expr {$x - 4.0}]
-                set bx2 [expr {$x + 4.0}]
+                set bx1 [expr {$x - $fw / 2.0 + 2.0}]
+                set bx2 [expr {$x + $fw / 2.0 - 2.0}]
                 set by2 [expr {$edge_y + 0.7}]
                 set by1 [expr {$by2 - 5.0}]
                 box values [um [expr {$bx1 - 1.8}]] [um [expr {$by1 - 1.8}]] [um [expr {$bx2 + 1.8}]] [um [expr {$edge_y - 0.5}]]
@@ -604,8 +606,13 @@ box values 0 0 0 0
 # bar, the two gate straps, PMOS gate bar, N strap over the PMOS, VRAIL rail.
 # Both drain straps keep 1.3 um to their rails, so that P and N see the same
 # capacitance to the supplies.
-set row_shape [dict create vss_top 2.6 p_strap 4.9 gate_n 5.0 left_gate 7.0 right_gate 8.9 \
-    gate_p 10.0 n_strap 11.0 vrail_bottom 13.3]
+# The NMOS hangs below its gate bar and the PMOS stands above its own, so the
+# row grows with the finger widths.
+set dn [expr {$unit_wn - 1.4}]
+set dp [expr {$unit_wp - 2.8}]
+set row_shape [dict create vss_top 2.6 p_strap [expr {4.9 + $dn}] gate_n [expr {5.0 + $dn}] \
+    left_gate [expr {7.0 + $dn}] right_gate [expr {8.9 + $dn}] gate_p [expr {10.0 + $dn}] \
+    n_strap [expr {11.0 + $dn}] vrail_bottom [expr {13.3 + $dn + $dp}]]
 
 # edge columns outside the widest array, from the inside out: TRIM trunks,
 # the VSS strap on TopMetal1 and the VRAIL strap on TopMetal2 above it
