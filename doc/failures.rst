@@ -224,3 +224,119 @@ stall. A step that stalls now takes full Newton steps with the Jacobian of
 its own voltages, and the same record then converged (-28.8 / -27.8 dBc,
 from the model). The level sweep also stops at the first level beyond
 -40 dBc, so that record is no longer needed for the dynamic range.
+
+Wiring resistance of the first drawn core
+-----------------------------------------
+
+The first drawing joined each transconductor row to its node's capacitors
+through 0.3 um Metal3 tracks and 0.5 um Metal4 trunks, 110 to 170 ohm in
+series with MIMs whose reactance at 200 MHz is 41 ohm (N2) to 166 ohm (N3).
+The benches simulated a capacitance-only extraction and never saw it. With
+wire resistance extracted, the core alone at 0.87 V and code 2 (tt) read
+90.5 MHz against 192.5 MHz, and its supply wiring (one Via1 and a 0.8 um
+Metal1 rail at each row end, one 2 um Metal2 strap for VRAIL) dropped
+45.6 mV at tt (core_wiring bench, on that drawing). The core was redrawn:
+each node's plate is TopMetal2 over its driving rows and its array, every
+drain strap runs on Metal3 to TopMetal1 with via arrays all along, and the
+supplies come in on TopMetal straps on both edges with a via stack at every
+row end. The core_wiring rows now hold the RC extraction to the
+capacitance-only one (Layout of the core, in Sizing).
+
+Supply drop of the first redraw
+-------------------------------
+
+The first redraw fed every row from stacks at the far edges, so each row
+current ran 85 um through Metal1 to Metal3 and through stacks of two
+TopVia1 and one TopVia2 cuts. At tt the supply dropped 11.2 mV, the core
+drew 6% less current than on the capacitance-only extraction, and the
+cut-off fell 3.7% (scratch decks on that drawing, 0.87 V, code 2). The rows'
+stacks now stand just past the widest row, 8 um wide and 5 um tall, and
+reach the edge straps on a TopMetal1 finger (VSS) and a TopMetal2 finger
+(VRAIL). The rails are 2.6 um tall on Metal1 to Metal5. The drop is now
+2.0 mV at tt (core_wiring, extracted).
+
+Input resistance of the crossed gm_a
+------------------------------------
+
+With the supply drop shorted in the same scratch netlist, the wiring still
+moved the cut-off up by 0.97%. Shorting one node's resistors at a time put
+most of it on N1 and N2, and a cut-off that rises is the sign of excess
+phase in a transconductor's input rather than of loss in a capacitor's path.
+The gyrator rows whose outputs are crossed (xg12 and xg23) took their
+inputs from the far edge of the core: 190 um of a 1.2 um Metal3 and Metal4
+strap and 70 um of Metal3 alone into 80 gm_a gates. Both drain straps of
+every row now run across the whole row, so each crossed gm_a takes its input
+from a trunk beside its own end of the row, and the gate straps are 1.6 um
+on Metal3 to Metal5.
+
+P and N nodes of unequal capacitance
+------------------------------------
+
+The first redraw put the P drain strap 0.4 um from the VSS rail and the N
+drain strap 1.4 um from the VRAIL rail. The extraction read 107, 63 and
+62 fF more on n1p, n2p and OUTP than on their N partners. Both straps now
+keep 1.3 um to their rails, and the sides agree within 3.6 fF (Layout of the
+core, in Sizing).
+
+Layout script slips found by DRC and LVS
+----------------------------------------
+
+Five slips of the redraw were caught before any bench ran. Via arrays of one
+level painted over each other with different outlines were cut by Magic on
+two grids, which broke the via spacing rules, so every strap extension now
+keeps its via arrays apart from the strap's own. The stack procedure took
+its corners in order and inset a negative-side array outwards, so it sorts
+them first. The rails' Metal4 and Metal5 ran under the gate trunks and
+shorted them, so beyond the devices a rail is Metal1 to Metal3 only. One
+trunk's strap crossed the other trunk on Metal4 and shorted n1n, n2n and
+OUTN, so a strap that passes a trunk drops to Metal3 there. The half cells'
+supply stacks stood where the full cells' trunks pass, so every row's stacks
+now stand past the widest row.
+
+Merged netlist too fast
+-----------------------
+
+layout/merge_fingers.py joined N fingers into one device of ng = N, and the
+kit's model card divides the outer gate fringe (cfrw) by ng, so a merged
+device kept one finger's fringe. The merged core read +2.4 to +4.3% in
+cut-off and -0.8 to -1.3 dB at 600 MHz against Magic's netlist (core alone,
+0.95 V, codes 5 and 2, tt). The fringe is bias-independent and shared
+equally by drain and source (small decks at tt, ss at -20 C and ff at 85 C,
+VGS 0 to 1.2 V), and the model puts it behind its gate resistance, so read
+from the drain currents its split looked bias-dependent. merge_fingers now
+places linear capacitors of the missing fringe beside each merged device,
+and the core_merged rows hold the two netlists within 0.001%.
+
+Regulator margin at the bottom of the pin window
+------------------------------------------------
+
+With the pin at 0.80 V at ss and -20 C the filter draws 0.47 mA, so the
+rail's pole fell to about 6 MHz, under the 10.7 MHz crossover that the pass
+gate's pole sets at every pin: 29 to 32 deg of phase margin. A Miller
+capacitor from the pass gate to the rail alone (20 pF) gave 54 deg but
+4.75 ohm at 4 MHz at ss_cold, because its load cut the OTA's bandwidth. A
+1536/3 um pair slowed the pin divider to 170 ns and the start-up to 668 ns,
+and a 2 um pair with the old mirror left 5.17 mV of rail error at ff_hot and
+1.14 V. The regulator now has an 11.9 pF Miller capacitor with 1.5 kohm in
+series, a 512/2 um pair, a 400/1 um mirror and a 13.8 pF speed-up
+capacitor: at least 58.2 deg over the whole window at every corner (loop
+bench, extracted core).
+
+Start-up plateau in the function bench
+--------------------------------------
+
+The function bench fed IBIAS and held the pin at its value while VDD was
+still zero, so the bias never started up in the bench and the rail rested
+at 1.17 V from 20 to 100 ns at 74 to 84 mW. IBIAS and the pin now ramp with
+the supply, and then neither the old nor the new regulator overshoots. A
+pin that is live before VDD still lifts the rail by 259 mV at tt through the
+pair's capacitance on the divider's tap (scratch runs), which the power-down
+work must handle.
+
+Tuning reach of the slow corner
+-------------------------------
+
+The fringe put back into the merged netlist and the redrawn core's wiring
+slowed the core at a fixed rail, so at ss_cold the rail tunes at 0.981 V and
+the pin at 1.00 V reaches 229 MHz. The stretch row for 250 MHz, met before
+at 259 MHz, is now missed. It gates nothing and is printed in every run.

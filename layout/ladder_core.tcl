@@ -18,7 +18,7 @@ set switch_l 0.13
 
 # Floorplan
 set device_space 1.0
-set row_pitch [expr {18.0 + ($unit_wn - 1.4) + ($unit_wp - 2.8)}]
+set row_pitch [expr {18.0 + max(0.0, $unit_wn - 1.4) + max(0.0, $unit_wp - 2.8)}]
 set rail_height 2.6
 set strap_width 2.0
 set gate_strap_width 1.6
@@ -608,8 +608,8 @@ box values 0 0 0 0
 # capacitance to the supplies.
 # The NMOS hangs below its gate bar and the PMOS stands above its own, so the
 # row grows with the finger widths.
-set dn [expr {$unit_wn - 1.4}]
-set dp [expr {$unit_wp - 2.8}]
+set dn [expr {max(0.0, $unit_wn - 1.4)}]
+set dp [expr {max(0.0, $unit_wp - 2.8)}]
 set row_shape [dict create vss_top 2.6 p_strap [expr {4.9 + $dn}] gate_n [expr {5.0 + $dn}] \
     left_gate [expr {7.0 + $dn}] right_gate [expr {8.9 + $dn}] gate_p [expr {10.0 + $dn}] \
     n_strap [expr {11.0 + $dn}] vrail_bottom [expr {13.3 + $dn + $dp}]]
