@@ -73,11 +73,12 @@ bisects VTUNE within 0.80 to 1.00 V until the -3 dB frequency, taken 3 dB
 below the gain at 10 MHz, is 200 MHz. After calibration the code stays
 fixed and the pin alone follows temperature and supply.
 
-For example, at tt the plot run below gives about 219 MHz for code 1 and
-182 MHz for code 2 with the pin at 0.855 V (interpolated between its points
-at 0.84 and 0.86 V), so the host takes code 2 and the bisection ends at
-0.871 V (corner run). The smallest code keeps the node capacitance, and with
-it G and the power, as low as the window allows.
+For example, at tt code 1 is the smallest code at or below 200 MHz with the
+pin at 0.855 V, and the bisection ends at 0.859 V (whole run). The smallest
+code keeps the node capacitance, and with it G and the power, as low as the
+window allows. The typical part sits only 4 mV above the threshold, so 3 of
+30 mismatch samples take code 2 at 0.886 V, which costs 2.6 mW (13.5 mW,
+whole run).
 
 Every testbench runs the same search at its own corner. The hold run checks
 that a code chosen at 27 C still tunes at both ends of the temperature range
@@ -87,17 +88,16 @@ with the pin alone:
 Process, supply, passives  Code at  Rail at    Rail at   Worst noise at
                            27 C     -20 C (V)  85 C (V)  50 MHz (nV/rtHz)
 =========================  =======  =========  ========  ================
-tt, 1.20 V, typical        2        0.909      0.820     7.41 at 85 C
-ss, 1.14 V, wcs            0        0.965      0.866     8.56 at 85 C
-ss, 1.14 V, bcs            0        0.951      0.846     9.00 at 85 C
-ff, 1.32 V, bcs            7        0.891      0.825     5.99 at 85 C
+tt, 1.20 V, typical        1        0.898      0.806     7.63 at 85 C
+ss, 1.14 V, wcs            0        0.981      0.887     8.09 at 85 C
+ff, 1.32 V, bcs            7        0.900      0.838     5.87 at 85 C
 =========================  =======  =========  ========  ================
 
-These come from the hold run (extracted core, other blocks schematic). The
-cut-off is 199.97 to 200.03 MHz in every case. The typical part when hot has
-the least room, 20 mV above the bottom of the window. The ss row with bcs
-passives at 85 C is a crossing outside the six corners, run by ``make
-crossings`` and not in CI.
+These come from the hold rows of the whole run (extracted core, other blocks
+schematic). The cut-off is 199.93 to 200.03 MHz in every case. The typical
+part when hot has the least room, 6 mV above the bottom of the window. The
+host's calibration through a pilot, which retunes as the temperature moves,
+is the next step of the design.
 
 Electrical characteristics
 --------------------------
@@ -107,14 +107,10 @@ Each figure below names the run that made it:
 =========== ================================================================== ==============================
 Run         Command                                                            Netlist
 =========== ================================================================== ==============================
-corner run  ``signoff sim signoff/maeladderfilter.toml ac noise im3 function   extracted core, other blocks
-            loop rail_impedance regulator_dc --corner                          schematic
-            tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_bcs``
-offset run  ``signoff sim signoff/maeladderfilter.toml offset --corner tt      extracted core, other blocks
-            --samples 30``                                                     schematic
-hold run    ``signoff sim signoff/maeladderfilter.toml trim_hold --corner      extracted core, other blocks
-            tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_bcs``                     schematic
-core run    ``signoff run signoff/ladder_core.toml``                           drawn layout
+whole run   ``signoff run signoff/maeladderfilter.toml`` in ``.ci/run``, every   extracted core, other blocks
+            bench at the six corners, offset and mismatch in 30 samples at tt  schematic
+core run    ``signoff run signoff/ladder_core.toml`` and                       drawn layout, capacitance
+            ``signoff run signoff/ladder_core_rc.toml`` in ``.ci/run``           only and with resistance
 plot run    ``make datasheet``: ac at the six corners, and im3, noise_sweep     extracted core, other blocks
             and tuning at tt                                                   schematic
 model run   ``make model``: the model bench at the six corners, its records    model, from block benches on
@@ -122,62 +118,78 @@ model run   ``make model``: the model bench at the six corners, its records    m
 body run    ``make body-bias`` (benches/body_bias.sp at five corners)          single devices, schematic
 =========== ================================================================== ==============================
 
-The extracted core is Magic's extraction of the drawn layout with its
-fingers merged (``make extracted``). The output buffer, the rail regulator
-and the bias mirror are not drawn, so signoff's own tables say "on the
-schematic" for these runs. The corners are tt (1.20 V, 27 C), ss_cold and
-ss_hot (1.14 V, wcs passives, -20 and 85 C), ff_cold and ff_hot (1.32 V, bcs
-passives, -20 and 85 C) and ss_cold_bcs (ss, 1.14 V, -20 C, bcs passives).
-Minimum and maximum are taken over these six corners, and typical is tt.
-Every figure is after the tuning search at the corner's own temperature.
+The extracted core is Magic's capacitance-only extraction of the drawn
+layout with its fingers merged and their gate fringe kept (``make
+extracted``). The output buffer, the rail regulator and the bias mirror are
+not drawn, so signoff's own tables say "on the schematic" for these runs.
+The corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.14 V, wcs passives,
+-20 and 85 C), ff_cold and ff_hot (1.32 V, bcs passives, -20 and 85 C) and
+ss_cold_bcs (ss, 1.14 V, -20 C, bcs passives). Minimum and maximum are
+taken over these six corners, and typical is tt. Every figure is after the
+tuning search at the corner's own temperature.
 
 =================================== ================== ======== ======== ======== ========== ===========
 Parameter                           Limit              Min      Typ      Max      Unit       Run
 =================================== ================== ======== ======== ======== ========== ===========
-Trim code                           none               0        2        7                   corner run
-Tuned rail                          0.80 to 1.00       0.825    0.871    0.965    V          corner run
--3 dB frequency                     194 to 206         199.97   200.01   200.03   MHz        corner run
-Gain at 10 MHz                      -2.0 to 0.0        -1.62    -1.19    -0.68    dB         corner run
-Attenuation at 600 MHz              at least 24        25.9     27.1     28.1     dB         corner run
--3 dB frequency, VTUNE at 1.00 V    at least 250       259      372      390      MHz        corner run
+Trim code                           none               0        1        7                   whole run
+Tuned rail                          0.80 to 1.00       0.838    0.859    0.981    V          whole run
+-3 dB frequency                     194 to 206         199.93   199.99   200.03   MHz        whole run
+Gain at 10 MHz                      -2.0 to 0.0        -1.61    -1.19    -0.71    dB         whole run
+Attenuation at 600 MHz              at least 24        27.3     28.0     29.2     dB         whole run
+-3 dB frequency, VTUNE at 1.00 V    at least 250       229      401      401      MHz        whole run
                                     (ss, stretch)
-IM3, worst product                  at most -36        -49.9    -48.3    -38.7    dBc        corner run
-Input-referred noise at 50 MHz      at most 10         5.06     6.66     8.56     nV/rtHz    corner run
-Output offset, sigma of 30 samples  at most 10                  3.13              mV         offset run
-Power, idle                         at most 14 at tt   5.08     11.9     32.1     mW         corner run
-20 MHz tone after power-up          -2.0 to 0.0        -1.61    -1.07    -0.44    dB         corner run
-600 MHz rejection after power-up    at least 24        25.9     27.2     28.0     dB         corner run
-Start-up                            at most 1000       165      180      196      ns         corner run
-Regulator phase margin              at least 45        60.2     64.4     64.6     deg        corner run
-Rail error over the pin range       at most 5 (own)    2.24     2.24     3.05     mV         corner run
-Rail error, VDD at 1.14 V           at most 5 (own)    2.55     2.67     4.60     mV         corner run
-Rail impedance at 4 MHz             at most 3 (own)    0.83     1.52     2.52     ohm        corner run
-Core area                           none                        190,360           um2        core run
+IM3, worst of 2f1-f2 and 2f2-f1     at most -36        -49.9    -47.3    -40.8    dBc        whole run
+Sum products 2f1+f2, 2f2+f1         none               -48.0    -39.9    -33.2    dBc        whole run
+Input-referred noise at 50 MHz      at most 10         5.14     6.85     8.09     nV/rtHz    whole run
+Output offset, sigma of 30 samples  at most 10                  2.43              mV         whole run
+Power, idle                         at most 14 at tt   6.17     10.8     34.5     mW         whole run
+20 MHz tone after power-up          -2.0 to 0.0        -1.60    -1.07    -0.51    dB         whole run
+600 MHz rejection after power-up    at least 24        27.4     28.1     29.1     dB         whole run
+Start-up, IBIAS and pin ramping     at most 1000       206      261      332      ns         whole run
+Rail overshoot at start-up          at most 50 (own)   0.000    0.000    0.001    mV         whole run
+Peak supply current at start-up     none               9.1      14.4     29.7     mA         whole run
+Regulator phase margin, tuned pin   at least 45        90.6     93.4     96.8     deg        whole run
+Regulator phase margin, pin 0.80    at least 45 (own)  58.0     90.3     95.4     deg        whole run
+to 1.00 V and tuned, least
+Rail error over the pin range       at most 5 (own)    1.87     2.96     3.61     mV         whole run
+Rail error, VDD at 1.14 V           at most 5 (own)    2.75     2.97     3.92     mV         whole run
+Rail impedance at 4 MHz             at most 3 (own)    0.78     1.52     2.01     ohm        whole run
+Core area                           none                        263,100           um2        core run
 =================================== ================== ======== ======== ======== ========== ===========
 
 Where the worst case sits:
 
 - The tuned rail is lowest at ff_hot (code 7) and highest at ss_cold
-  (code 0). ss_hot also takes code 0, at 0.866 V.
-- The gain at 10 MHz is lowest at ff_hot and the attenuation at 600 MHz at
-  ss_hot.
-- IM3 is worst at ss_cold_bcs (-38.7 dBc) and ss_cold (-40.2 dBc), where
+  (code 0). ss_hot and ss_cold_bcs also take code 0, ff_cold code 5.
+- The gain at 10 MHz is lowest at ff_hot, and so is the attenuation at
+  600 MHz.
+- IM3 is worst at ss_cold_bcs (-40.8 dBc) and ss_cold (-42.3 dBc), where
   code 0 leaves the lowest G and the inverters sit deepest in weak
   inversion. The stretch limit of -45 dBc is met at tt, ss_hot and the fast
-  corners only. At tt the lower product (56 MHz) reads -48.3 dBc and the
-  upper one (68 MHz) -51.2 dBc (plot run, from the im3 bench's record).
-- Noise is highest at ss_hot. A code held from 27 C reads up to 9.00
-  nV/rtHz with bcs passives at 85 C (hold run).
-- The power limit holds at tt only. The fast corners take code 6 or 7 and
-  draw 20.7 mW (ff_cold) and 32.1 mW (ff_hot).
+  corners only. At every corner the lower product (56 MHz) is the worse
+  one, -47.3 dBc against -49.8 dBc at tt. The sum products at 184 and
+  188 MHz fall inside the band and are 6 to 7 dB worse than the difference
+  products at the slow corners (-33.2 dBc at ss_cold_bcs).
+- Noise is highest at ss_hot.
+- The power limit holds at tt only. The fast corners take code 5 or 7 and
+  draw 19.5 mW (ff_cold) and 34.5 mW (ff_hot).
 - The rail error is worst at ff_hot with VDD at 1.14 V, where the filter's
   largest current meets the smallest drop across the pass device.
+- The regulator's margin is least with the pin at 0.80 V at the slow and
+  cold corners, where the filter draws least and the rail's pole is lowest.
 
-Limits marked (own) are rows of the project's own configuration, not of the
-specification. The regulator's DC loop gain is 32 to 35 dB at a crossover of
-12 to 16 MHz (corner run). The crossings of the specification's ranges (``make
-crossings``, extracted core) are recorded in the Sizing document, and every
-row holds there.
+Limits marked (own) are rows of the project's own configurations, not of
+the specification. The regulator's DC loop gain is at least 28.5 dB over the
+pin window, at crossovers of 15.6 to 22.3 MHz at the tuned pin (whole run).
+The crossings of the specification's ranges were recorded on the earlier
+drawing of the core in the Sizing document, and were not run again on this
+one.
+
+The drawn core's wiring resistance is checked on its RC extraction (core
+run): at a fixed rail near each corner's tuned pin, codes 2 and 7, the
+cut-off agrees with the capacitance-only extraction within 0.50% and the
+gain within 0.074 dB at tt, ss_cold and ff_hot, and the supply drops
+1.98 mV at tt. The Sizing document (Layout of the core) gives the tables.
 
 Tuning by the rail rather than the body
 ---------------------------------------
@@ -287,14 +299,15 @@ missing.
 
    Input-referred noise from 1 MHz to 1 GHz at tt, referred to the
    differential EMF of the source (plot run, benches/noise_sweep.sp,
-   .noise, extracted core). It reads 6.66 nV/rtHz at 50 MHz, as the noise
+   .noise, extracted core). It reads 6.85 nV/rtHz at 50 MHz, as the noise
    bench does.
 
 .. figure:: datasheet_layout.png
 
-   The drawn ladder core, 337.1 by 564.7 um, from ``make layout``. The
-   three MIM arrays (N2 at the top, then N1 and N3) sit above the seven
-   transconductor rows.
+   The drawn ladder core, 385.2 by 683.1 um, from ``make layout``. From
+   the bottom: the VCM replica, xgin and xt1, the N1 array, xg21 and xg12,
+   the N2 array, xg32 and xg23, the N3 array and xt3, under the TopMetal2
+   plates of the three nodes and between the supply straps.
 
 Figures from the model
 ----------------------
@@ -311,20 +324,20 @@ parameters), named the model run below.
 Its -3 dB frequency against the extracted transistors (the model bench,
 which is also the model_agreement row of CI):
 
-=========== ============== ========= ======== ============ ============ ==============
+=========== ============== ========= ===================== ============ ==============
 Corner      f-3dB, core /  Error     Gain at 10 MHz,       600 MHz,     Noise at 50 MHz,
             model (MHz)    (%)       core / model (dB)     core / model core / model
                                                            (dB)         (nV/rtHz)
 =========== ============== ========= ===================== ============ ==============
-tt          200.03, 200.30 0.14      -1.194, -1.193        27.13, 27.07 6.657, 6.658
-ss_cold     199.99, 200.40 0.21      -0.704, -0.701        26.90, 26.80 6.960, 6.961
-ss_hot      199.99, 200.41 0.21      -1.456, -1.452        25.92, 25.81 8.558, 8.558
-ff_cold     200.04, 200.23 0.09      -0.924, -0.924        27.80, 27.77 5.062, 5.062
-ff_hot      199.97, 200.12 0.07      -1.623, -1.623        26.90, 26.88 5.989, 5.990
-ss_cold_bcs 200.00, 200.48 0.24      -0.683, -0.680        28.06, 27.95 7.307, 7.308
+tt          200.01, 200.45 0.22      -1.194, -1.193        28.03, 27.93 6.847, 6.847
+ss_cold     199.94, 200.47 0.27      -0.723, -0.721        28.27, 28.13 6.582, 6.584
+ss_hot      199.99, 200.53 0.27      -1.449, -1.446        27.35, 27.21 8.088, 8.089
+ff_cold     200.01, 200.23 0.11      -0.923, -0.923        28.33, 28.29 5.141, 5.141
+ff_hot      200.04, 200.20 0.08      -1.612, -1.612        27.34, 27.32 5.872, 5.872
+ss_cold_bcs 200.00, 200.62 0.31      -0.707, -0.705        29.24, 29.09 6.859, 6.860
 =========== ============== ========= ===================== ============ ==============
 
-The limit of the row is 4%. The noise agrees so closely because the model
+These are from the whole run's model bench (model_agreement). The limit of the row is 4%. The noise agrees so closely because the model
 adds up the very noise currents that the unit bench measures, with the
 node equations that carry them to the output.
 

@@ -371,3 +371,142 @@ extracted. The results of the whole run stand in the README.
      - Area is reported, not limited (README and Sizing, Layout of the
        core).
      - ladder_core.area_um2.
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+A reading of the landed layout script, extraction, netlists, benches, model
+and datasheet, with runs in a clean clone (extracted core, other blocks
+schematic), found the faults below. R8 and R9 belong to the calibration and
+integration work that follows and are open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 0.3 um Metal3 tracks and 0.5 um Metal4 trunks put 110 to 170 ohm
+       between the cells and their node capacitors. With wire resistance
+       extracted the core alone fell from 199.2 to 75.0 MHz (0.95 V,
+       code 5, tt).
+     - high
+     - Core redrawn: a TopMetal2 plate a node over its driving rows and its
+       array, drain straps on Metal3 to TopMetal1 with via arrays along
+       their length, gm_a inputs fed from beside their own end of the row.
+       Estimated 73, 147 and 139 mOhm at N1, N2 and N3 against 891, 443
+       and 1783 (2% of the reactance at code 7).
+     - core_wiring (signoff/ladder_core_rc.toml): RC against C-only at
+       codes 2 and 7 at tt, ss_cold and ff_hot, at most 0.50% and
+       0.074 dB. The planted fault n2_thin_strap reads 1.59% and is caught.
+   * - R2
+     - One Via1 and a 0.8 um Metal1 rail at each row end and one 2 um
+       Metal2 strap for VRAIL, over the kit's current limits; 46 mV of
+       drop at tt.
+     - high
+     - TopMetal straps on both edges, 2.6 um rails on Metal1 to Metal5,
+       8 by 5 um stacks at every row end with TopMetal fingers to the
+       straps.
+     - supply_drop, 1.98 mV at tt. Current table at ff_hot with the pin at
+       1.00 V in Sizing (Layout of the core).
+   * - R3
+     - The merged netlist kept one finger's gate fringe per device: +2.2 to
+       +2.65% in cut-off against Magic's netlist.
+     - medium
+     - merge_fingers puts the missing fringe back as linear capacitors
+       from gate to drain and to source.
+     - core_merged (signoff/ladder_core.toml), within 0.001% at tt.
+   * - R4
+     - The fixed MIM's bottom plate always on N; gm_b and gm_n placed ABAB;
+       MIM arrays neither common-centroid nor ringed with dummies.
+     - medium
+     - Fixed MIM in two anti-parallel halves; cross-coupled pairs ABBA
+       within each half; banks of three by three with every bit centred;
+       a dummy unit at the outer middle place of every bank. The two sides
+       of each node agree within 2.1 fF of wiring. A full ring of dummies
+       was not drawn, since it would have cost another fifth of the area.
+     - offset row (2.43 mV sigma); the wiring table in Sizing.
+   * - R5
+     - P and N pins 320 um apart on opposite sides, one supply pin, TRIM
+       on one side.
+     - medium
+     - INP and INN beside each other at the bottom edge, OUTP and OUTN
+       beside each other at the top, supplies on both edges, TRIM trunks
+       on both edges. The area rule is missed (3.3 times the MIM and MOS
+       cells against 1.4) and stays pending.
+     - Pin table and Area in Sizing; signoff/pending.
+   * - R6
+     - The regulator's phase margin was 29.0 to 31.8 deg with the pin at
+       0.80 V at the slow and cold corners.
+     - high
+     - Miller network of 11.9 pF with 1.5 kohm from the pass gate to the
+       rail, a 512/2 um pair and a 13.8 pF speed-up capacitor.
+     - regulator_stability_window: at least 58.0 deg with the pin at 0.80,
+       0.90 and 1.00 V and at the tuned pin, every corner; the same at
+       1.14 V.
+   * - R7
+     - IBIAS and the pin were live while VDD was 0, so the bias never
+       started up in the bench.
+     - medium
+     - IBIAS and the pin ramp with the supply in the function bench.
+     - startup_overshoot (at most 0.001 mV) and startup (at most 332 ns).
+       A pin that is live before VDD still lifts the rail, which the
+       power-down work must bound.
+   * - R8
+     - No way to tune on silicon.
+     - high
+     - Open: the pilot and the host procedure (maeladderfilter
+       architecture, Tuning).
+     - Not built yet.
+   * - R9
+     - Integration data missing (PSRR, input common-mode range, VCM
+       drive, input capacitance, IBIAS compliance).
+     - medium
+     - Open: the datasheet for integration.
+     - Not built yet.
+   * - R10
+     - The datasheet compared the model's upper IM3 product with the
+       transistors' lower one, and the sum products were not reported.
+     - low
+     - The im3 bench prints every product and the model's records the
+       same, compared product by product in the datasheet.
+     - im3 bench (lower_dbc, upper_dbc, sum products); make model.
+
+Findings of our own review of the redraw:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The wiring of the redrawn core adds about 5% of capacitance at N1
+       and N3 and 2% at N2. tt now tunes at code 1 with the pin 4 mV above
+       the code rule's 0.855 V, so 3 of 30 mismatch samples take code 2
+       (13.5 mW against 14), and with the code held at 85 C the rail is
+       0.806 V against 0.80.
+     - medium
+     - None here. Every row holds. The calibration through the pilot
+       retunes the code as the temperature moves, which removes the hold
+       at 85 C as a worst case.
+     - mismatch_power, trim_hold_typical_rail.
+   * - 38
+     - The stretch row on the tuning reach at ss_cold (250 MHz) reads
+       229 MHz with the fringe put back and the new wiring.
+     - low
+     - None. It gates nothing and is printed in every run.
+     - tuning_reach (stretch).
+   * - 39
+     - The supply drop at ff_hot with the pin at 1.00 V is 11.7 mV.
+     - low
+     - None. It lowers gm by a fixed share that the tuning takes up, and
+       the RC rows at ff_hot hold.
+     - core_wiring prints supply_drop_full_rail_mv.

@@ -77,7 +77,8 @@ corner's header:
    extracted core simulates it (pre_layout=0) and as the schematic buffer
    does. It writes their Y-parameters at 10 MHz, their noise current from 1
    MHz to 2 GHz and a DC sweep of gate and drain.
-3. A 26-finger trim switch, on with its gate at the supply and off, and one
+3. A 25-finger trim switch (the switch under an N2 unit), on with its gate
+   at the supply and off, and one
    MIM of every size that the extracted core holds.
 
 The units are measured as multi-finger inverters and scaled to one finger,
@@ -109,16 +110,16 @@ Corner      Code Rail (V) f-3dB (MHz),     Error (%) Gain at 10 MHz (dB) Attenua
                           transistors /                                  MHz (dB)              (nV/rtHz)
                           model
 =========== ==== ======== ================ ========= =================== ===================== =====================
-tt          2    0.871    200.03 / 200.30  0.14      -1.194 / -1.193     27.13 / 27.07         6.657 / 6.658
-ss_cold     0    0.965    199.99 / 200.40  0.21      -0.704 / -0.701     26.90 / 26.80         6.960 / 6.961
-ss_hot      0    0.866    199.99 / 200.41  0.21      -1.456 / -1.452     25.92 / 25.81         8.558 / 8.558
-ff_cold     6    0.873    200.04 / 200.23  0.09      -0.924 / -0.924     27.80 / 27.77         5.062 / 5.062
-ff_hot      7    0.825    199.97 / 200.12  0.07      -1.623 / -1.623     26.90 / 26.88         5.989 / 5.990
-ss_cold_bcs 0    0.951    200.00 / 200.48  0.24      -0.683 / -0.680     28.06 / 27.95         7.307 / 7.308
+tt          1    0.859    200.01 / 200.45  0.22      -1.194 / -1.193     28.03 / 27.93         6.847 / 6.847
+ss_cold     0    0.981    199.94 / 200.47  0.27      -0.723 / -0.721     28.27 / 28.13         6.582 / 6.584
+ss_hot      0    0.887    199.99 / 200.53  0.27      -1.449 / -1.446     27.35 / 27.21         8.088 / 8.089
+ff_cold     5    0.866    200.01 / 200.23  0.11      -0.923 / -0.923     28.33 / 28.29         5.141 / 5.141
+ff_hot      7    0.838    200.04 / 200.20  0.08      -1.612 / -1.612     27.34 / 27.32         5.872 / 5.872
+ss_cold_bcs 0    0.968    200.00 / 200.62  0.31      -0.707 / -0.705     29.24 / 29.09         6.859 / 6.860
 =========== ==== ======== ================ ========= =================== ===================== =====================
 
-The model reads the cut-off 0.1 to 0.5 MHz high at every corner and the
-600 MHz attenuation 0.02 to 0.12 dB low, the same sign everywhere, which
+The model reads the cut-off 0.2 to 0.6 MHz high at every corner and the
+600 MHz attenuation 0.03 to 0.15 dB low, the same sign everywhere, which
 points to a small capacitance that it still leaves out. The noise agrees to
 0.02%, since the model's noise sources are the same devices' .noise currents
 and its transfer functions are the same linearization.

@@ -531,131 +531,248 @@ Layout of the core
 
 The core is drawn by ``layout/ladder_core.tcl``, a Magic script that places
 the kit's own device generators (sg13_lv_nmos, sg13_lv_pmos and cap_cmim)
-and wires them with plain boxes and vias. ``make layout`` runs it in
+and wires them with plain boxes and via arrays. ``make layout`` runs it in
 build/layout and writes ladder_core.gds, which is not committed. Every size
 of the schematic (finger counts, finger widths and lengths, MIM sides,
-switch fingers) is a named constant at the top of the script, so a change of
-G or of the capacitors by a common factor is a change of those constants and
-of the cells to match.
+switch fingers) is a named constant at the top of the script, and the rows
+grow with the unit's finger widths.
 
 Floorplan
 ~~~~~~~~~
 
-The seven transconductors are stacked as rows in ladder order (xgin at the
-bottom, then xt1, xg12, xg21, xg23, xg32 and xt3), with the VCM replica
-below them. A row holds, from the bottom up, a VSS rail over its substrate
-tap, the NMOS devices, a gap with one Metal3 track for each of the cell's
-nets, the PMOS devices and a VRAIL rail over its n-well tap. The PMOS of a
-slot sits on the same contact columns as its NMOS, so each drain column is a
-straight Metal2 strip from one to the other with a via to its track.
+The rows and the node arrays alternate from the input edge to the output
+edge, so that every node's capacitors sit between the rows that drive them:
 
-Above the rows come the node arrays, N3 first since it is the node most
-sensitive to wiring, then N1 and N2. Each node is one array of five columns
-by three rows of MIM units over its own row of trim switches: the P bank on
-the left, the N bank on the right and the fixed MIM in the middle (N3 has no
-fixed MIM, so its middle slot is empty). Bit 2 of a bank takes its outer
-column and the top unit of the next one, bit 1 the two remaining units of
-that column and bit 0 one unit of the middle column. The bottom plates of a bit are joined
-on Metal5 and dropped on Metal4 to the drain bar of their switch, and the top
-plates of a bank are joined on TopMetal1.
+====================== ====================================================
+From the bottom        Contents
+====================== ====================================================
+VCM replica            8 fingers, VCM pin beside INP and INN
+xgin, xt1              drive N1
+N1 array               3 rows of units over their switch strips
+xg21, xg12             drive N1 and N2
+N2 array
+xg32, xg23             drive N2 and N3
+N3 array
+xt3                    drives N3, OUTP and OUTN pins above it
+====================== ====================================================
 
-The nets between rows and arrays run on Metal4 trunks outside the widest
-array, P nets on the left and N nets on the right, with the TRIM trunks
-beyond the P nets. VSS and VRAIL come in on Metal2 straps on both sides.
+Each row's left half drives a P node and its right half is the mirror image
+driving the N node, so the rows whose outputs are crossed in the schematic
+(xgin, xg12 and xg23) are drawn from their N half. A row holds, from the
+bottom up, a 2.6 um VSS rail over its substrate tap, the P node's drain
+strap over the NMOS, the NMOS gate bar, two gate straps, the PMOS gate bar,
+the N node's drain strap over the PMOS and a 2.6 um VRAIL rail over its
+n-well tap. Both drain straps keep 1.3 um to their rails. Drain columns rise
+on Metal2 to their strap with four Via2 cuts each, and gates reach their
+strap from the gate links between the bars.
 
-Matching
+Every node has a plate of TopMetal2 over its driving rows and its array, the
+P node left of the centre and the N node right of it. It is cut into
+stripes of 23 um with short bridges, below the kit's 30 um limit for metal
+without slits. Over the rows a plate stops 4 um past the devices. The drain
+straps run on Metal3 to TopMetal1 with via arrays along their whole length
+and rise to their own plate through TopVia2 arrays. Each unit's top plate
+rises to its plate through a TopVia2 array over the whole unit.
+
+Both drain straps of a row run across the whole row, so that the crossed
+gm_a of xg12 and xg23 take their inputs from trunks on Metal4 and Metal5
+just past their own end of the row: on the left, the upper row's P output
+to the lower row's left gm_a and the lower row's N output to the upper
+row's left gm_a, mirrored on the right. Where the outer trunk's strap passes
+the inner trunk it drops to Metal3 for 3 um.
+
+Each node's array is a P bank and an N bank of three by three places,
+mirror images about the centre. Bit 2 takes the corners, bit 1 the places
+above and below the middle and bit 0 the middle, so that every bit has the
+bank's centre as its centroid. The inner middle place holds half of the
+fixed floating MIM, drawn with its top plate on the other node, so that
+each node sees the bottom plate of one half. Its top plate crosses the gap
+between the banks on a TopMetal1 tab and rises there to the other node's
+plate, and its bottom plate drops into the strip below onto a pad across the
+half. The outer middle place is a dummy unit with both plates on VSS (at N3,
+which has no fixed MIM, so is the inner one). Every unit has its own switch
+in the strip under it, its drain stacked straight up on Metal3 to Metal5 to
+the bottom plate. A strip carries a VSS rail with its tap under a TopMetal1
+plate across the whole core, and the TRIM tracks of its row.
+
+VSS comes in on TopMetal1 straps on both edges, joined along the bottom edge
+and by every strip's plate, and VRAIL on TopMetal2 straps on both edges,
+joined along the top and bottom edges. Each row's rails end in via stacks
+(8 by 5 um, Metal1 to TopMetal1 for VSS and to TopMetal2 for VRAIL) just
+past the widest row, from which a TopMetal finger runs to each strap. The
+TRIM trunks run on Metal4 on both edges inside the straps.
+
+======== ======= ================= ==============================================
+Pin      Layer   Edge              Position (um, origin at the centre of the
+                                   bottom row's VSS rail)
+======== ======= ================= ==============================================
+INP, INN Metal4  bottom            x = +3 and -3
+VCM      Metal3  bottom row        x = 0, on the replica's strap
+TRIM0..2 Metal4  bottom            x = -161.6, -165.1, -168.6 (trunks on both
+                                   edges)
+OUTP,    TopMet1 top               x = -9 and +9
+OUTN
+VRAIL    TopMet2 left, right       straps 28 um wide at both edges (pin label
+                                   on the left)
+VSS      TopMet1 left, right       straps 22 um wide at both edges (pin label
+                                   on the left)
+======== ======= ================= ==============================================
+
+Resistance at code 7
+~~~~~~~~~~~~~~~~~~~~
+
+The architecture's resistance rule asks that the series resistance from any
+cell to its node's capacitors stay below 2% of the node's reactance at
+code 7. The estimates below are from the geometry, with the sheet and via
+resistances of the kit's *SG13G2 Process Specification* (sections 2.13 and
+2.14). The stack is a row's drain strap up to its plate on the cell's own
+side (TopVia2, TopVia1 and the Metal3 to Metal5 arrays in parallel along the
+strap), the plate is TopMetal2 from the farthest driving row to the
+farthest unit, and the unit is its TopVia2 array.
+
+====== ======= ========= ========= ====== ======= ========== =========================
+Node   stack   plate     unit      total  limit   floating   floating half: tab
+       (mOhm)  (mOhm)    (mOhm)    (mOhm) (mOhm)  half (mOhm)
+====== ======= ========= ========= ====== ======= ========== =========================
+N1     48      21        5         73     891     250        20 x 5.4 um, 6 TopVia2
+N2     93      51        2         147    443     78         20 x 14 um, 21 TopVia2
+N3     93      34        11        139    1783    none
+====== ======= ========= ========= ====== ======= ========== =========================
+
+The whole wiring is checked on the core's RC extraction instead of these
+estimates (below).
+
+Current and drop
+~~~~~~~~~~~~~~~~
+
+Currents at ff_hot with the pin at 1.00 V and code 7, where the core draws
+43.6 mA (core_wiring, RC extraction), against the limits of the process
+specification (section 2.15, 11 years at 105 C). A row's share is taken as
+its finger count's, 7.2 mA for a full row, half of it at each end.
+
+=============================== ==================== ============== ==============
+Path                            Size                 Current (mA)   Limit (mA)
+=============================== ==================== ============== ==============
+VRAIL strap, one edge           TopMetal2, 28 um     43.6 at most   448
+VRAIL joins, top and bottom     TopMetal2, 28, 25 um 43.6 at most   448, 400
+VSS strap, one edge             TopMetal1, 22 um     43.6 at most   330
+VSS join, bottom                TopMetal1, 25 um     43.6 at most   375
+VRAIL finger of a row end       TopMetal2, 6 um      3.6            96
+VSS finger of a row end         TopMetal1, 5 um      3.6            75
+Row end stack, Via1 to Via4     160 cuts a level     3.6            64
+Row end stack, TopVia1          45 cuts              3.6            63
+Row end stack, TopVia2 (VRAIL)  8 cuts               3.6            80
+Rail, in the devices            2.6 um, Metal1-5     3.6            23
+Rail, past the devices          2.6 um, Metal1-3     3.6            13
+Source column of a finger       contact, Metal1      0.02           0.3
+=============================== ==================== ============== ==============
+
+From the RC extraction (core_wiring, core alone, code 2), the worst drop
+from the VRAIL pin to a PMOS source plus the worst rise from the VSS pin to
+an NMOS source is 1.98 mV at tt (0.92 and 1.06 mV) at 7.3 mA, against the
+5 mV of the architecture. At ff_hot it is 5.1 mV at 18.9 mA (0.83 V rail)
+and 11.7 mV at 43.6 mA (1.00 V, code 7). These two are printed and not
+bounded, since the drop costs a fixed share of gm that the tuning takes up.
+
+Wiring resistance against the capacitance-only extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches simulate the capacitance-only extraction. The core_wiring bench
+of signoff/ladder_core_rc.toml holds it to the RC extraction: both netlists
+finger by finger, the core alone at a fixed rail near each corner's tuned
+pin, driven from 100 ohm and loaded with the schematic buffer, at codes 2
+and 7. From the whole ``signoff run`` of signoff/ladder_core_rc.toml
+(extracted layout):
+
+======== ====== ====== ========== ========== ========= =========== ===========
+Corner   rail   code   f-3dB C    f-3dB RC   change    gain C      gain RC
+         (V)           (MHz)      (MHz)                (dB)        (dB)
+======== ====== ====== ========== ========== ========= =========== ===========
+tt       0.87   2      183.04     183.23     +0.10%    -0.730      -0.771
+tt       0.87   7      104.59     104.13     -0.44%    -0.731      -0.772
+ss_cold  0.96   2      117.13     117.10     -0.03%    -0.393      -0.420
+ss_cold  0.96   7      65.73      65.48      -0.38%    -0.396      -0.422
+ff_hot   0.83   2      333.82     335.49     +0.50%    -1.032      -1.105
+ff_hot   0.83   7      194.76     193.88     -0.45%    -1.021      -1.095
+======== ====== ====== ========== ========== ========= =========== ===========
+
+The rows bound the cut-off to 1% and the gain to 0.1 dB. Two effects pull
+apart: the supply drop lowers gm and the cut-off, and resistance in the
+gm_a inputs adds excess phase and raises it. The gain moves with the drop
+alone, which is why ff_hot, with the most current, has the largest change.
+
+The planted fault tests/faults/n2_thin_strap.patch draws the drain straps
+of N2's two driving rows as 0.3 um Metal3 tracks with one stack each to the
+plate, as on the first drawing. At tt it reads 1.59% and 0.39 dB
+(``signoff sim`` of core_wiring on the patched copy), and the wiring rows
+catch it.
+
+Symmetry
 ~~~~~~~~
 
-Each row is mirrored about its center line: the devices of outp (gm_a, gm_c
-and the gm_b and gm_n devices that drive outp) are on the left and those of
-outn on the right, in the same order. The cross-coupled pairs are split and
-alternate across the axis, so that a gradient along the row shifts both
-halves of a pair alike. In a full cell gm_b is four devices of 14 fingers
-and gm_n four devices of 5 quarter-width fingers, and in a half cell gm_b is
-four devices of 7 and gm_n 3, 2, 2 and 3 fingers.
+Wiring capacitance of each node, one side, from the capacitance-only
+extraction (``make extracted``):
 
-A quarter-width NMOS finger under 0.30 um is narrower than a contact with
-its diffusion enclosure, and the generator draws it as a dogbone on a wider
-contact pitch. The script then draws its PMOS partner on the same pitch by
-widening the generator's gate to contact spacing, and stops if a slot's two
-pitches differ. The first cut's 0.2 um finger needed this. The present
-0.35 um finger does not.
+===== ======= ========= ========= ============ ============
+Node  side    to VSS    to VRAIL  P to N       all nets
+              (fF)      (fF)      (fF)         (fF)
+===== ======= ========= ========= ============ ============
+N1    P       498.8     254.2     266.0        1199.5
+N1    N       403.6     350.9     266.0        1200.8
+N2    P       374.3     147.7     199.0        946.8
+N2    N       322.0     201.8     199.0        947.6
+N3    P       347.7     134.8     129.5        712.7
+N3    N       299.2     186.5     129.5        714.8
+===== ======= ========= ========= ============ ============
 
-Area and wiring
-~~~~~~~~~~~~~~~
+The two sides of each node agree within 2.1 fF. The P side sees more of
+VSS and the N side more of VRAIL, because the P drain strap lies over the
+NMOS and the N strap over the PMOS. Both supplies are AC ground at the
+tones. The first drawing differed by 29.5 fF at N2 with the fixed MIM's
+bottom plate always on N.
 
-Figures from the whole ``signoff run`` of signoff/ladder_core.toml in
-``.ci/run`` (DRC, LVS and extraction of the drawn layout), and from the
-netlist that ``signoff extract`` writes there.
+The cross-coupled pairs are split ABBA within each half, so that both
+devices of a pair share a centroid: gm_b is four pieces of 7 fingers in a
+full cell, and gm_n is 3, 2, 3 and 2 quarter-width fingers. In a half cell
+the counts are odd (7 and 5 a half), which leaves the two devices' centroids
+one finger pitch apart.
+
+Area
+~~~~
 
 =================================== ==========================================
 Item                                Value
 =================================== ==========================================
-Core (bounding box)                 337.1 x 564.7 um, 190,360 um2 (0.19 mm2)
-MIM area (all units and fixed MIMs) 57,940 um2 (0.058 mm2), 30% of the core
-Wiring capacitance (wiring_fF)      5077 fF, over every pair of nets
+Core (bounding box)                 385.2 x 683.1 um, 263,100 um2 (0.26 mm2)
+Aspect ratio                        1.77 (at most 2 in the floorplan rule)
+MIM plates (units, halves, dummies) 66,700 um2
+MIM and MOS device cells            71,200 and 9,100 um2
+Core against MIM and MOS cells      3.3 times (at most 1.4 in the rule)
+Wiring capacitance (wiring_fF)      9.3 pF over every pair of nets
 =================================== ==========================================
 
-The arrays set the width and most of the height. The N2 array is the widest,
-so much of the space beside the narrower arrays of N3 and N1 is empty.
-
-Wiring capacitance of each node, one side, from the extracted netlist. The
-schematic carried 40, 30 and 30 fF to VSS at N1, N2 and N3 as estimated wire
-loads and nothing between P and N. The extracted wiring includes the metal of
-the devices' own contacts and strips, which sits beside the VSS and VRAIL
-source columns over the whole finger, so most of it is to the supplies.
-
-===== ======= ========= ========= ============ ============ ===========
-Node  side    to VSS    to VRAIL  P to N       all nets     share of C
-              (fF)      (fF)      (fF)         (fF)
-===== ======= ========= ========= ============ ============ ===========
-N1    P       215.4     218.2     89.2         608.4        6.5%
-N1    N       232.4     215.8     89.2         639.7
-N2    P       190.1     125.5     56.3         481.2        2.3%
-N2    N       221.8     123.3     56.3         539.4
-N3    P       123.8     109.5     53.3         342.1        7.1%
-N3    N       128.2     109.5     53.3         338.7
-===== ======= ========= ========= ============ ============ ===========
-
-The share is the mean of both sides' wiring to the supplies plus the P to N
-part twice (it counts twice for a differential signal), against the node's
-capacitance at tt with code 2 (9.6, 19.3 and 4.8 pF a side at N1, N2 and
-N3). N3 takes the largest share because it has the least capacitance, and
-N1 follows because four rows reach it.
+The area misses the floorplan rule by a wide margin and stays on the
+pending list. The arrays of N1 and N3 are narrower than that of N2, which
+sets the width, the switch strips take 17 um under every row of units, the
+rows are half as wide as the arrays, and the edge straps and trunks take
+35 um a side. A denser plan would put the switches under the units' bottom
+plates and the N1 and N3 arrays beside each other.
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every testbench of signoff/maeladderfilter.toml simulates the extracted core,
-and the other blocks stay schematic. Magic's netlist has each finger as a
-device of its own (4,088 MOS fingers), which ran the ac bench 20 to 160 times
-slower than the schematic. ``make extracted`` therefore joins the fingers
+and the other blocks stay schematic. ``make extracted`` joins the fingers
 that share all four nets, model and size into multi-finger devices
-(layout/merge_fingers.py, 76 devices) and keeps every wiring capacitor, and
-the benches simulate that netlist. The ac bench takes 12 s at tt on it.
+(layout/merge_fingers.py, 100 devices). The kit's model card divides the
+outer gate fringe by the finger count, so merge_fingers puts the missing
+fringe back as linear capacitors from gate to drain and to source (3.80 pF
+over the core). The core_merged rows of signoff/ladder_core.toml hold the
+merged core within 0.3% in cut-off and 0.1 dB at 600 MHz of Magic's
+netlist at tt.
 
-Against the schematic with its estimated wire loads, the extracted core
-raises the tuned rail by 1.4 mV at tt (0.8695 to 0.8709 V) and by about
-2.5 mV at ss_cold, and every corner keeps its trim code (``signoff sim ...
-ac``, one corner a run). The figures of the whole run on the extracted core
-are in Tuned rail over the corners, above.
-
-The core alone is held by its own row in signoff/ladder_core.toml: the
-core_ac bench drives it from a 100 ohm differential source at a fixed 0.95 V
-rail and trim code 5, loads it with the output buffer and 0.5 pF a side, and
-reads the cut-off at N3. It simulates Magic's own netlist, fingers and all.
-From the whole run of signoff/ladder_core.toml:
-
-======== =========== ============== ==================
-Corner   f-3dB (MHz) gain at 10 MHz attenuation at
-                     (dB)           600 MHz (dB)
-======== =========== ============== ==================
-tt       199.2       -0.70          27.2
-ss_cold  75.3        -0.39          52.5
-ff_hot   359.7       -0.96          12.3
-======== =========== ============== ==================
-
-The row bounds the cut-off to 45 to 540 MHz. That band holds every corner
-with at least a third of margin but only catches a core that no longer
-filters, since at a fixed rail the cut-off follows the unit's gm. LVS checks
-the wiring.
+The core alone is also held by its own row in signoff/ladder_core.toml
+(core_ac): a 100 ohm differential source, a fixed 0.95 V rail and trim
+code 5, the output buffer and 0.5 pF a side, read at N3. It simulates
+Magic's own netlist and bounds the cut-off to 45 to 540 MHz, which only
+catches a core that no longer filters. LVS checks the wiring.

@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from ngspice import SimulationError, run_deck  # noqa: E402
 from measure import MeasurementError, ac_figures, read_ac  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,8 +19,6 @@ RAIL = 0.95
 CODES = (5, 2)
 
 # ngspice reports most failures in its log and still exits 0
-FAILURE = re.compile(r"^\s*error|\berror:|timestep too small|simulation\(s\) aborted|"
-                     r"failed|no such (vector|file)|cannot open", re.I)
 MOS = re.compile(r"^X\S+\s+(?:\S+\s+){4}(sg13_lv_\S+)\s(.*)$", re.I)
 
 
@@ -93,14 +92,10 @@ def deck(header, netlist, code):
 def simulate(folder, name, text):
     run = folder / name
     run.mkdir(exist_ok=True)
-    (run / "core.sp").write_text(text)
-    with (run / "core.log").open("w") as log:
-        completed = subprocess.run(["ngspice", "-b", "core.sp"], cwd=run, stdout=log,
-                                   stderr=subprocess.STDOUT, timeout=1800)
-    failures = [line for line in (run / "core.log").read_text().splitlines() if FAILURE.search(line)]
-    if completed.returncode != 0 or failures:
-        shown = "; ".join(failures[:3]) or f"exit status {completed.returncode}"
-        raise BenchError(f"{name} failed: {shown} (see {run / 'core.log'})")
+    try:
+        run_deck(run, "core", text)
+    except SimulationError as error:
+        raise BenchError(f"{name}: {error}") from None
     return ac_figures(*read_ac(run / "core_ac.txt"))
 
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from ngspice import SimulationError, figures, run_deck  # noqa: E402
 from measure import MeasurementError, ac_figures, read_ac  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,9 +26,6 @@ CODES = (2, 7)
 # The supply wiring at the top of the pin window, where the core draws most
 FULL_RAIL = {"ff_hot": (1.00, 7)}
 
-# ngspice reports most failures in its log and still exits 0
-FAILURE = re.compile(r"^\s*error|\berror:|timestep too small|simulation\(s\) aborted|"
-                     r"failed|no such (vector|file)|cannot open", re.I)
 
 # deck nodes of the core's supply ports
 PORTS = {"VRAIL": "vrail", "VSS": "vss"}
@@ -220,28 +218,13 @@ def deck(title, prefix, header, netlist, supply, steps):
 
 
 def run(folder, name, text):
-    deck_path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck_path.write_text(text)
     started = time.monotonic()
-    with log.open("w") as output:
-        completed = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=output,
-                                   stderr=subprocess.STDOUT, timeout=1800)
-    seconds = time.monotonic() - started
-    lines = log.read_text().splitlines()
-    failures = [line for line in lines if FAILURE.search(line)]
-    if completed.returncode != 0 or failures:
-        shown = "; ".join(failures[:3]) or f"exit status {completed.returncode}"
-        raise BenchError(f"{name}.sp failed: {shown} (see {log})")
-    values = {}
-    for line in lines:
-        fields = line.split()
-        if len(fields) == 3 and fields[0] == "figure":
-            try:
-                values[fields[1]] = float(fields[2])
-            except ValueError:
-                raise BenchError(f"{log}: unparsed figure line {line!r}") from None
-    print(f"core_wiring: {name}.sp ran in {seconds:.1f} s", file=sys.stderr)
+    try:
+        lines = run_deck(folder, name, text)
+        values = figures(lines, folder / f"{name}.log")
+    except SimulationError as error:
+        raise BenchError(str(error)) from None
+    print(f"core_wiring: {name}.sp ran in {time.monotonic() - started:.1f} s", file=sys.stderr)
     return values
 
 

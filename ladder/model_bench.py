@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from ngspice import SimulationError, figures as log_figures, run_deck  # noqa: E402
 from measure import MeasurementError, ac_figures, read_ac, read_wrdata  # noqa: E402
 from model import GROUND, Ladder, ModelError, figures  # noqa: E402
 
@@ -23,9 +24,6 @@ POLYNOMIAL_ORDER = 9
 SWITCH_FINGERS = 25
 SWITCH_WIDTH_UM = 10.0 * SWITCH_FINGERS
 
-# ngspice reports most failures in its log and still exits 0
-FAILURE = re.compile(r"^\s*error|\berror:|timestep too small|simulation\(s\) aborted|"
-                     r"failed|no such (vector|file)|cannot open", re.I)
 
 # net names of the extracted core as model nodes
 CORE_NETS = {"INP": "inp", "INN": "inn", "VCM": "vcm", "OUTP": "n3p", "OUTN": "n3n",
@@ -246,26 +244,10 @@ def switch_deck(header, supply, mims):
 
 
 def run(folder, name, text):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with log.open("w") as output:
-        completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                   stderr=subprocess.STDOUT, timeout=1800)
-    lines = log.read_text().splitlines()
-    failures = [line for line in lines if FAILURE.search(line)]
-    if completed.returncode != 0 or failures:
-        shown = "; ".join(failures[:3]) or f"exit status {completed.returncode}"
-        raise BenchError(f"{name}.sp failed: {shown} (see {log})")
-    values = {}
-    for line in lines:
-        fields = line.split()
-        if len(fields) == 3 and fields[0] == "figure":
-            try:
-                values[fields[1]] = float(fields[2])
-            except ValueError:
-                raise BenchError(f"{log}: unparsed figure line {line!r}") from None
-    return values
+    try:
+        return log_figures(run_deck(folder, name, text), folder / f"{name}.log")
+    except SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def need(values, name, source):

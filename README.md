@@ -21,72 +21,83 @@ rail window cannot.
 
 ## Results
 
-From the whole `signoff run` of both configurations in `.ci/run` (a clean
-clone). Every bench simulates the drawn ladder core as extracted by Magic,
-with its fingers merged into multi-finger devices, and the other three blocks
-as schematics. Each bench runs the tuning search first, at its own corner.
-The corners are the five of the specification and slow and cold with bcs
-passives (ss_cold_bcs), a corner of our own.
+From the whole `signoff run` of each configuration in `.ci/run` (a clean
+clone). Every bench of signoff/maeladderfilter.toml simulates the drawn
+ladder core as extracted by Magic (capacitance only), with its fingers
+merged into multi-finger devices and their gate fringe kept, and the other
+three blocks as schematics. Each bench runs the tuning search first, at its
+own corner. The corners are the five of the specification and slow and cold
+with bcs passives (ss_cold_bcs), a corner of our own.
 
 | Row | Limit | tt | Worst of six corners |
 |---|---|---|---|
-| Tuned rail | 0.80 to 1.00 V | 0.871 V (trim code 2) | 0.825 V at ff_hot, 0.965 V at ss_cold |
-| -3 dB frequency | 194 to 206 MHz | 200.0 MHz | 199.97 MHz at ff_hot |
-| Gain at 10 MHz | -2.0 to 0.0 dB | -1.19 dB | -1.62 dB at ff_hot, -0.68 dB at ss_cold_bcs |
-| Attenuation at 600 MHz | at least 24 dB | 27.1 dB | 25.9 dB at ss_hot |
-| IM3, 60 and 64 MHz, 70 mV peak differential each | at most -36 dBc | -48.3 dBc | -38.7 dBc at ss_cold_bcs |
-| Input-referred noise at 50 MHz | at most 10 nV/rtHz | 6.66 nV/rtHz | 8.56 nV/rtHz at ss_hot |
-| Output offset, sigma of 30 mismatch samples | at most 10 mV | 3.13 mV | tt only |
-| Power, idle | at most 14 mW | 11.9 mW | tt only |
-| 20 MHz tone after power-up | -2.0 to 0.0 dB | -1.07 dB | -1.61 dB at ff_hot |
-| 600 MHz rejection after power-up | at least 24 dB | 27.2 dB | 25.9 dB at ss_hot |
-| Start-up | at most 1000 ns | 180 ns | 196 ns at ss_cold_bcs |
-| Regulator phase margin | at least 45 deg | 64.4 deg | 60.2 deg at ss_cold_bcs |
-| Rail against the pin, whole pin range | at most 5 mV | 2.24 mV | 3.05 mV at ff_hot, 4.60 mV at ff_hot and 1.14 V |
-| Rail impedance at 4 MHz | at most 3 ohm | 1.52 ohm | 2.52 ohm at ss_hot |
+| Tuned rail | 0.80 to 1.00 V | 0.859 V (trim code 1) | 0.838 V at ff_hot, 0.981 V at ss_cold |
+| -3 dB frequency | 194 to 206 MHz | 200.0 MHz | 199.9 MHz at ss_cold |
+| Gain at 10 MHz | -2.0 to 0.0 dB | -1.19 dB | -1.61 dB at ff_hot, -0.71 dB at ss_cold_bcs |
+| Attenuation at 600 MHz | at least 24 dB | 28.0 dB | 27.3 dB at ff_hot |
+| IM3, 60 and 64 MHz, 70 mV peak differential each | at most -36 dBc | -47.3 dBc | -40.8 dBc at ss_cold_bcs |
+| Input-referred noise at 50 MHz | at most 10 nV/rtHz | 6.85 nV/rtHz | 8.09 nV/rtHz at ss_hot |
+| Output offset, sigma of 30 mismatch samples | at most 10 mV | 2.43 mV | tt only |
+| Power, idle | at most 14 mW | 10.8 mW | tt only |
+| 20 MHz tone after power-up | -2.0 to 0.0 dB | -1.07 dB | -1.60 dB at ff_hot |
+| 600 MHz rejection after power-up | at least 24 dB | 28.1 dB | 27.4 dB at ss_hot |
+| Start-up, IBIAS and pin ramping with the supply | at most 1000 ns | 261 ns | 332 ns at ss_cold |
+| Rail overshoot at start-up | at most 50 mV | 0.00 mV | 0.001 mV at ss_hot |
+| Regulator phase margin, tuned pin | at least 45 deg | 93.4 deg | 90.6 deg at ss_cold_bcs |
+| Regulator phase margin, pin at 0.80, 0.90, 1.00 V and tuned | at least 45 deg | 90.3 deg | 58.0 deg at ss_cold_bcs |
+| Rail against the pin, whole pin range | at most 5 mV | 2.96 mV | 3.61 mV at ss_hot, 3.92 mV at ff_hot and 1.14 V |
+| Rail impedance at 4 MHz | at most 3 ohm | 1.52 ohm | 2.01 ohm at ss_hot |
 | Common-mode loop gain of a gyrator | at most 0.5 | 0.34 | 0.36 at ss_cold_bcs |
-| Code held from 27 C: rail, noise | 0.80 to 1.00 V, 10 nV/rtHz | | 0.820 V at tt and 85 C, 8.56 nV/rtHz at ss_hot |
-| Mismatch, 30 samples at tt: rail, gain, power | as above | | 0.869 to 0.873 V, -1.49 to -0.84 dB, 11.7 to 12.1 mW |
+| Code held from 27 C: rail, noise | 0.80 to 1.00 V, 10 nV/rtHz | | 0.806 V at tt and 85 C, 8.09 nV/rtHz at ss_hot |
+| Mismatch, 30 samples at tt: rail, gain, power | as above | | 0.858 to 0.886 V, -1.54 to -0.89 dB, 10.7 to 13.5 mW |
+| Model against transistors, -3 dB frequency | at most 4% | 0.22% | 0.31% at ss_cold_bcs |
+
+The core's wiring resistance is held by signoff/ladder_core_rc.toml, which
+extracts the core with wire resistance and compares it with the
+capacitance-only extraction at a fixed rail, codes 2 and 7, at tt, ss_cold
+and ff_hot: the cut-off agrees within 0.50% and the gain within 0.074 dB
+(rows of 1% and 0.1 dB), and the supply drops 1.98 mV at tt (row of 5 mV).
+signoff/ladder_core.toml holds DRC, LVS, the core alone and the merged
+netlist against Magic's (within 0.001%).
 
 The Python model of the ladder (ladder/model.py) takes its parameters from
 block testbenches at each corner and predicts the -3 dB frequency of the
-extracted core within 0.07 to 0.24% at all six corners, against 4%
-(model_agreement, met in the same run). The datasheet (doc/datasheet.rst)
-gives the electrical characteristics over the corners with the model's IM3
-against tone frequency, dynamic range and NSNR, and doc/model.rst describes
-the model. signoff/pending is empty.
+extracted core within 0.08 to 0.31% at all six corners, against 4%. The
+datasheet (doc/datasheet.rst) gives the electrical characteristics over the
+corners, and doc/model.rst describes the model.
 
-Two budgets of the architecture are missed, though the limits hold: IM3
-reaches only -38.7 dBc at ss_cold_bcs and -40.2 dBc at ss_cold against a
-budget of -40 dBc, because the ladder itself is no more linear there (an
-ideal rail gives -39.0 dBc at ss_cold_bcs), and the 600 MHz attenuation at
-ss_hot is 25.9 dB against 26 dB. The crossings of the specification's ranges
-are recorded in doc/sizing.rst (The crossings), and every row holds there.
+signoff/pending lists what is still missed: the core's area against the
+floorplan rule of the architecture (3.3 times its MIM and device cells
+against 1.4) and the ring of dummies around each MIM array. The stretch row
+on the tuning reach at ss_cold (250 MHz) reads 229 MHz and the stretch row
+on IM3 (-45 dBc) reads -40.8 dBc at ss_cold_bcs. Both gate nothing.
 
 ## Calibration
 
-The host sets the trim code and the pin once, at 27 C, by the same search
-that every testbench runs. It takes the smallest code whose -3 dB frequency
-with the pin at 0.855 V is still at most 200 MHz, so that the pin lands at
-0.855 V or above, and then bisects the pin within 0.80 to 1.00 V until the
--3 dB frequency, taken 3 dB below the gain at 10 MHz, is 200 MHz. Afterwards
-the pin alone follows temperature and supply. With the code held, the rail
-rises by about 45 mV at -20 C and falls by about 60 mV at 85 C, and both
-ends stay inside the window at every corner (the trim hold bench). A code
-step costs about 2.9 mW at tt, so the threshold lies midway between the
-pins of codes 1 and 2 at tt, and every mismatch sample keeps code 2.
+The host sets the trim code and the pin, by the same search that every
+testbench runs. It takes the smallest code whose -3 dB frequency with the
+pin at 0.855 V is still at most 200 MHz, so that the pin lands at 0.855 V or
+above, and then bisects the pin within 0.80 to 1.00 V until the -3 dB
+frequency, taken 3 dB below the gain at 10 MHz, is 200 MHz. With the code
+held from 27 C the rail falls to 0.806 V at 85 C at tt and rises to 0.898 V
+at -20 C (the trim hold bench). The typical part tunes 4 mV above the
+threshold at code 1, so 3 of 30 mismatch samples take code 2, which costs
+2.6 mW (13.5 mW, limit 14).
 
 ## Layout
 
 The ladder core is drawn by layout/ladder_core.tcl from the kit's device
-generators. It is 190,360 um2 (0.19 mm2), of which the MIMs take
-0.058 mm2, and it is DRC clean in the kit's KLayout deck and LVS clean
-(signoff run of signoff/ladder_core.toml). Its wiring adds 5.08 pF over all
-nets. Per side, N1 gets 0.44 pF to the supplies and 0.089 pF from P to N,
-N2 0.33 and 0.056 pF, and N3 0.24 and 0.053 pF, which is 6.4, 2.3 and 7.1%
-of each node's capacitance at tt with code 2. The wiring raises the tuned
-rail by a few mV against the schematic with its estimated wire loads
-(1.4 mV at tt).
+generators. It is 385.2 x 683.1 um (0.26 mm2), DRC clean in the kit's
+KLayout deck and LVS clean. The rows and the node arrays alternate from the
+input edge to the output edge, so that every node's MIMs sit between the
+rows that drive it, and every node has a TopMetal2 plate over its rows and
+its array. The floating MIMs are split in anti-parallel halves, the
+cross-coupled pairs are ABBA and every trim bit is centred in its bank.
+INP and INN are beside each other on the bottom edge, OUTP and OUTN on the
+top edge, VRAIL (TopMetal2) and VSS (TopMetal1) come in on straps on both
+side edges, and TRIM0..2 on Metal4 at the bottom edge. doc/sizing.rst
+(Layout of the core) gives the floorplan, the resistance and current
+tables and the wiring.
 
 ## Ports
 
