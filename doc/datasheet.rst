@@ -342,13 +342,32 @@ adds up the very noise currents that the unit bench measures, with the
 node equations that carry them to the output.
 
 IM3 against tone frequency comes from records of 2^16 coherent samples,
-with the tones 4 MHz apart at 70 mV peak each. The model holds the rail
-ideal, so it has no rail ripple, and it reads the two products within
-0.8 dB of each other. At 60 and 64 MHz the model gives -47.6 dBc at tt and
--39.7 dBc at ss_cold_bcs, against -48.3 and -38.7 dBc from the im3 bench
-(extracted core), whose lower product carries the rail's 4 MHz ripple. IM3
-grows toward the band edge as the node swings grow, most at the slow
-corners (ss_cold_bcs: -42.1 dBc at 10 MHz, -31.1 dBc at 196 MHz).
+with the tones 4 MHz apart at 70 mV peak each. The table sets each
+third-order product of the model beside the same product from the im3
+bench, each against its nearer tone, with tones at 60 and 64 MHz (model
+run, the bench on the extracted core at tt and ss_cold_bcs):
+
+=========== ==== ======== =============== =============== =============== ===============
+Corner      Code Rail (V) 2f1-f2, 56 MHz  2f2-f1, 68 MHz  2f1+f2, 184 MHz 2f2+f1, 188 MHz
+                          model / bench   model / bench   model / bench   model / bench
+=========== ==== ======== =============== =============== =============== ===============
+tt          1    0.859    -47.1 / -47.3   -46.4 / -49.8   -41.0 / -40.1   -40.9 / -39.9
+ss_cold_bcs 0    0.968    -41.7 / -40.8   -41.0 / -43.4   -35.3 / -33.5   -35.1 / -33.2
+=========== ==== ======== =============== =============== =============== ===============
+
+The model holds the rail ideal, and its two difference products lie within
+0.8 dB of each other. The transistors' lower product agrees with the model
+within 0.9 dB, while their upper product reads 2.4 to 3.4 dB lower. A split
+of opposite sign like this fits the rail's 4 MHz ripple mixing with the
+tones, adding to one product and partly cancelling the other. The sum
+products at 184 and 188 MHz fall inside the band and are 5.5 to 7 dB above
+the difference products, in the model and in the transistors alike (within
+0.9 dB at tt and 1.9 dB at ss_cold_bcs). The specification's IM3 row covers
+only the difference products, but a receiver that sees two strong in-band
+tones must allow for its sum products: -39.9 dBc at tt and -33.2 dBc at
+ss_cold_bcs (im3 bench). IM3 grows toward the band edge as the node swings
+grow, most at the slow corners (ss_cold_bcs: -43.5 dBc at 10 MHz, -32.2 dBc
+at 196 MHz, model run).
 
 .. figure:: datasheet_im3_frequency.png
 
@@ -363,15 +382,15 @@ against the tone level (peak, each of two) that gives -40 dBc at 60 and
 Corner      Tone at        Noise, 1 to   Dynamic     Power    NSNR
             -40 dBc (mV)   200 MHz (uV)  range (dB)  (mW)     (dB)
 =========== ============== ============= =========== ======== ==========
-tt          111.7          104.6         57.6        11.90    46.8
-ss_cold     76.2           109.5         53.8        5.92     46.1
-ss_hot      112.2          134.6         55.4        8.25     46.2
-ff_cold     114.1          79.4          60.1        20.70    47.0
-ff_hot      117.9          94.1          59.0        32.14    43.9
-ss_cold_bcs 68.4           114.4         52.5        5.08     45.5
+tt          105.0          107.3         56.8        10.81    46.5
+ss_cold     82.7           103.3         55.1        7.07     46.6
+ss_hot      119.6          127.0         56.5        9.82     46.5
+ff_cold     111.3          80.5          59.8        19.51    46.9
+ff_hot      118.7          92.1          59.2        34.53    43.8
+ss_cold_bcs 75.2           107.2         53.9        6.17     46.0
 =========== ============== ============= =========== ======== ==========
 
 These come from the model run, with the power from the top level of the
 model bench (extracted core). The slow and cold corners set the floor: the
-lowest inversion level there reaches -40 dBc at 68 mV a tone, just under
+lowest inversion level there reaches -40 dBc at 75 mV a tone, just over
 the specification's 70 mV.

@@ -172,17 +172,21 @@ input-referred rms from 1 to 200 MHz.
 =========== ==== ======== =============== =============== ============ ========== ======= ========== =========
 Corner      Code Rail (V) Model IM3 (dBc) im3 bench (dBc) -40 dBc (mV) Noise (uV) DR (dB) Power (mW) NSNR (dB)
 =========== ==== ======== =============== =============== ============ ========== ======= ========== =========
-tt          2    0.871    -48.2 / -47.6   -48.3 / -51.2   111.7        104.6      57.6    11.90      46.8
-ss_cold     0    0.965    -41.9 / -41.2   not run         76.2         109.5      53.8    5.92       46.1
-ss_hot      0    0.866    -48.3 / -47.5   not run         112.2        134.6      55.4    8.25       46.2
-ff_cold     6    0.873    -48.8 / -48.4   not run         114.1        79.4       60.1    20.70      47.0
-ff_hot      7    0.825    -49.8 / -49.7   not run         117.9        94.1       59.0    32.14      43.9
-ss_cold_bcs 0    0.951    -40.4 / -39.7   -38.7 / -41.5   68.4         114.4      52.5    5.08       45.5
+tt          1    0.859    -47.1 / -46.4   -47.3 / -49.8   105.0        107.3      56.8    10.81      46.5
+ss_cold     0    0.981    -43.0 / -42.4   not run         82.7         103.3      55.1    7.07       46.6
+ss_hot      0    0.887    -49.6 / -48.8   not run         119.6        127.0      56.5    9.82       46.5
+ff_cold     5    0.866    -48.3 / -47.9   not run         111.3        80.5       59.8    19.51      46.9
+ff_hot      7    0.838    -49.9 / -49.8   not run         118.7        92.1       59.2    34.53      43.8
+ss_cold_bcs 0    0.968    -41.7 / -41.0   -40.8 / -43.4   75.2         107.2      53.9    6.17       46.0
 =========== ==== ======== =============== =============== ============ ========== ======= ========== =========
 
-The dynamic range is lowest at ss_cold_bcs (52.5 dB), where code 0 leaves
-the lowest G and inversion level, so the tones reach -40 dBc at 68 mV. The
-NSNR stays within 43.9 to 47.0 dB, because the fast corners buy their range
+The sum products 2f1+f2 and 2f2+f1 (184 and 188 MHz) are in the summary of
+``make model`` beside these, product by product, and the datasheet gives
+them (-41.0 and -40.9 dBc at tt, -35.3 and -35.1 dBc at ss_cold_bcs, model).
+
+The dynamic range is lowest at ss_cold_bcs (53.9 dB), where code 0 leaves
+the lowest G and inversion level, so the tones reach -40 dBc at 75 mV. The
+NSNR stays within 43.8 to 46.9 dB, because the fast corners buy their range
 with power.
 
 Worse product and IIP3 against the tone pair, 70 mV a tone (dBc / mV):
@@ -190,13 +194,13 @@ Worse product and IIP3 against the tone pair, 70 mV a tone (dBc / mV):
 =========== ============ =========== ============ ============ ============ ===========
 Tones (MHz) tt           ss_cold     ss_hot       ff_cold      ff_hot       ss_cold_bcs
 =========== ============ =========== ============ ============ ============ ===========
-10/14       -49.5 / 1211 -43.3 / 846 -49.8 / 1229 -49.5 / 1212 -50.1 / 1249 -42.1 / 791
-30/34       -49.0 / 1174 -42.7 / 816 -49.1 / 1182 -49.3 / 1193 -50.0 / 1243 -41.4 / 758
-60/64       -47.6 / 1085 -41.2 / 748 -47.5 / 1078 -48.4 / 1138 -49.7 / 1223 -39.7 / 686
-100/104     -45.1 / 940  -38.5 / 642 -44.9 / 926  -46.7 / 1027 -49.1 / 1179 -36.7 / 578
-140/144     -42.6 / 814  -35.9 / 551 -42.3 / 799  -44.8 / 922  -48.7 / 1155 -33.8 / 489
-180/184     -40.8 / 732  -33.9 / 492 -40.3 / 711  -43.6 / 862  -49.5 / 1207 -31.7 / 433
-196/200     -40.3 / 712  -33.3 / 477 -39.7 / 688  -43.4 / 850  -50.1 / 1249 -31.1 / 420
+10/14       -48.5 / 1145 -44.6 / 913 -51.4 / 1352 -49.0 / 1178 -50.1 / 1251 -43.5 / 857
+30/34       -47.9 / 1106 -44.0 / 879 -50.6 / 1292 -48.7 / 1158 -50.0 / 1246 -42.8 / 821
+60/64       -46.4 / 1014 -42.4 / 802 -48.8 / 1164 -47.9 / 1101 -49.8 / 1227 -41.0 / 741
+100/104     -43.7 / 867  -39.5 / 680 -45.9 / 981  -45.9 / 985  -49.1 / 1184 -37.8 / 618
+140/144     -41.0 / 741  -36.6 / 577 -43.0 / 834  -43.9 / 874  -48.8 / 1159 -34.7 / 516
+180/184     -39.1 / 665  -34.7 / 515 -41.0 / 742  -42.6 / 813  -49.7 / 1221 -32.6 / 457
+196/200     -38.7 / 649  -34.2 / 502 -40.5 / 720  -42.4 / 803  -50.4 / 1273 -32.2 / 446
 =========== ============ =========== ============ ============ ============ ===========
 
 IM3 worsens towards the band edge at every corner but ff_hot, by up to
@@ -208,13 +212,13 @@ between 35 and 140 mV, so the third-order law holds over the whole sweep.
 The model against the im3 bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's worse product is within 0.7 dB of the im3 bench at tt (-47.6
-against -48.3 dBc) and within 1.0 dB at ss_cold_bcs (-39.7 against
--38.7 dBc), but the two products split the other way. The model's products
-lie within 0.8 dB of each other, while the im3 bench reads the lower one
-2.9 dB worse at both corners. The model holds the rail ideal, and the rail
+Product by product, the model's lower product (56 MHz) agrees with the im3
+bench within 0.2 dB at tt (-47.1 against -47.3 dBc) and 0.9 dB at
+ss_cold_bcs (-41.7 against -40.8 dBc), while the bench's upper product reads
+2.4 to 3.4 dB lower than the model's. The model's products lie within
+0.8 dB of each other. The model holds the rail ideal, and the rail
 ripple at the tones' 4 MHz difference adds to one product and takes from
-the other. A scratch run of the im3 bench with 1 uF on VRAIL (extracted
+the other. On the earlier drawing of the core, a scratch run of the im3 bench with 1 uF on VRAIL (extracted
 core, not kept as a bench) read -50.1 / -49.3 dBc at tt and
 -40.3 / -39.4 dBc at ss_cold_bcs. That is the model's split, and at
 ss_cold_bcs the model's levels to within 0.3 dB. At tt the model stays

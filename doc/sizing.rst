@@ -399,15 +399,35 @@ at 0.80 V.
 =================== ============================ ==========================
 Device              Size                         Set by
 =================== ============================ ==========================
-input pair          256/4 um, 32 fingers         OTA gain
-PMOS mirror         512/1 um, 64 fingers         centring of the error
+input pair          512/2 um, 64 fingers         gm for the rail impedance,
+                                                 gate area of the pin divider
+PMOS mirror         400/1 um                     centring of the error
 tail                800/1 um, 160 fingers        rail impedance (400 uA)
 pass device         12000/0.13 um, 2400 fingers  drop at ff_hot and 1.14 V
+Miller network      11.9 pF MIM with 1.5 kohm    phase margin at the bottom
+                    rppd, pass gate to rail      of the pin window
 pin divider         3 x 13 kohm (rppd 1/50 um)   pin load
 rail divider        3 x 4.3 kohm (rppd 3/50 um)  start-up
-speed-up capacitor  8.4 pF MIM                   phase margin
+speed-up capacitor  13.8 pF MIM                  phase margin
 decoupling          192 pF MOS (1600/10 um)      IM3
 =================== ============================ ==========================
+
+The pass gate sets the dominant pole and the rail the second. With the pin
+at 0.80 V at ss and -20 C the filter draws only 0.47 mA, so the rail's pole
+falls to about 6 MHz, under a crossover of about 11 MHz, and the first
+sizing of this regulator (256/4 um pair, 512/1 um mirror, 8.4 pF speed-up)
+had 29 to 32 deg there. Above a few MHz the pass device also loads the rail
+through its gate, so the Miller network ties the gate to the rail and its
+resistor puts a zero near 9 MHz. The pair was made twice as wide at half the
+length for its gm, with the same gate area so that the pin divider still
+settles in about 50 ns, and the speed-up capacitor over-compensates the
+sense divider so that the pair sees more of the rail above a few MHz. The
+narrower mirror centres the error again at the lower OTA gain of the
+shorter pair. The tables below this one were measured on the first sizing
+and are kept as its record. The present figures are in the README and the
+datasheet (whole run): at least 58.0 deg of margin over the pin window at
+every corner, a rail error of at most 3.92 mV and at most 2.01 ohm at
+4 MHz.
 
 With the loop closed the rail differs from the pin by the pass gate's
 distance from the mirror's diode voltage, divided by the OTA gain and the
