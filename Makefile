@@ -10,7 +10,7 @@ CROSSING_BENCHES := ac im3 noise regulator_dc loop function cm_loop trim_hold
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all typical test layout extracted check corners crossings sizing model datasheet body-bias clean
+.PHONY: all typical test layout extracted check corners crossings sizing model datasheet body-bias calibration clean
 
 all: typical
 
@@ -135,6 +135,25 @@ model: extracted
 	  $(PYTHON) ladder/model_records.py build/model-bench/spec/model/{}/model_parameters.json --out build/model/{}
 	set -o pipefail; $(PYTHON) ladder/model_records.py \
 	  --summary $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/records.json) | tee build/model/summary.md
+
+# The host procedure on the transistors from both wrong starts, at every corner,
+# at both ends of the temperature range at tt and in 30 mismatch samples at tt,
+# outside CI. signoff sim judges the calibration rows at every corner that it
+# runs, and the mismatch rows come from a scratch configuration that
+# signoff/calibration_runs.py writes to build/calibration.toml.
+CALIBRATION := build/calibration
+CALIBRATION_BENCHES := calibration_from_code0 calibration_from_code7
+
+calibration: extracted
+	@mkdir -p $(CALIBRATION)
+	$(PYTHON) signoff/calibration_runs.py $(CALIBRATION)/calibration.toml
+	set -o pipefail; signoff sim $(CONFIG) $(CALIBRATION_BENCHES) --corner $(DATASHEET_CORNERS) -j $(JOBS) \
+	  --out $(CALIBRATION)/corners | tee $(CALIBRATION)/corners.log
+	set -o pipefail; signoff sim $(CONFIG) $(CALIBRATION_BENCHES) --corner tt --at temp=-20,85 -j $(JOBS) \
+	  --out $(CALIBRATION)/temperature | tee $(CALIBRATION)/temperature.log
+	set -o pipefail; signoff sim $(CALIBRATION)/calibration.toml $(CALIBRATION_BENCHES) --corner tt --samples 30 \
+	  -j $(JOBS) --out $(CALIBRATION)/mismatch | tee $(CALIBRATION)/mismatch.log
+	@! grep -q "not measured" $(CALIBRATION)/corners.log $(CALIBRATION)/temperature.log $(CALIBRATION)/mismatch.log
 
 clean:
 	rm -rf build

@@ -24,6 +24,10 @@ POLYNOMIAL_ORDER = 9
 SWITCH_FINGERS = 25
 SWITCH_WIDTH_UM = 10.0 * SWITCH_FINGERS
 
+# the pilot's fundamental and the odd harmonics around the cut-off
+PILOT_HZ = 19.2e6
+PILOT_HARMONICS = (3, 5, 7, 9, 11, 13, 15)
+
 
 # net names of the extracted core as model nodes
 CORE_NETS = {"INP": "inp", "INN": "inn", "VCM": "vcm", "OUTP": "n3p", "OUTN": "n3n",
@@ -486,6 +490,14 @@ def main():
     for name in ("f3db_mhz", "gain_10m_db", "atten_600m_db", "inoise_50m_nv"):
         printed[name] = transistors[name]
         printed["model_" + name] = model["model_" + name]
+
+    # pilot harmonics against the fundamental, as the host's procedure reads them
+    harmonics = PILOT_HZ * np.array((1,) + PILOT_HARMONICS)
+    transistor_levels = np.interp(np.log10(harmonics), np.log10(frequency), 20 * np.log10(np.abs(response)))
+    model_levels = ladder.gain_db(harmonics)
+    for number, transistor_level, model_level in zip(PILOT_HARMONICS, transistor_levels[1:], model_levels[1:]):
+        printed[f"pilot_h{number}_db"] = transistor_level - transistor_levels[0]
+        printed[f"model_pilot_h{number}_db"] = model_level - model_levels[0]
     for name, value in printed.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")

@@ -1,0 +1,53 @@
+"""Writes build/calibration.toml, the scratch configuration that make calibration runs."""
+
+import argparse
+from pathlib import Path
+
+BENCHES = ["calibration_from_code0", "calibration_from_code7"]
+SAMPLES = 30
+
+# row, figure, least, most, unit
+ROWS = [
+    ("cutoff", "f3db_mhz", 194, 206, "MHz"),
+    ("records", "records", None, 4, ""),
+    ("rail", "rail_v", 0.80, 1.00, "V"),
+]
+
+
+def configuration():
+    lines = [
+        "# Written by signoff/calibration_runs.py for make calibration, not committed",
+        'include = "signoff/maeladderfilter.toml"',
+        'name = "maeladderfilter-calibration"',
+    ]
+    for bench in BENCHES:
+        for row, figure, least, most, unit in ROWS:
+            lines += [
+                "",
+                "[[spec]]",
+                f'name = "{bench}_{row}_mismatch"',
+                f'figure = "{bench}.{figure}"',
+            ]
+            if least is not None:
+                lines.append(f"min = {least}")
+            lines += [
+                f"max = {most}",
+                f'unit = "{unit}"',
+                f"samples = {SAMPLES}",
+                'corners = ["tt"]',
+                'reason = "mismatch is drawn at the typical corner"',
+                f'about = "{figure} after the host procedure in each of {SAMPLES} mismatch samples"',
+            ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output", nargs="?", default="build/calibration.toml")
+    arguments = parser.parse_args()
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.output).write_text(configuration())
+
+
+if __name__ == "__main__":
+    main()
