@@ -8,7 +8,13 @@ vtune vtune 0 0.9
 vtrim0 trim0 0 dc 0 pwl(0 0 1 0)
 vtrim1 trim1 0 dc 0 pwl(0 0 1 0)
 vtrim2 trim2 0 dc 0 pwl(0 0 1 0)
-xdut vdd vss vtune ibias inp inn outp outn vcm vrail vsense trim0 trim1 trim2 maeladderfilter
+
+* reference clock (held low here; the pilot and calibration benches drive it), calibration and power-down
+vrefclk refclk_source 0 dc 0
+rrefclk refclk_source refclk 50
+vcal cal 0 dc 0 pwl(0 0 1 0)
+vpd pd 0 dc 0 pwl(0 0 1 0)
+xdut vdd vss vtune ibias inp inn outp outn vcm vrail vsense trim0 trim1 trim2 refclk cal pd maeladderfilter
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

@@ -407,7 +407,7 @@ pass device         12000/0.13 um, 2400 fingers  drop at ff_hot and 1.14 V
 Miller network      11.9 pF MIM with 1.5 kohm    phase margin at the bottom
                     rppd, pass gate to rail      of the pin window
 pin divider         3 x 13 kohm (rppd 1/50 um)   pin load
-rail divider        3 x 4.3 kohm (rppd 3/50 um)  start-up
+rail divider        3 x 1.4 kohm (rppd 9/50 um)  wake-up from power-down
 speed-up capacitor  13.8 pF MIM                  phase margin
 decoupling          192 pF MOS (1600/10 um)      IM3
 =================== ============================ ==========================
@@ -545,6 +545,77 @@ gave 50.3 kohm at tt but raised the rail impedance at 4 MHz from 2.18 to
 2.40 ohm at ss_cold and the start-up there from 188 to 248 ns, so it was not
 kept. The function bench reads 11.76 mW at tt, against 11.30 mW with the
 first regulator (schematic).
+
+Power-down
+~~~~~~~~~~
+
+With PD high the bias mirror takes VBN to VSS, so the diode and the
+regulator's tail carry no current, and IBIAS flows on through the diode's
+join resistor and a small switch. The regulator pulls the pass gate to VDD
+and the rail to VSS. The trim pins and the tuning pin are not touched, so
+the filter wakes up at its calibrated cut-off.
+
+=================== ============================ ==========================
+Device              Size                         Set by
+=================== ============================ ==========================
+VBN switch          2/0.13 um                    VBN within 4 mV of VSS
+                                                 with IBIAS through it
+PD inverter         1/0.13 and 2/0.13 um         drives the pull-up only
+pass gate pull-up   10/0.13 um, 2 fingers        gate at VDD within 40 ns
+rail pull-down      10/0.13 um, 2 fingers        pass device leakage (51 uA
+                                                 at ff_hot)
+=================== ============================ ==========================
+
+The pass device sets the power-down current. Its 12 mm of width leaks
+0.44 uA at tt and 27 C with the gate at VDD, and about a hundred times more
+at ff and 85 C. Without the pull-down the rail would rest where that leakage
+meets the sense divider and the filter, about 0.1 V at ff_hot, so the
+pull-down holds it within 3 mV of VSS.
+
+On a wake-up IBIAS first charges VBN (about 80 ns at ss_cold), then the
+tail slews the pass gate down and the rail rises within about 50 ns. The
+sense divider decides the rest. Its speed-up capacitor over-compensates the
+divider, so when the rail rises faster than the divider's time constant the
+pair sees more than 2/3 of it, and the loop holds the rail low until the
+divider settles. With 4.3 kohm units that time constant was 60 ns and the
+wake-up took 320 ns at tt. The units are now 1.4 kohm, which costs 0.13 mA
+from the rail at tt (0.16 mW) and moves the divider's lead from about 3 to
+8 MHz. The least phase margin over the pin window rose from 58.0 to
+63.2 deg at ss_cold_bcs, and the rail impedance at 4 MHz rose from 2.01 to
+2.20 ohm at ss_hot (loop and rail_impedance benches, extracted core). The
+function bench's start-up fell from 261 to 152 ns at tt for the same reason.
+
+The power_down bench tunes the filter, powers it down for 1.5 us and wakes
+it up. The power-down current is the supply's without IBIAS, read over the
+last 100 ns before PD falls. The bench checks it against an operating point
+with PD held high, which is the rest by definition, and fails when they
+differ by more than 2% or 50 nA. The VTUNE column is the pin divider's
+current, which the host's source supplies in both states. From
+``signoff sim`` of the power_down bench (extracted core, other blocks
+schematic):
+
+================ ========== ========= ========== ========= ========== ========
+Corner           power-down VTUNE     time to    wake-up   rail       supply
+                 (uA)       (uA)      power      (ns)      overshoot  peak
+                                      down (ns)            (mV)       (mA)
+================ ========== ========= ========== ========= ========== ========
+tt               0.737      22.1      37.8       176       0.41       9.16
+tt, 1.14 V       0.713      22.1      42.0       176       0.45       9.17
+tt, 1.32 V       0.796      22.1      31.7       176       0.33       9.15
+ss_cold          0.027      23.2      52.6       217       0.08       6.33
+ss_cold, 1.32 V  0.029      23.2      37.0       216       0.04       6.33
+ss_hot           1.60       20.6      53.9       207       0.11       8.74
+ff_cold          0.620      25.0      27.3       151       1.15       15.1
+ff_hot           51.2       23.7      34.1       142       0.79       26.4
+ff_hot, 1.14 V   45.9       23.7      41.3       143       0.94       26.5
+ss_cold_bcs      0.027      27.9      51.3       176       1.36       5.65
+================ ========== ========= ========== ========= ========== ========
+
+The time to power down runs until the rail is below 50 mV. The wake-up runs
+from PD falling until the rail and the output common mode stay within 5 mV
+of their final values. The rows of our own hold the power-down current to
+5 uA at tt, and the wake-up to 300 ns and 50 mV of overshoot at every
+corner.
 
 Layout of the core
 ------------------

@@ -366,3 +366,90 @@ def startup_excursion(time, rail, supply_current, tones_at, idle=IDLE):
         "rail_overshoot_mv": (peak - final) * 1e3,
         "supply_peak_ma": current * 1e3,
     }
+
+
+# Power-down and wake-up
+
+def crossings(time, signal, level):
+    """Interpolated times where the signal crosses level, each with True where it rises."""
+    above = signal > level
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+        found.append((float(time[index] + fraction * (time[index + 1] - time[index])), bool(above[index + 1])))
+    return found
+
+
+def power_down_figures(time, power_down, rail, common_mode, supply_current, ibias_current, vtune_current,
+                       rest_current, rest_rail, window=IDLE, band=STARTUP_BAND, off_level=50e-3,
+                       rest_tolerance=0.02, rest_floor=0.05e-6, rest_rail_tolerance=1e-3):
+    """Current at rest in power-down, the time to power down and the wake-up after PD falls.
+
+    rest_current and rest_rail are the operating point with PD held high. The
+    last window before PD falls must agree with it, within 2% or 50 nA.
+    """
+    step = uniform_step(time)
+    margin = 1e-3 * step
+
+    # PD edges at half its high level
+    high = float(np.max(power_down))
+    if high <= 0:
+        raise MeasurementError("PD never goes high")
+    edges = crossings(time, power_down, high / 2)
+    if [rising for _, rising in edges] != [True, False]:
+        raise MeasurementError(f"PD must rise once and then fall once, found {len(edges)} edges")
+    (asserted, _), (released, _) = edges
+
+    # power-down window, ending where PD starts to fall
+    leaving = max(at for at, rising in crossings(time, power_down, 0.9 * high) if not rising)
+    quiet = (time >= leaving - window - margin) & (time < leaving)
+    if leaving - window < asserted:
+        raise MeasurementError(f"PD is high for {(released - asserted) * 1e9:.6g} ns, "
+                               f"shorter than the {window * 1e9:g} ns window")
+    current = float(np.mean(supply_current[quiet]))
+    if current <= 0:
+        raise MeasurementError(f"power-down current is {current * 1e6:.6g} uA, "
+                               f"so the deck must write the current drawn from the supply")
+    rest = float(np.mean(rest_current))
+    resting_rail = float(np.mean(rail[quiet]))
+    rest_rail = float(np.mean(rest_rail))
+    if (abs(current - rest) > max(rest_tolerance * abs(rest), rest_floor)
+            or abs(resting_rail - rest_rail) > rest_rail_tolerance):
+        raise MeasurementError(f"not at rest before PD falls: {current * 1e6:.6g} uA and {resting_rail * 1e3:.6g} mV "
+                               f"against {rest * 1e6:.6g} uA and {rest_rail * 1e3:.6g} mV with PD held high")
+
+    # time to power down
+    falling = [at for at, rising in crossings(time, rail, off_level) if not rising and asserted < at < released]
+    if not falling:
+        raise MeasurementError(f"the rail never falls below {off_level * 1e3:g} mV while PD is high")
+
+    # wake-up, against the last window of the record
+    after = time >= released
+    final_window = time >= time[-1] - window - margin
+    if time[-1] - window < released:
+        raise MeasurementError(f"the record ends {(time[-1] - released) * 1e9:.6g} ns after PD falls, "
+                               f"inside the {window * 1e9:g} ns final window")
+    finals = {}
+    for name, signal in (("vrail", rail), ("vocm", common_mode)):
+        drift = float(np.ptp(signal[final_window]))
+        if drift > band / 5:
+            raise MeasurementError(f"{name} still moves by {drift * 1e3:.6g} mV in the final window, "
+                                   f"so the record must run longer")
+        finals[name] = float(np.mean(signal[final_window]))
+    settled = max(settling_time(time[after], signal[after], finals[name], band=band, name=name)
+                  for name, signal in (("vrail", rail), ("vocm", common_mode)))
+    if settled > time[-1] - window + margin:
+        raise MeasurementError(f"the wake-up ends at {settled * 1e9:.6g} ns, inside the final window, "
+                               f"so the record must run longer")
+
+    return {
+        "pd_current_ua": current * 1e6,
+        "pd_rest_current_ua": rest * 1e6,
+        "ibias_ua": float(np.mean(ibias_current[quiet])) * 1e6,
+        "vtune_ua": float(np.mean(vtune_current[quiet])) * 1e6,
+        "pd_rail_mv": resting_rail * 1e3,
+        "shutdown_ns": (falling[0] - asserted) * 1e9,
+        "wake_ns": (settled - released) * 1e9,
+        "wake_overshoot_mv": (float(np.max(rail[after])) - finals["vrail"]) * 1e3,
+        "wake_supply_peak_ma": float(np.max(supply_current[after])) * 1e3,
+    }

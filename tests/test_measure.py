@@ -478,3 +478,174 @@ def test_spice_time(text, seconds):
 def test_spice_time_rejects_other_units():
     with pytest.raises(ValueError):
         measure.spice_time("10meg")
+
+
+# Power-down and wake-up
+
+POWER_DOWN_STEP = 0.1e-9
+POWER_DOWN_TIME = np.arange(22001) * POWER_DOWN_STEP
+ASSERTED = 20.25e-9
+RELEASED = 1520.25e-9
+POWER_DOWN_NAMES = ["time", "pd", "vrail", "vocm", "supply_current", "ibias_current", "vtune_current",
+                    "rest_current", "rest_rail"]
+
+
+def power_down_record(rail_tau=40e-9, common_mode_tau=30e-9, off_tau=15e-9, rest=0.74e-6, rest_rail=0.0):
+    """PD high from 20 to 1520 ns with 0.5 ns edges; the rail falls and recovers exponentially."""
+    time = POWER_DOWN_TIME
+    pd = np.interp(time, [0, 20e-9, 20.5e-9, 1520e-9, 1520.5e-9, 1], [0, 0, 1.2, 1.2, 0, 0])
+    off = (time >= ASSERTED) & (time < RELEASED)
+    woken = time >= RELEASED
+    since_off = np.clip(time - ASSERTED, 0, None)
+    since_wake = np.clip(time - RELEASED, 0, None)
+    rail = np.where(woken, 0.86 - (0.86 - rest_rail) * np.exp(-since_wake / rail_tau),
+                    np.where(off, rest_rail + (0.86 - rest_rail) * np.exp(-since_off / off_tau), 0.86))
+    common_mode = np.where(woken, 0.41 * (1 - np.exp(-since_wake / common_mode_tau)),
+                           np.where(off, 0.41 * np.exp(-since_off / off_tau), 0.41))
+    current = np.where(woken, 9e-3 * (1 - np.exp(-since_wake / rail_tau)),
+                       np.where(off, rest + 9e-3 * np.exp(-since_off / off_tau), 9e-3))
+    constant = np.ones_like(time)
+    return [time, pd, rail, common_mode, current, 10e-6 * constant, 22e-6 * constant, rest * constant,
+            rest_rail * constant]
+
+
+def wake_settling(final, tau):
+    return tau * math.log(final / 5e-3) * 1e9
+
+
+def test_power_down_known_record(tmp_path):
+    record = power_down_record()
+    result = measure.power_down_figures(*record)
+
+    assert result["pd_current_ua"] == pytest.approx(0.74, rel=1e-6)
+    assert result["pd_rest_current_ua"] == pytest.approx(0.74, rel=1e-9)
+    assert result["ibias_ua"] == pytest.approx(10.0)
+    assert result["vtune_ua"] == pytest.approx(22.0)
+    assert abs(result["pd_rail_mv"]) < 1e-6
+    assert result["shutdown_ns"] == pytest.approx(15 * math.log(0.86 / 0.05), abs=0.01)
+    assert result["wake_ns"] == pytest.approx(wake_settling(0.86, 40e-9), abs=0.01)
+    assert result["wake_ns"] == pytest.approx(205.9, abs=0.1)
+    assert 0 <= result["wake_overshoot_mv"] < 1e-3
+    assert result["wake_supply_peak_ma"] == pytest.approx(9.0, abs=1e-3)
+
+    write_wrdata(tmp_path / "power_down.txt", "time", dict(zip(POWER_DOWN_NAMES, record)))
+    printed = figures(run_post("power_down_post.py", tmp_path))
+    assert printed == pytest.approx(result, rel=1e-5, abs=1e-5)
+
+
+@pytest.mark.parametrize("rail_tau, common_mode_tau, slower", [(40e-9, 30e-9, "rail"), (30e-9, 40e-9, "vocm")])
+def test_wake_takes_the_slower_of_rail_and_common_mode(rail_tau, common_mode_tau, slower):
+    result = measure.power_down_figures(*power_down_record(rail_tau=rail_tau, common_mode_tau=common_mode_tau))
+    expected = wake_settling(0.86, 40e-9) if slower == "rail" else wake_settling(0.41, 40e-9)
+    assert result["wake_ns"] == pytest.approx(expected, abs=0.01)
+
+
+def test_wake_overshoot_and_late_excursion():
+    record = power_down_record(rail_tau=20e-9)
+    time = record[0]
+    record[2] = record[2] + 0.02 * np.exp(-((time - 1800e-9) / 5e-9) ** 2)
+    result = measure.power_down_figures(*record)
+    assert result["wake_overshoot_mv"] == pytest.approx(20.0, abs=0.01)
+    assert result["wake_ns"] == pytest.approx(1800 - 1520.25 + 5 * math.sqrt(math.log(4)), abs=0.05)
+
+
+def test_rail_below_its_final_value_reads_no_overshoot():
+    record = power_down_record()
+    record[2] = record[2] - 0.03 * np.exp(-((record[0] - 1800e-9) / 5e-9) ** 2)
+    assert 0 <= measure.power_down_figures(*record)["wake_overshoot_mv"] < 1e-3
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.04), (0.04, 0.02)])
+def test_wake_supply_peak_takes_the_higher_bump(first, second):
+    record = power_down_record(rail_tau=10e-9)
+    time = record[0]
+    record[4] = (record[4] + first * np.exp(-((time - 1600e-9) / 2e-9) ** 2)
+                 + second * np.exp(-((time - 1700e-9) / 2e-9) ** 2))
+    assert measure.power_down_figures(*record)["wake_supply_peak_ma"] == pytest.approx(40 + 9, abs=0.01)
+
+
+def test_power_down_window_ignores_the_falling_edge():
+    record = power_down_record()
+    time = record[0]
+    record[4] = record[4] + 80e-6 * ((time > 1520e-9) & (time < 1520.5e-9))
+    assert measure.power_down_figures(*record)["pd_current_ua"] == pytest.approx(0.74, rel=1e-6)
+
+
+@pytest.mark.parametrize("current_scale, rail_offset", [(1.1, 0.0), (0.9, 0.0), (1.0, 2e-3)])
+def test_power_down_not_at_rest_fails(current_scale, rail_offset):
+    record = power_down_record()
+    record[7] = record[7] / current_scale
+    record[8] = record[8] + rail_offset
+    with pytest.raises(MeasurementError, match="not at rest"):
+        measure.power_down_figures(*record)
+
+
+@pytest.mark.parametrize("offset, at_rest", [(0.03e-6, True), (-0.03e-6, True), (0.08e-6, False), (-0.08e-6, False)])
+def test_power_down_rest_of_a_few_nanoamps(offset, at_rest):
+    record = power_down_record(rest=0.007e-6)
+    record[7] = record[7] + offset
+    if at_rest:
+        assert measure.power_down_figures(*record)["pd_current_ua"] == pytest.approx(0.007, abs=1e-6)
+    else:
+        with pytest.raises(MeasurementError, match="not at rest"):
+            measure.power_down_figures(*record)
+
+
+def test_power_down_rail_that_stays_up_fails():
+    with pytest.raises(MeasurementError, match="never falls below 50 mV"):
+        measure.power_down_figures(*power_down_record(rest_rail=0.06))
+
+
+def test_wake_that_never_settles_fails(tmp_path):
+    record = power_down_record()
+    record[2] = record[2] + 0.02 * np.cos(2 * np.pi * 10e6 * record[0]) * (record[0] > RELEASED)
+    with pytest.raises(MeasurementError, match="vrail still moves by 40"):
+        measure.power_down_figures(*record)
+
+    write_wrdata(tmp_path / "power_down.txt", "time", dict(zip(POWER_DOWN_NAMES, record)))
+    assert_fails(run_post("power_down_post.py", tmp_path), "vrail still moves")
+
+
+def test_wake_record_too_short_fails():
+    with pytest.raises(MeasurementError, match="record must run longer"):
+        measure.power_down_figures(*power_down_record(rail_tau=120e-9))
+
+
+def power_down_levels(times, levels):
+    record = power_down_record()
+    record[1] = np.interp(record[0], times, levels)
+    return record
+
+
+@pytest.mark.parametrize("record, message", [
+    (power_down_levels([0, 1], [0, 0]), "PD never goes high"),
+    (power_down_levels([0, 20e-9, 20.5e-9, 1], [0, 0, 1.2, 1.2]), "rise once and then fall once"),
+    (power_down_levels([0, 1520e-9, 1520.5e-9, 1], [1.2, 1.2, 0, 0]), "rise once and then fall once"),
+    (power_down_levels([0, 20e-9, 20.5e-9, 60e-9, 60.5e-9, 1], [0, 0, 1.2, 1.2, 0, 0]), "shorter than"),
+])
+def test_power_down_without_both_edges_fails(record, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.power_down_figures(*record)
+
+
+def test_power_down_current_of_the_wrong_sign_fails():
+    record = power_down_record()
+    record[4] = -record[4]
+    with pytest.raises(MeasurementError, match="current drawn"):
+        measure.power_down_figures(*record)
+
+
+def test_power_down_missing_vector_fails(tmp_path):
+    record = dict(zip(POWER_DOWN_NAMES, power_down_record()))
+    del record["rest_current"]
+    write_wrdata(tmp_path / "power_down.txt", "time", record)
+    assert_fails(run_post("power_down_post.py", tmp_path), "no vector rest_current")
+
+
+def test_power_down_missing_and_garbled_files_fail(tmp_path):
+    assert_fails(run_post("power_down_post.py", tmp_path), "no such file")
+    write_wrdata(tmp_path / "power_down.txt", "time", dict(zip(POWER_DOWN_NAMES, power_down_record())))
+    text = (tmp_path / "power_down.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "power_down.txt").write_text("\n".join(text) + "\n")
+    assert_fails(run_post("power_down_post.py", tmp_path), "line 6: cannot parse")
