@@ -340,3 +340,36 @@ The fringe put back into the merged netlist and the redrawn core's wiring
 slowed the core at a fixed rail, so at ss_cold the rail tunes at 0.981 V and
 the pin at 1.00 V reaches 229 MHz. The stretch row for 250 MHz, met before
 at 259 MHz, is now missed. It gates nothing and is printed in every run.
+
+Wake-up held low by the sense divider
+-------------------------------------
+
+The first power-down read 320 ns from PD falling to the rail within 5 mV at
+tt (power_down bench, extracted core), against 300. The 13.8 pF speed-up
+capacitor across the top of the sense divider over-compensates it, with a
+time constant of about 60 ns. The rail rises from VSS faster than that, so
+the pair sees more than 2/3 of it and the loop holds the rail 60 to 95 mV
+low until the divider settles. The divider's units were cut from 4.3 to
+1.4 kohm (about 20 ns), which gives 176 ns at tt and 217 ns at ss_cold for
+0.13 mA more from the rail. Halving the units gave 263 ns at ss_cold, and a
+5.4 pF speed-up capacitor gave 154 ns but 2.38 ohm at 4 MHz at ss_hot.
+
+Power-down current read on the PD edge
+--------------------------------------
+
+The power-down bench first averaged the supply current up to the 50% point
+of PD's falling edge, where the gate charge of the pull-up draws a spike of
+up to 83 uA, and read 0.756 against 0.737 uA at tt. The window now ends
+where PD leaves 90% of its high level. The check that the rail has come to
+rest, the transient's current against an operating point with PD held high,
+also failed at ss_cold with a pure 2% tolerance (27 against 7 nA), so it has
+a floor of 50 nA. A slow tail inside the last 100 ns could have passed as
+the final value, so the bench now fails when the rail or the output common
+mode moves more than 1 mV in that window.
+
+ngspice vector lost after a second operating point
+--------------------------------------------------
+
+In the power-down deck ``$&supply`` failed after a second ``op``, because
+the vector stays in the plot of the first one. Values that later analyses
+need are kept in ``set`` variables.
