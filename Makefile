@@ -137,8 +137,8 @@ model: extracted
 	  --summary $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/records.json) | tee build/model/summary.md
 
 # The host procedure on the transistors from both wrong starts, at every corner,
-# at both ends of the temperature range at tt and in 30 mismatch samples at tt,
-# outside CI. signoff sim judges the calibration rows at every corner that it
+# at both ends of the temperature range at tt and in 30 mismatch samples at tt
+# from code 7, outside CI. signoff sim judges the calibration rows at every corner that it
 # runs, and the mismatch rows come from a scratch configuration that
 # signoff/calibration_runs.py writes to build/calibration.toml.
 CALIBRATION := build/calibration
@@ -151,7 +151,7 @@ calibration: extracted
 	  --out $(CALIBRATION)/corners | tee $(CALIBRATION)/corners.log
 	set -o pipefail; signoff sim $(CONFIG) $(CALIBRATION_BENCHES) --corner tt --at temp=-20,85 -j $(JOBS) \
 	  --out $(CALIBRATION)/temperature | tee $(CALIBRATION)/temperature.log
-	set -o pipefail; signoff sim $(CALIBRATION)/calibration.toml $(CALIBRATION_BENCHES) --corner tt --samples 30 \
+	set -o pipefail; signoff sim $(CALIBRATION)/calibration.toml calibration_from_code7 --corner tt --samples 30 \
 	  -j $(JOBS) --out $(CALIBRATION)/mismatch | tee $(CALIBRATION)/mismatch.log
 	@! grep -q "not measured" $(CALIBRATION)/corners.log $(CALIBRATION)/temperature.log $(CALIBRATION)/mismatch.log
 

@@ -68,10 +68,11 @@ def top_lines(header, netlist):
 
 def setting_lines(code, pin):
     """Trim pins from logic on the supply, and the pin from the host's DAC."""
-    lines = ["op", "let supply = v(vdd)", "destroy"]
+    lines = ["op", "let supply = v(vdd)", "set supply = $&supply", "destroy"]
     for bit in range(3):
-        level = (code >> bit) & 1
-        lines.append(f"alter vtrim{bit} dc = {level}*supply")
+        level = "$supply" if (code >> bit) & 1 else "0"
+        lines.append(f"alter vtrim{bit} dc = {level}")
+        lines.append(f"alter @vtrim{bit}[pwl] = [ 0 {level} 1 {level} ]")
     lines.append(f"alter vtune dc = {pin:.6f}")
     return lines
 
@@ -82,8 +83,8 @@ def record_deck(header, netlist, code, pin):
     stop = (SETTLE_NS * 1e-9) + SIMULATED_PERIODS / PILOT_HZ + 2 * step
     control = setting_lines(code, pin) + [
         "* REFCLK of VDD levels with 100 ps edges, CAL asserted after the operating point",
-        f"alter @vrefclk[pulse] = [ 0 $&supply 1n 100p 100p {period / 2 - 100e-12:.6e} {period:.6e} ]",
-        f"alter @vcal[pwl] = [ 0 0 {CAL_RISE_NS}n 0 {CAL_RISE_NS + 0.2}n $&supply ]",
+        f"alter @vrefclk[pulse] = [ 0 $supply 1n 100p 100p {period / 2 - 100e-12:.6e} {period:.6e} ]",
+        f"alter @vcal[pwl] = [ 0 0 {CAL_RISE_NS}n 0 {CAL_RISE_NS + 0.2}n $supply ]",
         "option method=gear reltol=1e-4",
         f"tran {step:.9e} {stop:.9e} 0 {step:.9e}",
         "linearize v(outp) v(outn) v(vrail)",

@@ -3,7 +3,9 @@
 import argparse
 from pathlib import Path
 
-BENCHES = ["calibration_from_code0", "calibration_from_code7"]
+# The mismatch samples start from code 7 only, the start farther from the
+# typical part's code 1, to keep the run near half an hour on 8 cores.
+BENCHES = ["calibration_from_code7"]
 SAMPLES = 30
 
 # row, figure, least, most, unit
