@@ -1,0 +1,468 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import scipy.interpolate
+import scipy.signal
+
+from ladder import calibration
+from ladder.calibration import CalibrationError, Procedure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+PILOT = 19.2e6
+RATE = 998.4e6
+LENGTH = 2 ** 16
+TARGET = 200e6
+
+
+# Records from the definition
+
+LOWPASS = ([1.0], [1.0, 2.0, 2.0, 1.0])
+HIGHPASS = ([1.0, 0.0, 0.0, 0.0], [1.0, 2.0, 2.0, 1.0])
+
+
+def filtered_square(times, cutoff, duty=0.5, prototype=LOWPASS, pilot=PILOT):
+    """Periodic steady state of a +-1 square wave, high from t = 0 for duty of the period,
+    through a prototype filter scaled to the cut-off, solved pole by pole in closed form."""
+    residues, poles, direct = scipy.signal.residue(*prototype)
+    scale = 2 * math.pi * cutoff
+    period = scale / pilot
+    high, low = duty * period, (1 - duty) * period
+    phase = np.mod(times * scale, period)
+    rising = phase < high
+
+    output = np.zeros(times.size, dtype=complex)
+    for residue, pole in zip(residues, poles):
+        grow_high, grow_low = np.exp(pole * high), np.exp(pole * low)
+        gain_high = residue * (grow_high - 1) / pole
+        gain_low = -residue * (grow_low - 1) / pole
+        start = (grow_low * gain_high + gain_low) / (1 - grow_high * grow_low)
+        middle = grow_high * start + gain_high
+        elapsed = np.where(rising, phase, phase - high)
+        grow = np.exp(pole * elapsed)
+        output += np.where(rising, grow * start + residue * (grow - 1) / pole,
+                           grow * middle - residue * (grow - 1) / pole)
+    square = np.where(rising, 1.0, -1.0)
+    return output.real + (direct[0] * square if len(direct) else 0.0)
+
+
+def record(cutoff, rate=RATE, length=LENGTH, bits=6, fundamental=22.0, noise=1.0, duty=0.5, delay=3.1e-9,
+           offset=0.3, seed=1, prototype=LOWPASS, pilot=PILOT, sign=1.0, peak=None):
+    """ADC codes of the filtered pilot, its fundamental (or its peak) scaled to the given LSB."""
+    times = np.arange(length) / rate - delay
+    wave = filtered_square(times, cutoff, duty, prototype, pilot)
+    if peak:
+        wave *= sign * peak / np.max(np.abs(wave))
+    else:
+        s = 1j * pilot / cutoff
+        gain = abs(np.polyval(prototype[0], s) / np.polyval(prototype[1], s))
+        wave *= sign * fundamental / (4 / math.pi * abs(math.sin(math.pi * duty)) * gain)
+    rng = np.random.default_rng(seed)
+    analog = wave + offset + noise * rng.normal(size=length)
+    return np.clip(np.round(analog), -2 ** (bits - 1), 2 ** (bits - 1) - 1).astype(np.int64)
+
+
+def precise(cutoff, **options):
+    return record(cutoff, bits=16, fundamental=2e4, noise=0.7, **options)
+
+
+# Models
+
+def test_butterworth_is_3_db_down_at_its_cutoff():
+    assert abs(calibration.butterworth(np.array([200e6]), 200e6)[0]) == pytest.approx(2 ** -0.5, rel=1e-12)
+    assert abs(calibration.butterworth(np.array([400e6]), 200e6)[0]) == pytest.approx(65 ** -0.5, rel=1e-12)
+    assert np.angle(calibration.butterworth(np.array([200e6]), 200e6)[0]) == pytest.approx(-0.75 * math.pi)
+
+
+def test_cutoff_is_taken_against_the_fundamental():
+    # |H|^2 = 1/(1 + x^6), so the point 3 dB below the gain at f0 is fc (1 + 2 (f0/fc)^6)^(1/6)
+    for cutoff in (30e6, 200e6):
+        exact = cutoff * (1 + 2 * (PILOT / cutoff) ** 6) ** (1 / 6)
+        assert calibration.cutoff_3db(calibration.butterworth, cutoff, PILOT) == pytest.approx(exact, rel=1e-9)
+
+
+def test_pilot_spectrum_of_a_pulse_train():
+    assert calibration.pilot_spectrum(1, 0.5) == pytest.approx(-4j / math.pi)
+    assert calibration.pilot_spectrum(3, 0.5) == pytest.approx(-4j / (3 * math.pi))
+    assert abs(calibration.pilot_spectrum(2, 0.5)) < 1e-12
+    assert abs(calibration.pilot_spectrum(2, 0.25)) == pytest.approx(2 / math.pi)
+
+
+def test_closed_form_record_matches_the_fourier_series():
+    times = np.linspace(0, 3 / PILOT, 301)
+    harmonics = np.arange(1, 4001)
+    spectrum = calibration.pilot_spectrum(harmonics, 0.47) * calibration.butterworth(harmonics * PILOT, 200e6)
+    series = np.real(np.exp(2j * math.pi * np.outer(times, harmonics * PILOT)) @ spectrum) + (2 * 0.47 - 1)
+    assert np.max(np.abs(filtered_square(times, 200e6, 0.47) - series)) < 2e-3
+
+
+# Harmonics as measured
+
+def test_harmonics_of_two_known_tones():
+    n = np.arange(8192)
+    tones = 9.0 * np.cos(2 * math.pi * PILOT / RATE * n + 0.4) + 2.0 * np.cos(2 * math.pi * 3 * PILOT / RATE * n - 1.1)
+    measured = calibration.harmonics(np.round(tones * 1000).astype(int), RATE, count=5, bits=16) / 1000
+    assert measured[0] == pytest.approx(9.0 * np.exp(0.4j), abs=1e-3)
+    assert measured[2] == pytest.approx(2.0 * np.exp(-1.1j), abs=1e-3)
+    assert np.all(np.abs(measured[[1, 3, 4]]) < 1e-3)
+
+
+def test_a_harmonic_above_half_the_rate_folds_conjugated():
+    # at 26 samples a period harmonic 15 lands on 11 as a negative frequency
+    rate = 26 * PILOT
+    n = np.arange(8192)
+    tone = 5.0 * np.cos(2 * math.pi * 15 * PILOT / rate * n + 0.7)
+    measured = calibration.harmonics(np.round(tone * 1000).astype(int), rate, count=15, bits=16) / 1000
+    assert measured[14] == pytest.approx(5.0 * np.exp(0.7j), abs=1e-3)
+    assert measured[10] == pytest.approx(5.0 * np.exp(-0.7j), abs=1e-3)
+    assert abs(measured[12]) < 1e-3
+
+
+# The estimator
+
+@pytest.mark.parametrize("cutoff", [170e6, 200e6, 240e6])
+def test_cutoff_from_a_precise_record(cutoff):
+    estimated = calibration.estimate(precise(cutoff), bits=16)
+    assert estimated.f3db_hz == pytest.approx(cutoff, rel=1e-3)
+    assert estimated.duty == pytest.approx(0.5, abs=1e-4)
+    assert estimated.fundamental == pytest.approx(2e4, rel=1e-3)
+    assert estimated.residual_db < -80
+
+
+def test_levels_follow_the_response():
+    # -10 log10(1 + x^6) at 0.864, 1.056 and 1.248 of the cut-off, less the folded 41st to 39th
+    estimated = calibration.estimate(precise(200e6), bits=16)
+    for harmonic, expected in ((9, -1.51), (11, -3.78), (13, -6.79)):
+        assert estimated.levels_db[harmonic] == pytest.approx(expected, abs=0.06)
+        assert estimated.fitted_db[harmonic] == pytest.approx(estimated.levels_db[harmonic], abs=0.005)
+
+
+@pytest.mark.parametrize("duty", [0.47, 0.53])
+def test_duty_off_half(duty):
+    estimated = calibration.estimate(precise(200e6, duty=duty), bits=16)
+    assert estimated.f3db_hz == pytest.approx(200e6, rel=1e-3)
+    assert estimated.duty == pytest.approx(duty, abs=1e-3)
+
+
+def test_inverted_output_reads_the_other_duty_and_the_same_cutoff():
+    upright = calibration.estimate(precise(200e6, duty=0.48), bits=16)
+    inverted = calibration.estimate(precise(200e6, duty=0.48, sign=-1.0), bits=16)
+    assert upright.duty == pytest.approx(0.48, abs=1e-3)
+    assert inverted.duty == pytest.approx(0.52, abs=1e-3)
+    assert inverted.f3db_hz == pytest.approx(upright.f3db_hz, rel=1e-4)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4])
+def test_six_bits_with_noise(seed):
+    # 1 LSB of noise, 22 LSB of fundamental, 2^16 samples: 0.13% one sigma
+    estimated = calibration.estimate(record(200e6, seed=seed, duty=0.5 + 0.004 * (seed - 2),
+                                            delay=seed * 0.7e-9))
+    assert estimated.f3db_hz == pytest.approx(200e6, rel=4e-3)
+    assert 0.09e-2 < estimated.f3db_sigma_hz / 200e6 < 0.2e-2
+    assert estimated.noise == pytest.approx(math.sqrt(1 + 1 / 12), rel=0.05)
+
+
+@pytest.mark.parametrize("rate", [26 * PILOT, 1000e6])
+def test_folding_at_other_rates(rate):
+    estimated = calibration.estimate(precise(200e6, rate=rate), rate_hz=rate, bits=16)
+    assert estimated.f3db_hz == pytest.approx(200e6, rel=1e-3)
+
+
+def test_folding_matters_at_half_the_rate():
+    # the 15th, 9.5 dB down, lands on the 11th, so its level is not the response's
+    estimated = calibration.estimate(precise(200e6, rate=26 * PILOT), rate_hz=26 * PILOT, bits=16)
+    alone = 20 * math.log10(abs(calibration.butterworth(np.array([11 * PILOT]), 200e6)[0]))
+    assert abs(estimated.levels_db[11] - alone) > 0.3
+    assert estimated.fitted_db[11] == pytest.approx(estimated.levels_db[11], abs=0.01)
+
+
+@pytest.mark.parametrize("cutoff, tolerance", [(36.6e6, 0.01), (589e6, 0.05)])
+def test_usable_far_from_the_target(cutoff, tolerance):
+    truth = calibration.cutoff_3db(calibration.butterworth, cutoff, PILOT)
+    estimated = calibration.estimate(record(cutoff, seed=2, duty=0.49))
+    assert estimated.f3db_hz == pytest.approx(truth, rel=tolerance)
+
+
+def test_250_mhz_mode():
+    estimated = calibration.estimate(precise(250e6), bits=16)
+    assert estimated.f3db_hz == pytest.approx(250e6, rel=1e-3)
+
+
+def test_a_measured_shape_as_the_model():
+    # the same response given as a table of the ac run's kind, interpolated in dB and phase
+    frequencies = np.geomspace(1e6, 20e9, 2000)
+    shape = calibration.butterworth(frequencies, 1.0e9)
+    magnitude = scipy.interpolate.interp1d(np.log(frequencies), np.log(np.abs(shape)), fill_value="extrapolate")
+    angle = scipy.interpolate.interp1d(np.log(frequencies), np.unwrap(np.angle(shape)), fill_value="extrapolate")
+
+    def measured(frequency, cutoff):
+        scaled = np.log(np.asarray(frequency) * 1.0e9 / cutoff)
+        return np.exp(magnitude(scaled) + 1j * angle(scaled))
+
+    estimated = calibration.estimate(precise(210e6), bits=16, response=measured)
+    assert estimated.f3db_hz == pytest.approx(210e6, rel=1e-3)
+
+
+# Records that do not carry the pilot
+
+def test_highpass_pattern_is_refused():
+    with pytest.raises(CalibrationError, match="no low-pass response|outside the plausible"):
+        calibration.estimate(record(200e6, prototype=HIGHPASS, peak=20.0))
+
+
+def test_wrong_pilot_frequency_is_refused():
+    with pytest.raises(CalibrationError):
+        calibration.estimate(record(200e6, pilot=20e6))
+
+
+@pytest.mark.parametrize("noise, message", [(1.0, "no pilot"), (0.0, "DC level")])
+def test_no_pilot(noise, message):
+    rng = np.random.default_rng(3)
+    codes = np.round(noise * rng.normal(size=LENGTH) + 2.2).astype(int)
+    with pytest.raises(CalibrationError, match=message):
+        calibration.estimate(codes)
+
+
+@pytest.mark.parametrize("offset", [-14.0, 14.0])
+def test_clipped_at_either_rail(offset):
+    with pytest.raises(CalibrationError, match="clipped"):
+        calibration.estimate(record(200e6, offset=offset))
+
+
+GARBLED = {
+    "text": ("a record", "1-D array"),
+    "two dimensions": (np.zeros((4, 8192), dtype=int), "dimensions"),
+    "strings": (np.array(["1", "2"] * 4096), "integer codes"),
+    "not finite": (np.where(np.arange(LENGTH) == 7, np.nan, 1.0), "not finite"),
+    "fractions": (np.full(LENGTH, 0.5), "not integer"),
+    "outside the range": (np.full(LENGTH, 40), "outside -32 to 31"),
+    "too short": (np.arange(600) % 7, "periods"),
+}
+
+
+@pytest.mark.parametrize("name", list(GARBLED))
+def test_garbled_record_fails(name):
+    garbled, message = GARBLED[name]
+    with pytest.raises(CalibrationError, match=message):
+        calibration.estimate(garbled)
+
+
+# The procedure
+
+TABLES = {
+    "tt": [[164.5, 238.9, 308.5, 393.7, 485.9], [135.7, 197.1, 254.6, 325.1, 401.2],
+           [115.4, 167.7, 216.6, 276.7, 341.6], [100.4, 146.0, 188.7, 241.1, 297.7],
+           [88.9, 129.3, 167.2, 213.6, 263.9], [79.7, 116.0, 150.0, 191.8, 237.0],
+           [72.3, 105.2, 136.1, 174.1, 215.2], [66.1, 96.2, 124.6, 159.3, 197.0]],
+    "ss_cold": [[23.8, 53.8, 94.2, 154.9, 228.7], [19.6, 43.9, 77.0, 126.6, 186.9],
+                [16.7, 37.1, 65.0, 106.9, 158.0], [14.8, 32.1, 56.2, 92.6, 136.9],
+                [13.5, 28.3, 49.6, 81.6, 120.7], [12.7, 25.3, 44.3, 73.0, 108.0],
+                [12.1, 22.9, 40.1, 66.0, 97.7], [11.8, 21.0, 36.6, 60.3, 89.2]],
+    "ff_hot": [[414.0, 508.1, 589.3, 682.3, 777.6], [345.5, 424.2, 491.9, 569.7, 649.4],
+               [296.3, 364.0, 422.2, 489.1, 557.6], [259.7, 319.0, 370.2, 429.1, 489.4],
+               [231.1, 284.1, 329.7, 382.3, 436.1], [208.3, 256.1, 297.3, 344.8, 393.4],
+               [189.6, 233.1, 270.7, 314.0, 358.5], [173.9, 214.0, 248.5, 288.4, 329.2]],
+}
+
+
+class Part:
+    """Cut-off against code and pin: a corner's transistor table, or a mix of two in ln f,
+    scaled by a factor, smooth in the pin."""
+
+    def __init__(self, first, second=None, weight=0.0, scale=1.0):
+        rows = np.log(np.array(TABLES[first]) * 1e6)
+        if second:
+            rows = (1 - weight) * rows + weight * np.log(np.array(TABLES[second]) * 1e6)
+        self.name = f"{first}/{second} {weight} x{scale:.3f}"
+        self.curves = [scipy.interpolate.PchipInterpolator(calibration.TABLE_PINS, row + math.log(scale))
+                       for row in rows]
+
+    def __call__(self, code, pin):
+        return float(np.exp(self.curves[code](pin)))
+
+
+class Formula:
+    def __init__(self, ratio, slope, scale):
+        self.ratio, self.slope, self.scale = ratio, slope, scale
+        self.name = f"a {ratio} s {slope} f {scale / 1e6:.0f} MHz"
+
+    def __call__(self, code, pin):
+        return self.scale * math.exp(self.slope * (pin - 0.9)) / (1 + self.ratio * code)
+
+
+def rule(part, target=TARGET):
+    return next((code for code in calibration.CODES if part(code, 0.855) <= target), 7)
+
+
+def near_boundary(part, target=TARGET):
+    code = rule(part, target)
+    levels = [part(code, 0.855)] + ([part(code - 1, 0.855)] if code else [])
+    return min(abs(level / target - 1) for level in levels) < 0.01
+
+
+def reachable(part, target=TARGET):
+    code = rule(part, target)
+    return part(code, 0.80) <= target <= part(code, 1.00)
+
+
+def parts():
+    found = []
+    for name in TABLES:
+        for scale in np.geomspace(0.25, 20, 90):
+            found.append(Part(name, scale=scale))
+    for first, second in (("tt", "ss_cold"), ("tt", "ff_hot")):
+        for scale in np.geomspace(0.3, 12, 30):
+            found.append(Part(first, second, 0.5, scale))
+    for ratio in (0.19, 0.235):
+        for slope in (2.5, 4.0, 6.0):
+            for scale in np.geomspace(120e6, 900e6, 10):
+                found.append(Formula(ratio, slope, scale))
+    return [part for part in found if reachable(part)]
+
+
+def converge(part, code, pin, procedure, measure):
+    taken = 0
+    while True:
+        setting = measure(procedure, code, pin)
+        taken += 1
+        code, pin = setting.code, setting.pin
+        if setting.done:
+            return code, pin, taken
+
+
+def test_procedure_on_parts_that_do_not_follow_the_tables():
+    # estimates scattered by 0.13%, the precision of a bench record
+    rng = np.random.default_rng(7)
+    chosen = parts()
+    codes = {rule(part) for part in chosen}
+    assert codes == set(calibration.CODES)
+    runs = 0
+    for part in chosen:
+        for start in (0, 7):
+            if not 31e6 <= part(start, 0.90) <= 799e6:
+                continue
+            procedure = Procedure()
+
+            def measure(procedure, code, pin):
+                return procedure.advance(part(code, pin) * (1 + 0.0013 * rng.normal()), code, pin)
+
+            code, pin, taken = converge(part, start, 0.90, procedure, measure)
+            assert taken <= 4, part.name
+            assert calibration.PIN_LOW <= pin <= calibration.PIN_HIGH, part.name
+            assert part(code, pin) == pytest.approx(TARGET, rel=5e-3), (part.name, start, procedure.points)
+            if not near_boundary(part):
+                assert code == rule(part), (part.name, start, procedure.points)
+            runs += 1
+    assert runs > 350
+
+
+@pytest.mark.parametrize("part, start", [(Part("tt"), 0), (Part("ss_cold", scale=6.0), 7),
+                                         (Part("ff_hot", scale=0.45), 0)])
+def test_procedure_on_records(part, start):
+    seeds = iter(range(100, 200))
+
+    def measure(procedure, code, pin):
+        return procedure.step(record(part(code, pin), seed=next(seeds), duty=0.495), code, pin)
+
+    procedure = Procedure()
+    code, pin, taken = converge(part, start, 0.90, procedure, measure)
+    assert taken <= 4
+    assert part(code, pin) == pytest.approx(TARGET, rel=5e-3)
+    assert code == rule(part)
+
+
+def test_procedure_at_250_mhz():
+    rng = np.random.default_rng(8)
+    for scale in (1.0, 1.5, 3.0):
+        part = Part("tt", scale=scale)
+        for start in (0, 7):
+            procedure = Procedure(target_hz=250e6)
+
+            def measure(procedure, code, pin):
+                return procedure.advance(part(code, pin) * (1 + 0.0013 * rng.normal()), code, pin)
+
+            code, pin, taken = converge(part, start, 0.90, procedure, measure)
+            assert part(code, pin) == pytest.approx(250e6, rel=5e-3)
+            assert code == rule(part, 250e6)
+
+
+def test_rule_takes_the_smaller_code_in_either_order():
+    # two parts whose codes 2 and 3 swap sides of the target
+    for low_side, code in ((2, 2), (3, 3)):
+        part = Formula(0.212, 5.0, 0.97 * TARGET * (1 + 0.212 * low_side) * math.exp(0.045 * 5.0))
+        assert rule(part) == code
+        procedure = Procedure()
+        measure = lambda procedure, c, p: procedure.advance(part(c, p), c, p)
+        final, _, _ = converge(part, 0, 0.90, procedure, measure)
+        assert final == code
+
+
+def test_settled_at_the_start_stays():
+    procedure = Procedure()
+    setting = procedure.advance(200.2e6, 0, 0.90)
+    assert setting.done and setting.code == 0
+    assert setting.pin == pytest.approx(0.90, abs=1e-3)
+
+
+def test_pin_held_at_the_window_when_the_target_is_out_of_reach():
+    procedure = Procedure()
+    part = Part("ss_cold", scale=0.5)
+    measure = lambda procedure, c, p: procedure.advance(part(c, p), c, p)
+    code, pin, taken = converge(part, 0, 0.90, procedure, measure)
+    assert (code, pin) == (0, calibration.PIN_HIGH)
+    assert taken <= 4
+
+
+@pytest.mark.parametrize("name", ["no pilot", "dc", "garbled", "bad code", "bad pin"])
+def test_errors_leave_the_procedure_unchanged(name):
+    procedure = Procedure()
+    first = procedure.step(record(300e6), 0, 0.90)
+    before = procedure.points
+    rng = np.random.default_rng(4)
+    cases = {
+        "no pilot": (np.round(rng.normal(size=LENGTH)).astype(int), first.code, first.pin),
+        "dc": (np.full(LENGTH, 3), first.code, first.pin),
+        "garbled": (np.zeros((2, LENGTH)), first.code, first.pin),
+        "bad code": (record(200e6), 8, first.pin),
+        "bad pin": (record(200e6), first.code, 1.2),
+    }
+    garbled, code, pin = cases[name]
+    with pytest.raises(CalibrationError):
+        procedure.step(garbled, code, pin)
+    assert procedure.points == before
+    assert procedure.plan(before) == first
+
+
+def test_procedure_tables_are_checked():
+    with pytest.raises(ValueError):
+        Procedure(code_ratios=(1.0, 0.9))
+    with pytest.raises(ValueError):
+        Procedure(pin_table=(300e6, 200e6, 250e6, 260e6, 270e6))
+
+
+# Command line
+
+def test_command_line(tmp_path):
+    path = tmp_path / "record.npy"
+    np.save(path, record(230e6))
+    completed = subprocess.run([sys.executable, "ladder/calibration.py", str(path), "--code", "0", "--pin", "0.9"],
+                               cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert completed.returncode == 0, completed.stderr
+    values = dict(line.split(" = ") for line in completed.stdout.splitlines())
+    assert float(values["f3db_mhz"]) == pytest.approx(230, rel=5e-3)
+    assert values["next_pin"] == "0.8550"
+    assert values["done"] == "0"
+
+
+def test_command_line_fails_on_a_garbled_file(tmp_path):
+    path = tmp_path / "record.npy"
+    path.write_text("not a record")
+    completed = subprocess.run([sys.executable, "ladder/calibration.py", str(path), "--code", "0", "--pin", "0.9"],
+                               cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert completed.returncode == 1
+    assert "cannot read" in completed.stderr
+    assert completed.stdout == ""
