@@ -10,7 +10,7 @@ CROSSING_BENCHES := ac im3 noise regulator_dc loop function cm_loop trim_hold
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all typical test layout extracted check corners crossings sizing model datasheet body-bias calibration clean
+.PHONY: all typical test layout extracted check corners crossings sizing model datasheet body-bias calibration calibration-corners calibration-temperature calibration-mismatch clean
 
 all: typical
 
@@ -138,22 +138,31 @@ model: extracted
 
 # The host procedure on the transistors from both wrong starts, at every corner,
 # at both ends of the temperature range at tt and in 30 mismatch samples at tt
-# from code 7, outside CI. signoff sim judges the calibration rows at every corner that it
-# runs, and the mismatch rows come from a scratch configuration that
-# signoff/calibration_runs.py writes to build/calibration.toml.
+# from code 7, outside CI. The three runs are independent, so make -j3
+# calibration runs them side by side. signoff sim judges the calibration rows
+# at every corner that it runs, and the mismatch rows come from a scratch
+# configuration that signoff/calibration_runs.py writes.
 CALIBRATION := build/calibration
 CALIBRATION_BENCHES := calibration_from_code0 calibration_from_code7
 
-calibration: extracted
+calibration: calibration-corners calibration-temperature calibration-mismatch
+	@! grep -q "not measured" $(CALIBRATION)/corners.log $(CALIBRATION)/temperature.log $(CALIBRATION)/mismatch.log
+
+calibration-corners: extracted
 	@mkdir -p $(CALIBRATION)
-	$(PYTHON) signoff/calibration_runs.py $(CALIBRATION)/calibration.toml
 	set -o pipefail; signoff sim $(CONFIG) $(CALIBRATION_BENCHES) --corner $(DATASHEET_CORNERS) -j $(JOBS) \
 	  --out $(CALIBRATION)/corners | tee $(CALIBRATION)/corners.log
+
+calibration-temperature: extracted
+	@mkdir -p $(CALIBRATION)
 	set -o pipefail; signoff sim $(CONFIG) $(CALIBRATION_BENCHES) --corner tt --at temp=-20,85 -j $(JOBS) \
 	  --out $(CALIBRATION)/temperature | tee $(CALIBRATION)/temperature.log
+
+calibration-mismatch: extracted
+	@mkdir -p $(CALIBRATION)
+	$(PYTHON) signoff/calibration_runs.py $(CALIBRATION)/calibration.toml
 	set -o pipefail; signoff sim $(CALIBRATION)/calibration.toml calibration_from_code7 --corner tt --samples 30 \
 	  -j $(JOBS) --out $(CALIBRATION)/mismatch | tee $(CALIBRATION)/mismatch.log
-	@! grep -q "not measured" $(CALIBRATION)/corners.log $(CALIBRATION)/temperature.log $(CALIBRATION)/mismatch.log
 
 clean:
 	rm -rf build

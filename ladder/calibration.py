@@ -17,6 +17,7 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 import scipy.interpolate
@@ -80,6 +81,48 @@ def butterworth(frequency_hz, cutoff_hz):
     """Third-order Butterworth low-pass, unity at DC."""
     s = 1j * np.asarray(frequency_hz, dtype=float) / cutoff_hz
     return 1.0 / (((s + 2.0) * s + 2.0) * s + 1.0)
+
+
+class TabulatedResponse:
+    """A measured response scaled in frequency: H(f, fc) = T(f / fc).
+
+    The table holds f/f3db, the magnitude and the phase. Above its last point
+    the response falls at 60 dB a decade with the phase held on its last
+    slope, and below its first point it is flat.
+    """
+
+    def __init__(self, ratio, magnitude, phase):
+        ratio, magnitude, phase = (np.asarray(column, dtype=float) for column in (ratio, magnitude, phase))
+        if ratio.ndim != 1 or ratio.size < 8 or not (ratio.shape == magnitude.shape == phase.shape):
+            raise ValueError("a response table needs at least 8 rows of ratio, magnitude and phase")
+        if np.any(np.diff(ratio) <= 0) or np.any(ratio <= 0) or np.any(magnitude <= 0):
+            raise ValueError("a response table's ratios must rise and its magnitudes be positive")
+        if not ratio[0] < 0.1 < 3.0 < ratio[-1]:
+            raise ValueError("a response table must span 0.1 to 3 times its cut-off")
+        self.span = np.log(ratio[[0, -1]])
+        self.log_magnitude = scipy.interpolate.CubicSpline(np.log(ratio), np.log(magnitude))
+        self.phase = scipy.interpolate.CubicSpline(np.log(ratio), phase)
+        self.phase_slope = float(self.phase(self.span[1], 1))
+
+    @classmethod
+    def read(cls, path):
+        rows = np.loadtxt(path, delimiter=",", comments="#", ndmin=2)
+        if rows.shape[1] != 3:
+            raise ValueError(f"{path}: expected the columns ratio, magnitude, phase_rad")
+        return cls(rows[:, 0], rows[:, 1], rows[:, 2])
+
+    def __call__(self, frequency_hz, cutoff_hz):
+        position = np.log(np.asarray(frequency_hz, dtype=float) / cutoff_hz)
+        inside = np.clip(position, *self.span)
+        beyond = np.maximum(position - self.span[1], 0.0)
+        log_magnitude = self.log_magnitude(inside) - 3.0 * beyond
+        phase = self.phase(inside) + self.phase_slope * beyond
+        return np.exp(log_magnitude + 1j * phase)
+
+
+def typical_response():
+    """The filter's own response at tt, the procedure's response model on silicon."""
+    return TabulatedResponse.read(Path(__file__).resolve().parent / "typical_response.csv")
 
 
 def pilot_spectrum(harmonic, duty):

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from calibration import PILOT_HZ, CalibrationError, Procedure  # noqa: E402
+from calibration import PILOT_HZ, CalibrationError, Procedure, typical_response  # noqa: E402
 from measure import MeasurementError, ac_figures, read_ac, read_transient  # noqa: E402
 from model_bench import expand  # noqa: E402
 from ngspice import SimulationError, figures as log_figures, run_deck  # noqa: E402
@@ -166,7 +166,7 @@ def main():
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
-    procedure = Procedure(target_hz=arguments.target, rate_hz=RATE_HZ, bits=BITS)
+    procedure = Procedure(target_hz=arguments.target, rate_hz=RATE_HZ, bits=BITS, response=typical_response())
     code, pin = arguments.code, arguments.pin
     records = 0
     largest_drift = 0.0
@@ -198,7 +198,7 @@ def main():
         "pin_v": pin,
         "code": code,
         "records": records,
-        "estimate_mhz": setting.f3db_hz / 1e6,
+        "last_estimate_mhz": setting.f3db_hz / 1e6,
         "settling_lsb": largest_drift,
     }
     for name, value in printed.items():

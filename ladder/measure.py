@@ -453,3 +453,87 @@ def power_down_figures(time, power_down, rail, common_mode, supply_current, ibia
         "wake_overshoot_mv": (float(np.max(rail[after])) - finals["vrail"]) * 1e3,
         "wake_supply_peak_ma": float(np.max(supply_current[after])) * 1e3,
     }
+
+
+# Calibration pilot
+
+PILOT = 19.2e6
+PILOT_ODD = (3, 5, 7, 9, 11, 13, 15)
+PILOT_EVEN = (2, 4)
+
+
+def period_window(time, period, count, earliest=None):
+    """Slice of the last count whole periods of the record, the end point dropped."""
+    step = uniform_step(time)
+    exact = period / step
+    samples = round(exact)
+    if abs(exact - samples) > 1e-3 or samples < 2:
+        raise MeasurementError(f"the pilot period of {period * 1e9:.6g} ns is not a whole number "
+                               f"of steps of {step:.6g} s")
+    if len(time) < count * samples + 1:
+        raise MeasurementError(f"the record holds fewer than {count} pilot periods")
+
+    start = len(time) - 1 - count * samples
+    if earliest is not None and time[start] < earliest - 1e-3 * step:
+        raise MeasurementError(f"the window starts at {time[start] * 1e9:.6g} ns, "
+                               f"before the end of settling at {earliest * 1e9:.6g} ns")
+    return slice(start, start + count * samples), samples
+
+
+def response_at(frequency, response, at):
+    """Magnitude of an ac response at a frequency that the sweep holds exactly."""
+    matches = np.flatnonzero(np.abs(frequency - at) <= 1e-6 * at)
+    if matches.size != 1:
+        raise MeasurementError(f"the ac sweep has no point at {at / 1e6:g} MHz")
+    magnitude = float(np.abs(response[matches[0]]))
+    if magnitude == 0:
+        raise MeasurementError(f"the ac response is zero at {at / 1e6:g} MHz")
+    return magnitude
+
+
+def pilot_figures(time, output, frequency, response, count=16, earliest=None, pilot=PILOT):
+    """Harmonics of the pilot at the output against the ac response.
+
+    For each odd harmonic k the level 20 log10(k A_k / A_1) is printed, which
+    is the filter's response at k f0 against f0 for an ideal square wave, beside
+    the ac response itself and the difference of the two.
+    """
+    span, samples = period_window(time, 1 / pilot, count, earliest)
+    amplitude = spectrum(output[span])
+    fundamental = amplitude[count]
+    if fundamental <= 0 or fundamental < 0.5 * np.max(amplitude[1:]):
+        raise MeasurementError("the output's largest line is not the pilot's fundamental")
+
+    figures = {}
+    reference = response_at(frequency, response, pilot)
+    for order in PILOT_ODD:
+        if order * count >= len(amplitude):
+            raise MeasurementError(f"harmonic {order} is above the Nyquist frequency of the record")
+        level = ratio_db(order * amplitude[order * count], fundamental)
+        expected = ratio_db(response_at(frequency, response, order * pilot), reference)
+        figures[f"h{order}_db"] = level
+        figures[f"ac{order}_db"] = expected
+        figures[f"error{order}_db"] = level - expected
+    for order in PILOT_EVEN:
+        figures[f"h{order}_dbc"] = ratio_db(amplitude[order * count], fundamental)
+
+    figures["fundamental_mv"] = fundamental * 1e3
+    last = output[span.stop - samples:span.stop]
+    previous = output[span.stop - 2 * samples:span.stop - samples]
+    figures["settling_uv"] = float(np.max(np.abs(last - previous))) * 1e6
+    return figures
+
+
+def pilot_feedthrough(time, output, count=8, pilot=PILOT):
+    """Output lines at the pilot and the reference clock with the pilot off, in uV."""
+    span, _ = period_window(time, 1 / pilot, count)
+    amplitude = spectrum(output[span])
+    return {
+        "feedthrough_19m2_uv": float(amplitude[count]) * 1e6,
+        "feedthrough_38m4_uv": float(amplitude[2 * count]) * 1e6,
+    }
+
+
+def window_mean(time, signal, count=8, pilot=PILOT):
+    span, _ = period_window(time, 1 / pilot, count)
+    return float(np.mean(signal[span]))
