@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from ngspice import SimulationError, figures as log_figures, run_deck  # noqa: E402
 from measure import MeasurementError, ac_figures, read_ac, read_wrdata  # noqa: E402
+from calibration import butterworth, typical_response  # noqa: E402
 from model import GROUND, Ladder, ModelError, figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -495,9 +496,14 @@ def main():
     harmonics = PILOT_HZ * np.array((1,) + PILOT_HARMONICS)
     transistor_levels = np.interp(np.log10(harmonics), np.log10(frequency), 20 * np.log10(np.abs(response)))
     model_levels = ladder.gain_db(harmonics)
-    for number, transistor_level, model_level in zip(PILOT_HARMONICS, transistor_levels[1:], model_levels[1:]):
-        printed[f"pilot_h{number}_db"] = transistor_level - transistor_levels[0]
-        printed[f"model_pilot_h{number}_db"] = model_level - model_levels[0]
+    cutoff = transistors["f3db_mhz"] * 1e6
+    procedure_levels = 20 * np.log10(np.abs(typical_response()(harmonics, cutoff)))
+    butterworth_levels = 20 * np.log10(np.abs(butterworth(harmonics, cutoff)))
+    for index, number in enumerate(PILOT_HARMONICS, start=1):
+        printed[f"pilot_h{number}_db"] = transistor_levels[index] - transistor_levels[0]
+        printed[f"model_pilot_h{number}_db"] = model_levels[index] - model_levels[0]
+        printed[f"procedure_pilot_h{number}_db"] = procedure_levels[index] - procedure_levels[0]
+        printed[f"butterworth_pilot_h{number}_db"] = butterworth_levels[index] - butterworth_levels[0]
     for name, value in printed.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")

@@ -466,3 +466,59 @@ def test_command_line_fails_on_a_garbled_file(tmp_path):
     assert completed.returncode == 1
     assert "cannot read" in completed.stderr
     assert completed.stdout == ""
+
+
+# The filter's own response as the model
+
+def butterworth_table(low=0.005, high=10.0, points=133):
+    ratio = np.geomspace(low, high, points)
+    response = calibration.butterworth(ratio, 1.0)
+    return ratio, np.abs(response), np.unwrap(np.angle(response))
+
+
+def test_tabulated_butterworth_matches_the_formula():
+    table = calibration.TabulatedResponse(*butterworth_table())
+    frequency = np.array([20e6, 172.8e6, 211.2e6, 249.6e6, 1.5e9])
+    expected = calibration.butterworth(frequency, 180e6)
+    assert np.allclose(table(frequency, 180e6), expected, rtol=1e-4, atol=1e-7)
+
+
+def test_tabulated_response_falls_at_60_db_a_decade_past_its_end():
+    table = calibration.TabulatedResponse(*butterworth_table(high=5.0))
+    far = np.abs(table(np.array([5e9, 50e9]), 1e9))
+    assert 20 * np.log10(far[0] / far[1]) == pytest.approx(60.0, abs=1e-9)
+
+
+def test_cutoff_from_a_precise_record_through_the_table():
+    table = calibration.TabulatedResponse(*butterworth_table())
+    for cutoff in (170e6, 230e6):
+        found = calibration.estimate(precise(cutoff), RATE, 16, response=table).f3db_hz
+        exact = calibration.cutoff_3db(calibration.butterworth, cutoff, PILOT)
+        assert found == pytest.approx(exact, rel=1e-3)
+
+
+def test_typical_response_is_the_filter_at_200_mhz():
+    response = calibration.typical_response()
+    assert calibration.cutoff_3db(response, 200e6, PILOT) == pytest.approx(200e6, rel=2e-3)
+    # the filter rolls off more gently than the Butterworth near its cut-off
+    level = 20 * np.log10(np.abs(response(np.array([PILOT, 13 * PILOT]), 200e6)))
+    butterworth_level = 20 * np.log10(np.abs(calibration.butterworth(np.array([PILOT, 13 * PILOT]), 200e6)))
+    assert level[1] - level[0] > butterworth_level[1] - butterworth_level[0]
+
+
+@pytest.mark.parametrize("columns", [
+    lambda r, m, p: (r[::-1], m, p),
+    lambda r, m, p: (r, -m, p),
+    lambda r, m, p: (r[:5], m[:5], p[:5]),
+    lambda r, m, p: (r[r < 2], m[r < 2], p[r < 2]),
+])
+def test_a_bad_table_is_refused(columns):
+    with pytest.raises(ValueError):
+        calibration.TabulatedResponse(*columns(*butterworth_table()))
+
+
+def test_a_garbled_table_file_is_refused(tmp_path):
+    path = tmp_path / "table.csv"
+    path.write_text("# ratio,magnitude\n0.1,1.0\n1.0,0.7\n")
+    with pytest.raises(ValueError):
+        calibration.TabulatedResponse.read(path)
