@@ -12,13 +12,16 @@ of the node capacitances takes up the process spread that the rail window of
 
 .. code-block:: text
 
-                 VDD                                        VTUNE (0.80 to 1.00 V)
+                 VDD                                        VTUNE (0.80 to 1.00 V, from the host's DAC)
                   |                                           |
     IBIAS --> bias_mirror --VBN--> rail_regulator (5T OTA + PMOS pass) --VRAIL--+-- 192 pF
-     10 uA                                   ^ VSENSE (tied to VRAIL outside) --+
-                                                                                |
-    INP/INN --> ladder_core: Gin -> N1 <-gyrator-> N2 <-gyrator-> N3 --> output_buffer --> OUTP/OUTN
-    100 ohm          | VCM (trip point of a replica, for the source)  TRIM0..2          0.5 pF each
+     10 uA         ^ PD                     ^ PD    ^ VSENSE (tied to VRAIL outside) --+
+                                                                                       |
+    REFCLK 38.4 MHz, CAL, PD --> pilot (divide by 2, 19.2 MHz square wave, 2 kohm a side)
+                                    |
+    INP/INN --> ladder_core: Gin -> N1 <-gyrator-> N2 <-gyrator-> N3 --> output_buffer --> OUTP/OUTN --> ADC
+    100 ohm          | VCM (trip point of a replica, for the source)  TRIM0..2          0.5 pF each       |
+                                                                               host procedure <-------+
 
 The ladder core holds seven transconductors (five full cells of 80 unit
 fingers and two half cells at N3), a floating MIM at N1 and N2, and a
@@ -45,6 +48,13 @@ VCM            output    trip point of a replica inverter on VRAIL, for the sour
 OUTP, OUTN     output    differential output, 0.5 pF each
 VRAIL          output    the regulated rail of the ladder and the buffer
 VSENSE         input     the regulator's sense input, tied to VRAIL outside
+REFCLK         input     the receiver's 38.4 MHz reference clock, VDD levels. It may
+                         run in every mode; with CAL low it is gated at the pilot's
+                         input
+CAL            input     high: the pilot drives INP and INN (calibration). Low: the
+                         pilot is off, draws 1.6 nA and adds 38 fF to each input
+PD             input     high: power-down of the regulator, the bias and the pilot;
+                         the rail falls to VSS, code and pin are held
 ============== ========= ===========================================================
 
 Operating conditions
@@ -62,42 +72,120 @@ Load                             0.5 pF a side
 Input level for IM3              two tones of 70 mV peak differential each
 ================================ ==========================================
 
-Calibration of code and pin
----------------------------
+Calibration through the pilot
+-----------------------------
 
-The host calibrates each part once, at 27 C. It first picks the trim code,
-the smallest one whose cut-off with the pin at 0.855 V is still at or below
-200 MHz. The pin that tunes that code to 200 MHz is then 0.855 V or above,
-which leaves room for the rail to fall as the part warms up. The host then
-bisects VTUNE within 0.80 to 1.00 V until the -3 dB frequency, taken 3 dB
-below the gain at 10 MHz, is 200 MHz. After calibration the code stays
-fixed and the pin alone follows temperature and supply.
+The cut-off of each part is set by the host through the pilot and the
+receiver's own ADC. With CAL high the part divides REFCLK by 2 and drives the
+19.2 MHz square wave into INP and INN in opposite phase, through 2 kohm a
+side, about 40 mV peak to peak differential with the 50 ohm a side of the
+benches' source. The square wave's odd harmonics at 172.8, 211.2 and
+249.6 MHz (the 9th, 11th and 13th) straddle the 200 MHz cut-off, and their
+levels at the output against the fundamental are the filter's response
+there, since a square wave's kth harmonic is 1/k of its fundamental. The
+input network is resistive far above 250 MHz, so these ratios depend neither
+on the pilot's amplitude nor on the source's impedance.
 
-For example, at tt code 1 is the smallest code at or below 200 MHz with the
-pin at 0.855 V, and the bisection ends at 0.859 V (whole run). The smallest
-code keeps the node capacitance, and with it G and the power, as low as the
-window allows. The typical part sits only 4 mV above the threshold, so 3 of
-30 mismatch samples take code 2 at 0.886 V, which costs 2.6 mW (13.5 mW,
-whole run).
+The host procedure is ladder/calibration.py, the reference implementation:
 
-Every testbench runs the same search at its own corner. The hold run checks
-that a code chosen at 27 C still tunes at both ends of the temperature range
-with the pin alone:
+1. Hold the receiver's source at its common mode, set CAL high and wait
+   1 us for the pilot to settle.
+2. Take a record of 65,520 samples of the output with the receiver's ADC
+   (65.6 us at 998.4 MS/s).
+3. Call ``Procedure.step(record, code, pin)``. It fits the record with the
+   pilot's rising and falling step trains through the filter's typical
+   response (ladder/typical_response.csv, the ac bench at tt, scaled in
+   frequency), folded to the ADC's rate, and takes the cut-off 3 dB below
+   the gain at the fundamental. It returns the next code and pin. The code
+   follows the rule of the benches' tuning search, the smallest code whose
+   cut-off with the pin at 0.855 V is at most 200 MHz, and the pin then
+   moves within 0.80 to 1.00 V along a line through the records on that
+   code.
+4. Set the returned code and pin and repeat from step 2 until ``done``,
+   at most 4 records. Then set CAL low.
 
-=========================  =======  =========  ========  ================
-Process, supply, passives  Code at  Rail at    Rail at   Worst noise at
-                           27 C     -20 C (V)  85 C (V)  50 MHz (nV/rtHz)
-=========================  =======  =========  ========  ================
-tt, 1.20 V, typical        1        0.898      0.806     7.63 at 85 C
-ss, 1.14 V, wcs            0        0.981      0.887     8.09 at 85 C
-ff, 1.32 V, bcs            7        0.900      0.838     5.87 at 85 C
-=========================  =======  =========  ========  ================
+A record that does not carry the pilot's pattern (CAL stuck low, no REFCLK,
+IBIAS missing, a clipped or garbled record, a pattern that no low-pass
+response fits) raises ``CalibrationError`` and leaves the procedure's state
+unchanged. A whole calibration takes 4 records and 4 settling waits, under
+0.3 ms.
 
-These come from the hold rows of the whole run (extracted core, other blocks
-schematic). The cut-off is 199.93 to 200.03 MHz in every case. The typical
-part when hot has the least room, 6 mV above the bottom of the window. The
-host's calibration through a pilot, which retunes as the temperature moves,
-is the next step of the design.
+The cut-off moves by about 0.5% per kelvin with code and pin held (152 MHz
+at -20 C to 255 MHz at 85 C at tt), so the host repeats the procedure from
+the present code and pin in idle slots whenever the die temperature has
+moved by 2 K, which keeps the drift inside 1% of the 3% window. Near the
+target one record and one pin step suffice.
+
+What the receiver's ADC must provide (figures from synthetic records in
+tests/test_calibration.py and scratch studies of the estimator, 30 seeds):
+
+=============================== ===============================================
+Item                            Requirement
+=============================== ===============================================
+Resolution                      6 bits or more
+Rate                            any; the procedure folds the response to it.
+                                998.4 MS/s (52 samples a pilot period) in the
+                                benches; 499.2 to 1500 MS/s gave 0.12 to 0.15%
+                                one sigma
+Full scale                      the pilot's fundamental at 20 LSB or more
+                                (about 40 mV peak differential at 6 bits)
+Noise before the quantiser      at least 0.5 LSB rms. A coherent, noiseless
+                                6-bit record reads the cut-off 1.5% off (one
+                                sigma), up to 3.3%, because the quantisation
+                                error repeats with the pilot and lands on its
+                                harmonics
+Record                          2^16 samples; one sigma 0.07% at 0.5 LSB and
+                                0.16% at 1 LSB of noise, 0.33% at 2^13 samples
+=============================== ===============================================
+
+The calibration bench runs the procedure on the transistors. Each pilot
+record is a transient of the top level with the extracted core (1.23 us),
+whose last 16 periods are checked to be periodic, averaged, repeated to
+65,520 samples, given 1 LSB rms of noise from a fixed seed and quantised to
+6 bits of a 40 mV full scale. After the last step it runs the ac response
+at the code and pin reached. The rows of our own hold the cut-off at 194 to
+206 MHz, at most 4 records and the rail in 0.80 to 1.00 V.
+
+CALIBRATION_RESULTS
+
+Power-down
+----------
+
+PD high pulls the regulator's pass gate to VDD, turns off its tail and the
+bias diode (VBN to VSS) and the pilot, and pulls the rail to VSS. The trim
+pins and VTUNE keep their values, so after PD falls the filter returns to the
+calibrated cut-off without a new calibration. IBIAS keeps flowing (10 uA, to
+VSS through the bias mirror) and the pin's divider keeps loading VTUNE
+(20.6 to 27.9 uA).
+
+=============== ============ ========== ============ ============ ==========
+Corner          PD current   Power-down Wake-up      Rail         Peak supply
+                from VDD     (rail      (rail and    overshoot    current at
+                (uA)         < 50 mV,   output CM    (mV)         wake-up
+                             ns)        in 5 mV, ns)              (mA)
+=============== ============ ========== ============ ============ ==========
+tt              0.737        37.8       176          0.41         9.16
+tt, 1.14 V      0.713        42.0       176          0.45         9.17
+tt, 1.32 V      0.796        31.7       176          0.33         9.15
+ss_cold         0.027        52.6       217          0.08         6.33
+ss_hot          1.60         53.9       207          0.11         8.74
+ff_cold         0.620        27.3       151          1.15         15.1
+ff_hot          51.2         34.1       142          0.79         26.4
+ff_hot, 1.14 V  45.9         41.3       143          0.94         26.5
+ss_cold_bcs     0.027        51.3       176          1.36         5.65
+=============== ============ ========== ============ ============ ==========
+
+These come from the power_down bench run one corner at a time with ``signoff
+sim`` (extracted core, other blocks schematic), before the pilot was added
+to the top level. The rows of our own hold the PD current at most 5 uA at
+tt and the wake-up at most 300 ns with at most 50 mV of overshoot at every
+corner. At ff_hot the 12,000 um pass device leaks 51 uA with its gate at
+VDD, which sets the power-down current of the fast and hot part.
+
+Bring VTUNE up with or after VDD. A pin that is live while VDD is still
+at zero lifts the rail by about 259 mV at tt through the regulator pair's
+capacitance (scratch runs of the earlier regulator), and PD, as logic on the
+same supply, cannot hold it down then.
 
 Electrical characteristics
 --------------------------

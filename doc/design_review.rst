@@ -377,8 +377,8 @@ Review of the drawn core, the model and the datasheet
 
 A reading of the landed layout script, extraction, netlists, benches, model
 and datasheet, with runs in a clean clone (extracted core, other blocks
-schematic), found the faults below. R8 and R9 belong to the calibration and
-integration work that follows and are open here.
+schematic), found the faults below. R9 belongs to the integration work that
+follows and is open here.
 
 .. list-table::
    :header-rows: 1
@@ -457,11 +457,13 @@ integration work that follows and are open here.
        A pin that is live before VDD still lifts the rail, which the
        power-down work must bound.
    * - R8
-     - No way to tune on silicon.
+     - No way to tune on silicon. With code and pin held from 27 C the
+       cut-off ran from 151.9 MHz at -20 C to 254.6 MHz at 85 C (tt).
      - high
-     - Open: the pilot and the host procedure (maeladderfilter
-       architecture, Tuning).
-     - Not built yet.
+     - The pilot (cells/pilot.sp) and the host procedure
+       (ladder/calibration.py), below.
+     - calibration rows at tt in CI; make calibration at every corner, both
+       temperature ends and 30 mismatch samples.
    * - R9
      - Integration data missing (PSRR, input common-mode range, VCM
        drive, input capacitance, IBIAS compliance).
@@ -510,3 +512,134 @@ Findings of our own review of the redraw:
      - None. It lowers gm by a fixed share that the tuning takes up, and
        the RC rows at ff_hot hold.
      - core_wiring prints supply_drop_full_rail_mv.
+
+Review of the tuning plan
+-------------------------
+
+The tuning plan first proposed an on-chip frequency-locked loop around a
+replica gyrator oscillator, with a charge pump on a hold capacitor and
+window comparators on ratios of VDD. A review of the specification, the plan
+and the built circuits, before any design of the new parts, found the five
+faults below. They sank that plan, and the fix of P4 became the new one: a
+pilot from the reference clock at the filter's input, read by the
+receiver's ADC at its output, and a host procedure shipped with the IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Window thresholds as ratios of VDD move with the supply: at 1.14 and
+       1.32 V the 0.83/0.97 V band becomes 0.79/0.92 and 0.91/1.07 V, so
+       ss_cold (0.965 V at code 0) and ff_hot (0.825 V at code 7) would
+       flag a range fault, and the rail could reach 1.067 V.
+     - high
+     - No window on the part. The host keeps the pin in 0.80 to 1.00 V and
+       picks the code by the benches' rule.
+     - calibration_rail and calibration_rail_from_code0 at tt; the same
+       figures at every corner in make calibration.
+   * - P2
+     - A replica oscillator is not the ladder at large signal or in its
+       loading: a3/a1 of 0.83 to 5.96 /V2 over the corners moves G by 2.5
+       to 18% at 100 mV a side, and a replica node carries one cell output
+       against N1's three.
+     - high
+     - The pilot measures the ladder itself, at about 40 mV peak to peak
+       differential.
+     - calibration_cutoff at tt; every corner in make calibration.
+   * - P3
+     - A separate oscillator sees another rail: 5 mV of IR drop is 3% of
+       cut-off at tt and about 6% at ff_hot. The series resistance limits
+       were stated at code 2, where the nodes are 1.86 times smaller than
+       at code 7.
+     - medium
+     - No replica. The resistance limits were restated at code 7.
+     - core_wiring at codes 2 and 7 (signoff/ladder_core_rc.toml).
+   * - P4
+     - Master-slave mismatch: the tuned rail's sigma of 1.1 mV over 30
+       samples is about 0.6% of cut-off for the ladder alone, and two half
+       cells double it, near 4% at 3 sigma.
+     - high
+     - The ladder itself is measured, in each part.
+     - make calibration, 30 mismatch samples at tt from code 7.
+   * - P5
+     - A hold capacitor is unbounded: gate current of the 1024 um2
+       reference device and junction leakage at 85 C, and a REFCLK stop in
+       mid-pulse drives the rail to VDD (about 80 mW).
+     - high
+     - No hold capacitor. The pin comes from the host's DAC, which the
+       regulator follows.
+     - regulator_stability_window over the pin window; startup_overshoot;
+       wake_time and wake_overshoot of the power-down.
+
+Findings of our own review of the pilot, the procedure and the power-down:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The receiver's ADC samples coherently with the pilot (998.4 MS/s is
+       52 times 19.2 MHz), so a noiseless 6-bit record has a quantisation
+       error that repeats with the pilot and lands on its harmonics: 1.5%
+       of cut-off at one sigma and up to 3.3% (synthetic records). A 2 us
+       record of about 2,000 samples gives 0.65% even with 1 LSB of noise.
+     - high
+     - Records of 2^16 samples with at least 0.5 LSB rms of noise before
+       the quantiser, stated as a requirement on the receiver's ADC. The
+       bench repeats the settled period of its transient to that length
+       and adds 1 LSB of seeded noise.
+     - tests/test_calibration.py (noise and quantisation cases); the
+       datasheet's ADC table.
+   * - 41
+     - The filter's response near its cut-off is gentler than a
+       Butterworth's (the 13th harmonic -6.38 dB against -6.79 dB at tt),
+       so a Butterworth response model read the cut-off 0.7 to 0.9% high
+       on the transistors.
+     - medium
+     - The procedure's response model is the filter's own typical response
+       at tt, scaled in frequency (ladder/typical_response.csv, written by
+       ladder/response_table.py). The calibration bench then reached
+       200.21 and 200.25 MHz at tt from codes 7 and 0.
+     - calibration rows; the model bench prints the transistors', the
+       model's, the procedure's and the Butterworth's harmonic levels.
+   * - 42
+     - The pin's slope of the cut-off differs by corner (ln f moves 14.8
+       per volt at ss_cold near 0.80 V and 2.6 per volt at ff_hot near
+       1.00 V, against 4.2 to 6.8 at tt), so a step from the typical slope
+       picked a wrong code at ss_cold (35% off at 0.855 V).
+     - medium
+     - The procedure reads the chosen code at the rule's pin, then steps
+       the pin along a weighted line through its records on that code.
+     - convergence cases of tests/test_calibration.py on parts from the
+       tt, ss_cold and ff_hot tables; make calibration.
+   * - 43
+     - The sense divider's speed-up capacitor held the rail 60 to 95 mV
+       low during a wake-up from power-down: 320 ns at tt against 300.
+     - medium
+     - Sense divider units of 1.4 kohm in place of 4.3 kohm.
+     - wake_time at every corner.
+   * - 44
+     - In power-down the 12,000 um pass device still leaks 51 uA at
+       ff_hot with its gate at VDD.
+     - low
+     - None. The power-down row holds at tt (0.74 uA), and the datasheet
+       states the fast and hot figure.
+     - power_down bench prints the current at every corner.
+   * - 45
+     - A pin that is live before VDD lifts the rail by 259 mV at tt
+       through the pair's capacitance (scratch runs of the earlier
+       regulator). PD cannot hold it, since PD is logic on the same supply.
+     - low
+     - None yet. The datasheet asks for the pin to follow VDD.
+     - Not covered by a bench.

@@ -373,3 +373,58 @@ ngspice vector lost after a second operating point
 In the power-down deck ``$&supply`` failed after a second ``op``, because
 the vector stays in the plot of the first one. Values that later analyses
 need are kept in ``set`` variables.
+
+Quantisation error on the pilot's harmonics
+-------------------------------------------
+
+The receiver's ADC runs at 998.4 MS/s, exactly 52 times the pilot, so in a
+noiseless 6-bit record the quantisation error repeats with the pilot and
+falls on its harmonic bins. Synthetic records of 19 periods read the
+cut-off 2 to 6% off, and over 30 seeds a least-squares fit of the whole
+record read 1.5% at one sigma, up to 3.3%. Noise before the quantiser
+breaks the pattern, and the spread then falls with the record's length: with
+1 LSB of noise 0.65% at 2,048 samples and 0.16% at 2^16. The procedure now
+asks for records of 2^16 samples with at least 0.5 LSB of noise, and the
+calibration bench builds such records from the settled period of its
+transient.
+
+Wrong local minima of the cut-off fit
+-------------------------------------
+
+The first fit took the pilot's phase from the fundamental alone. The kth
+harmonic turns k times faster, so above about 400 MHz the fit settled in a
+minimum a fraction of a radian from the right one. The fit now has a phase
+for each edge of the square wave, scans both on a grid of cut-offs and
+refines the best four minima.
+
+Code picked from the typical slope at ss_cold
+---------------------------------------------
+
+The first procedure predicted every code's cut-off at 0.855 V from a record
+at 0.90 V with the typical pin slope. At ss_cold the slope is about twice
+that of tt, and the prediction was 35% off, enough to pick the wrong code.
+The procedure now takes its second record on the chosen code at the rule's
+pin 0.855 V, and a close call is read there too while two records remain. A
+secant through two records 1% apart once put the pin 9.7% off from the
+records' scatter alone, so the pin now moves along a line weighted by
+distance on the typical curve, with a prior on its slope, and a close call
+at the end of the record budget keeps its code.
+
+Trim pins stayed at zero in the pilot transients
+------------------------------------------------
+
+The first calibration bench set the trim pins with ``alter vtrimN dc``,
+which the fixture's PWL overrides in a transient, so every record ran at
+code 0 whatever the procedure asked. From code 7 at tt the first record
+read 309.7 MHz, the cut-off of code 0 at 0.90 V. The bench now sets the PWL
+as well.
+
+Butterworth response model read the transistors high
+----------------------------------------------------
+
+With an ideal third-order Butterworth as the response model, the procedure
+read the transistors' cut-off 0.7 to 0.9% high at tt (calibration bench:
+estimate 199.90 MHz where the ac bench read 198.54 MHz at the same point),
+because the ladder rolls off more gently near its cut-off than the
+Butterworth. The model is now the filter's own response at tt, scaled in
+frequency, and the bench reached 200.21 and 200.25 MHz from codes 7 and 0.

@@ -7,16 +7,24 @@ LC ladder, with every transconductor made of sg13_lv inverters and every
 capacitor of cap_cmim. The cut-off is tuned through the inverters' own
 supply, a regulated rail that follows the tuning pin, and a 3-bit trim of
 the node capacitances takes up the process and temperature spread that the
-rail window cannot.
+rail window cannot. A host cannot sweep the filter's response on silicon, so
+the part carries a pilot: with CAL high it divides the receiver's reference
+clock by 2 and injects the square wave at the filter's input, and a host
+procedure (ladder/calibration.py) reads its harmonics from the receiver's own
+ADC samples of the output and returns the trim code and the pin. PD turns the
+filter off between bursts and keeps the code and the pin.
 
 ```
-              VDD                                        VTUNE (0.80 to 1.00 V)
+              VDD                                        VTUNE (0.80 to 1.00 V, from the host's DAC)
                |                                           |
  IBIAS --> bias_mirror --VBN--> rail_regulator (5T OTA + PMOS pass) --VRAIL--+-- 192 pF
-  10 uA                                   ^ VSENSE (tied to VRAIL outside) --+
-                                                                             |
- INP/INN --> ladder_core: Gin -> N1 <-gyrator-> N2 <-gyrator-> N3 --> output_buffer --> OUTP/OUTN
- 100 ohm          | VCM (trip point of a replica, for the source)  TRIM0..2          0.5 pF each
+  10 uA         ^ PD                     ^ PD    ^ VSENSE (tied to VRAIL outside) --+
+                                                                                    |
+ REFCLK 38.4 MHz, CAL, PD --> pilot (divide by 2, 19.2 MHz square wave, 2 kohm a side)
+                                 |
+ INP/INN --> ladder_core: Gin -> N1 <-gyrator-> N2 <-gyrator-> N3 --> output_buffer --> OUTP/OUTN --> receiver's ADC
+ 100 ohm          | VCM (trip point of a replica, for the source)  TRIM0..2          0.5 pF each       |
+                                                                            host procedure <-------+
 ```
 
 ## Results
@@ -72,17 +80,33 @@ against 1.4) and the ring of dummies around each MIM array. The stretch row
 on the tuning reach at ss_cold (250 MHz) reads 229 MHz and the stretch row
 on IM3 (-45 dBc) reads -40.8 dBc at ss_cold_bcs. Both gate nothing.
 
+## Modes
+
+| CAL | PD | Mode |
+|---|---|---|
+| low | low | filtering, as in every row of the specification |
+| high | low | calibration: the pilot drives INP and INN, the receiver's source held at its common mode |
+| either | high | power-down: the rail, the regulator, the bias and the pilot are off, code and pin held |
+
 ## Calibration
 
-The host sets the trim code and the pin, by the same search that every
-testbench runs. It takes the smallest code whose -3 dB frequency with the
-pin at 0.855 V is still at most 200 MHz, so that the pin lands at 0.855 V or
-above, and then bisects the pin within 0.80 to 1.00 V until the -3 dB
-frequency, taken 3 dB below the gain at 10 MHz, is 200 MHz. With the code
-held from 27 C the rail falls to 0.806 V at 85 C at tt and rises to 0.898 V
-at -20 C (the trim hold bench). The typical part tunes 4 mV above the
-threshold at code 1, so 3 of 30 mismatch samples take code 2, which costs
-2.6 mW (13.5 mW, limit 14).
+The host sets the trim code and the pin through the pilot. With CAL high the
+part injects a 19.2 MHz square wave (REFCLK divided by 2), whose odd
+harmonics at 172.8, 211.2 and 249.6 MHz straddle the cut-off. The host takes
+a record of the output with the receiver's ADC and hands it, with the present
+code and pin, to `Procedure.step` in ladder/calibration.py, which returns the
+next code and pin. The procedure fits the record with the pilot's step train
+through the filter's typical response (ladder/typical_response.csv, from the
+ac bench at tt) scaled in frequency, takes the cut-off 3 dB below the gain at
+the fundamental, picks the code by the rule of the benches' tuning search
+(the smallest code whose cut-off with the pin at 0.855 V is at most 200 MHz)
+and tunes the pin within 0.80 to 1.00 V. It needs at most 4 records. A record
+without the pilot's pattern (CAL stuck low, no REFCLK, IBIAS missing, a
+clipped or garbled record) raises CalibrationError and changes nothing.
+doc/datasheet.rst (Calibration through the pilot) gives the steps, the
+figures over corners, temperature and mismatch, and what the receiver's ADC
+must provide. Every bench still tunes with the search of benches/tune.sp,
+which the procedure reproduces.
 
 ## Layout
 
@@ -112,6 +136,9 @@ tables and the wiring.
 | OUTP, OUTN | output | differential output, 0.5 pF each |
 | VRAIL | output | the regulated rail |
 | VSENSE | input | the regulator's sense input, tied to VRAIL outside |
+| REFCLK | input | the receiver's 38.4 MHz reference clock, VDD levels; may run in every mode |
+| CAL | input | high: the pilot drives the inputs; low: it is off and adds 38 fF to each input |
+| PD | input | high: power-down, 0.74 uA from VDD at tt besides IBIAS and the pin's divider |
 
 ## Using it
 
@@ -128,6 +155,7 @@ pending list.
     make check      # pytest, the layout and its extraction, then signoff run on every configuration in signoff/
     make model      # the model bench at every corner, its long two-tone records and dynamic range
     make datasheet  # the datasheet's runs and its PNGs in doc/
+    make -j3 calibration  # the host procedure at every corner, both temperature ends and 30 mismatch samples
 
 `make datasheet` makes the runs behind doc/datasheet.rst and redraws its
 plots (doc/datasheet_*.png) with ladder/datasheet.py. It needs matplotlib and,
