@@ -170,8 +170,12 @@ the shortest bench of each block, two at a time, at the crossings of the
 specification's ranges (fast and hot at 1.14 V or with wcs passives, slow
 and hot with bcs passives, fast and cold with wcs passives), from a scratch
 configuration that it writes to build/crossings.toml, and its figures are
-recorded in doc/sizing.rst. `.ci/run` installs what the checks need and
-calls `make check`.
+recorded in doc/sizing.rst. `make -j3 calibration` runs the calibration
+benches (the host procedure on the transistors from code 0 and from code 7,
+pin 0.90 V) at the six corners, at -20 and 85 C at tt and, from code 7, in 30
+mismatch samples at tt, three sweeps side by side. It takes about 50 minutes
+on 8 cores, and its figures are in doc/datasheet.rst (Calibration through
+the pilot). `.ci/run` installs what the checks need and calls `make check`.
 
 ## Layout of the repository
 
@@ -179,7 +183,7 @@ calls `make check`.
 |---|---|
 | cells/ | one SPICE subcircuit a file; maeladderfilter.sp is the top level |
 | benches/ | ngspice testbenches, the shared fixture and the tuning search |
-| ladder/ | Python measurements that the benches call as post scripts, and the model of the ladder with its bench and long records |
+| ladder/ | Python measurements that the benches call as post scripts, the model of the ladder with its bench and long records, the host calibration procedure (calibration.py) with its bench and the typical response it uses |
 | layout/ | the Magic script that draws the ladder core from the kit's device generators |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, with their own inputs in tests/cases/, and the planted faults in tests/faults/ |
