@@ -617,6 +617,42 @@ of their final values. The rows of our own hold the power-down current to
 5 uA at tt, and the wake-up to 300 ns and 50 mV of overshoot at every
 corner.
 
+Pilot
+-----
+
+The pilot divides REFCLK by 2 in a static master-slave flip-flop whose
+slave writes both of its nodes together, so Q and QB switch at the same
+time on every edge and the square wave's duty is set by REFCLK's period
+alone. A second flip-flop, cleared while the block is off, opens the
+divider's clock on the first falling edge of REFCLK after CAL rises, so a
+transient never starts the divider from an undefined state. While CAL is low
+or PD is high the clock is gated at the block's input, every node has a
+defined level, and the block draws 1.6 nA at tt.
+
+Q and QB drive matched buffer chains into output stages of about 180 ohm
+(NMOS) and 300 ohm (PMOS) at tt, which drive INP and INN through 2 kohm
+rppd resistors. No switch sits in the signal path. While the block is off
+both devices of each output stage are held off, so each input sees a
+resistor that ends on an open node, and the block adds 37.7 fF to each
+input (pilot bench, tt). The output stages run from a high level that a
+small regulator inside the block holds at twice VCM, sensed as the mean of
+the two output nodes through 40 kohm, so that the square wave is centred on
+VCM, no DC current flows into the inputs and VCM carries only a gate. The
+regulator's pair is cascoded and sized for VCM of 0.40 to 0.50 V. With
+50 ohm a side at the inputs the pilot is about 40 mV peak to peak
+differential, and its fundamental reads 20.1 mV at the output at tt.
+
+At tt the pilot bench reads the odd harmonics of the transient within
+0.011 dB of the ac response, the even ones at -64 dBc, a common-mode shift
+of 0.05 mV at the inputs and at VCM, 244 uA from VDD with CAL high, and
+feedthrough of REFCLK with CAL low far below 1 uV at the output (pilot
+bench, ``signoff sim`` at tt, extracted core). At ss and -20 C the filter's
+own nonlinearity raises the 13th harmonic by about 0.08 dB against the ac
+response at this amplitude, about 0.5% of cut-off (scratch runs of the pilot
+bench). Halving the amplitude removes that, but doubles the spread of the
+estimate for a given ADC, so the amplitude was kept and the calibration
+runs at ss_cold show what it costs.
+
 Layout of the core
 ------------------
 
