@@ -129,6 +129,17 @@ takes the kit's own junction geometry for an 80-finger unit, while
 layout/merge_fingers.py sums the drawn ones, which are 4 to 20% larger for
 the gm_b, gm_c and gm_n devices.
 
+The pilot's harmonics
+---------------------
+
+The model bench also prints the levels of the pilot's odd harmonics (3rd
+to 15th of 19.2 MHz) against its fundamental, from the transistors' ac
+response, from the model, from the host procedure's response model and from
+an ideal Butterworth at the same cut-off. At tt the model reads them 0.00 to
+0.06 dB above the transistors, the 13th at -6.31 against -6.37 dB, which is
+the same small excess of bandwidth as its cut-off. The datasheet (Calibration
+through the pilot) gives the whole table.
+
 Long two-tone records
 ---------------------
 
