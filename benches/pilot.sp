@@ -22,7 +22,11 @@ op
 let rail_v = v(vrail)
 let supply = v(vdd)
 set supply_v = $&supply
-print rail_v
+
+* The pilot's leakage with CAL low comes from the operating point, because a
+* transient's average of the clock's charge is not exact to a nA.
+let supply_off_na = -i(vprobe_supply)*1e9
+print rail_v supply_off_na
 
 * The search sets the trim code by the sources' dc values, which a transient
 * ignores for their pwl, so the code goes into the pwl as well.

@@ -128,19 +128,23 @@ xbnn_na gate_nn drive_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 xbnn_nb gate_nn enable_bar VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * Output stages, about 180 ohm (NMOS) and 300 ohm (PMOS) at tt against the 2 kohm
-* injection resistors. The widths and those of the gates before them set the two
-* sides' edges within about 20 ps of each other, since a skew between the sides
-* shapes the high harmonics like a slow edge. Both lie inside the common-mode sense, so their mismatch
-* moves only the amplitude. The PMOS wells sit at VDD, so that no junction opens
-* while the stage floats.
+* injection resistors. Both lie inside the common-mode sense, so their mismatch
+* moves only the amplitude. The widths and those of the gates before them put the
+* two sides' edges within about 20 ps of each other, because a skew between the
+* sides shapes the high harmonics like a slow edge (70 ps took 0.01 dB off the 13th).
+* The PMOS wells sit at VDD, so that no junction opens while the stage floats.
 xop_n square_p gate_pn VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xop_p square_p gate_pp high VDD sg13_lv_pmos w=12u l=0.13u ng=6
 xon_n square_n gate_nn VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xon_p square_n gate_np high VDD sg13_lv_pmos w=12u l=0.13u ng=6
 
 * Injection, about 40 mV peak to peak differential with 50 ohm a side at the
-* inputs. No switch sits in the signal path: while the block is off each input
-* sees a resistor that ends on the open output stage.
+* inputs, so the fundamental at the output (20 mV) spans 16 LSB of a 6-bit ADC
+* of 40 mV full scale. At ss and -20 C the filter's own nonlinearity then raises
+* the 13th harmonic by about 0.08 dB against the ac response (0.5% of cut-off),
+* and half the amplitude would double the estimate's spread. No switch sits in
+* the signal path: while the block is off each input sees a resistor that ends
+* on the open output stage.
 xinject_p square_p INP VSS rppd w=2u l=15.4u            ; 2.0 kohm
 xinject_n square_n INN VSS rppd w=2u l=15.4u
 

@@ -127,8 +127,11 @@ Rate                            any; the procedure folds the response to it.
                                 998.4 MS/s (52 samples a pilot period) in the
                                 benches; 499.2 to 1500 MS/s gave 0.12 to 0.15%
                                 one sigma
-Full scale                      the pilot's fundamental at 20 LSB or more
-                                (about 40 mV peak differential at 6 bits)
+Full scale                      the pilot's fundamental at 16 LSB or more; the
+                                benches' 40 mV peak differential at 6 bits
+                                gives 16 LSB. The spread goes as the noise
+                                over the fundamental (0.16% at 22 LSB and
+                                1 LSB of noise)
 Noise before the quantiser      at least 0.5 LSB rms. A coherent, noiseless
                                 6-bit record reads the cut-off 1.5% off (one
                                 sigma), up to 3.3%, because the quantisation

@@ -31,12 +31,11 @@ def main():
         time, output, input_cm, common_mode, current = read_transient(folder / "pilot_off.txt", NAMES)
         figures.update(pilot_feedthrough(time, output, arguments.off_periods))
         off = {name: window_mean(time, signal, arguments.off_periods)
-               for name, signal in (("input_cm", input_cm), ("common_mode", common_mode), ("current", current))}
+               for name, signal in (("input_cm", input_cm), ("common_mode", common_mode))}
 
         figures["input_cm_shift_mv"] = (on["input_cm"] - off["input_cm"]) * 1e3
         figures["vcm_shift_mv"] = (on["common_mode"] - off["common_mode"]) * 1e3
         figures["supply_on_ua"] = on["current"] * 1e6
-        figures["supply_off_na"] = off["current"] * 1e9
         print_figures(figures)
     except MeasurementError as error:
         sys.exit(f"pilot_post: {error}")

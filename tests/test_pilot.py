@@ -181,7 +181,7 @@ def test_script_reads_the_bench_records(tmp_path):
     assert result["input_cm_shift_mv"] == pytest.approx(0.9, abs=1e-3)
     assert result["vcm_shift_mv"] == pytest.approx(0.8, abs=1e-3)
     assert result["supply_on_ua"] == pytest.approx(270, rel=1e-5)
-    assert result["supply_off_na"] == pytest.approx(0.8, rel=1e-5)
+    assert "supply_off_na" not in result
     assert result["feedthrough_38m4_uv"] == pytest.approx(2, rel=1e-4)
     assert result["feedthrough_19m2_uv"] < 1e-3
 
