@@ -428,3 +428,40 @@ estimate 199.90 MHz where the ac bench read 198.54 MHz at the same point),
 because the ladder rolls off more gently near its cut-off than the
 Butterworth. The model is now the filter's own response at tt, scaled in
 frequency, and the bench reached 200.21 and 200.25 MHz from codes 7 and 0.
+
+Passive injection pulled VCM
+----------------------------
+
+The first pilot drove its resistive network from buffers on VDD, so the
+square wave's mean sat at VDD/2 and the network pushed (VDD - 2 VCM)/R into
+the inputs and VCM, about 80 mV of shift for 40 mV of drive at tt. An NMOS
+switch in series with each injection resistor made it worse, rectifying the
+square current into about 25 uA of common-mode current. The output stages
+now run from a high level that a small regulator holds at twice VCM, sensed
+as the mean of the two output nodes, and the switch is gone: while the
+block is off both devices of each output stage are held off. The shift is
+now 0.05 to 0.5 mV over the corners (pilot bench). Sense switches of
+0.5 um first put about 100 mV of offset on that sense and are now 8 um, and
+the regulator's NMOS pair alone had a gain of about 30, so it is cascoded.
+
+Even harmonics of the pilot
+---------------------------
+
+With Q and QB taken from the two sides of a conventional slave latch, one
+output switched an inverter delay after the other, and the pilot's even
+harmonics read -47 to -58 dBc. The slave now writes both of its nodes from
+the master together and Q and QB are equal inverters, which gives -60 to
+-70 dBc. A skew of about 70 ps between the two output stages, with the
+filter's nonlinearity, still read the 13th harmonic 0.058 dB low at tt, so
+the gates before the stages were resized to bring the skew to 10 to 20 ps.
+
+Pilot start-up
+--------------
+
+With the high level of the output stages starting from 0 V, the first
+edges pulled VCM down to 0.32 V, the regulator's pair starved and the pilot
+took 300 ns to settle. The high level is now held at VDD while the block is
+off. A MOS capacitor held at VDD there leaked about 0.25 uA at tt, so the
+high level's decoupling is a MIM. A REFCLK edge placed exactly at a
+transient's stop time aborted a test deck with "timestep too small", so the
+benches start REFCLK at 1 ns.
