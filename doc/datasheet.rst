@@ -177,7 +177,36 @@ of cut-off, in line with its 0.26% agreement on the cut-off itself. The
 Butterworth differs by up to 0.42 dB, which is why the procedure uses the
 filter's own response.
 
-CALIBRATION_RESULTS
+From ``make -j3 calibration`` (the calibration benches through ``signoff
+sim``, top level with the extracted core, other blocks schematic), starting
+from code 0 and from code 7 with the pin at 0.90 V:
+
+============= ====== ======== ========= ======== ====== ======== ========= ========
+              Code   Pin (V)  f-3dB     Records  Code   Pin (V)  f-3dB     Records
+                              (MHz)                              (MHz)
+============= ====== ======== ========= ======== ====== ======== ========= ========
+tt, 27 C      1      0.857    199.33    3        1      0.857    199.32    3
+tt, -20 C     0      0.871    200.01    4        0      0.871    199.76    3
+tt, 85 C      3      0.864    198.76    3        3      0.864    198.78    3
+ss_cold       0      0.981    199.17    4        0      0.981    198.95    3
+ss_hot        0      0.885    198.53    3        0      0.885    198.50    4
+ff_cold       5      0.866    200.78    4        5      0.865    200.50    3
+ff_hot        7      0.835    199.25    4        7      0.835    199.24    4
+ss_cold_bcs   0      0.968    199.58    4        0      0.968    199.65    4
+============= ====== ======== ========= ======== ====== ======== ========= ========
+
+Every run ends inside the aim of 197 to 203 MHz, within 0.80 to 1.00 V and in
+at most 4 records, and every corner ends on the code that the benches'
+search picks there (whole run). At tt the procedure lands 0.34% low, and at
+85 C 0.6% low, where the ladder's shape near its cut-off departs most from
+the typical response. At the temperature ends the procedure picks a code of
+its own (0 at -20 C, 3 at 85 C), as a part calibrated there would.
+
+In 30 fixed-seed mismatch samples at tt, from code 7 (the same run), the
+cut-off after the procedure is 198.89 to 200.46 MHz (mean 199.73, sigma
+0.42 MHz), the rail 0.858 to 0.885 V, and the procedure takes 2 to 4 records
+(4 in 15 samples). 28 samples end on code 1 and 2 on code 2, as the benches'
+own search also splits them.
 
 Power-down
 ----------
