@@ -205,8 +205,8 @@ its own (0 at -20 C, 3 at 85 C), as a part calibrated there would.
 In 30 fixed-seed mismatch samples at tt, from code 7 (the same run), the
 cut-off after the procedure is 198.89 to 200.46 MHz (mean 199.73, sigma
 0.42 MHz), the rail 0.858 to 0.885 V, and the procedure takes 2 to 4 records
-(4 in 15 samples). 28 samples end on code 1 and 2 on code 2, as the benches'
-own search also splits them.
+(4 in 15 samples). 28 samples end on code 1 and 2 on code 2, since the
+typical part sits only a few mV above the code rule's 0.855 V.
 
 Power-down
 ----------

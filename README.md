@@ -59,6 +59,8 @@ with bcs passives (ss_cold_bcs), a corner of our own.
 | Code held from 27 C: rail, noise | 0.80 to 1.00 V, 10 nV/rtHz | | 0.806 V at tt and 85 C, 8.09 nV/rtHz at ss_hot |
 | Mismatch, 30 samples at tt: rail, gain, power | as above | | 0.858 to 0.886 V, -1.54 to -0.89 dB, 10.7 to 13.5 mW |
 | Model against transistors, -3 dB frequency | at most 4% | 0.22% | 0.31% at ss_cold_bcs |
+| Cut-off after the host procedure through the pilot, from code 0 and code 7 (make calibration) | 194 to 206 MHz (own) | 199.32, 199.33 MHz | 198.50 MHz at ss_hot, 200.78 MHz at ff_cold; 198.76 MHz at tt and 85 C; 198.89 to 200.46 MHz in 30 mismatch samples |
+| Pilot records that the procedure takes (make calibration) | at most 4 (own) | 3 | 4 |
 
 The core's wiring resistance is held by signoff/ladder_core_rc.toml, which
 extracts the core with wire resistance and compares it with the
