@@ -465,3 +465,15 @@ off. A MOS capacitor held at VDD there leaked about 0.25 uA at tt, so the
 high level's decoupling is a MIM. A REFCLK edge placed exactly at a
 transient's stop time aborted a test deck with "timestep too small", so the
 benches start REFCLK at 1 ns.
+
+A planted fault that voided its row
+-----------------------------------
+
+The first planted fault of the pilot (its INN chain fed from Q, so both
+inputs get the square wave in phase) made the procedure refuse the record,
+and the calibration bench exited with an error. The calibration row then
+had no figure, which signoff does not count as a pass turning into a fail,
+so the whole run failed on the fault. A 2 pF edge capacitor on the pilot's
+outputs did the same: the fit left -27.3 dB of the fundamental's power and
+was refused. The bench now prints the refusal as pilot_found = 0, and the
+row calibration_pilot_found catches the fault.

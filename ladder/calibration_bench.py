@@ -179,7 +179,14 @@ def main():
         (folder / "record.txt").rename(folder / f"{name}.txt")
         largest_drift = max(largest_drift, drift)
         records += 1
-        setting = procedure.step(record, code, pin)
+        try:
+            setting = procedure.step(record, code, pin)
+        except CalibrationError as error:
+            # The procedure refuses a record without the pilot's pattern, as it
+            # must on silicon, and the bench reports that refusal as a figure.
+            print(f"{name}: refused: {error}", file=sys.stderr)
+            print("pilot_found = 0")
+            return
         print(f"{name}: code {code}, pin {pin:.4f} V, estimate {setting.f3db_hz / 1e6:.2f} MHz, "
               f"next code {setting.code}, pin {setting.pin:.4f} V", file=sys.stderr)
         code, pin = setting.code, setting.pin
@@ -192,6 +199,7 @@ def main():
     frequency, response = read_ac(folder / "response.txt")
     response_figures = ac_figures(frequency, response)
     printed = {
+        "pilot_found": 1,
         "f3db_mhz": response_figures["f3db_mhz"],
         "gain_10m_db": response_figures["gain_10m_db"],
         "rail_v": values["rail_v"],
