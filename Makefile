@@ -89,7 +89,7 @@ BODY_CORNERS := tt:tt:27 ss_cold:ss:-20 ss_hot:ss:85 ff_cold:ff:-20 ff_hot:ff:85
 
 datasheet: layout extracted model
 	@mkdir -p $(DATASHEET)
-	$(PYTHON) ladder/datasheet.py configuration $(DATASHEET_CONFIG)
+	$(PYTHON) -m ladder.datasheet configuration $(DATASHEET_CONFIG)
 	signoff sim $(DATASHEET_CONFIG) ac --corner $(DATASHEET_CORNERS) -j 2 --out $(DATASHEET)/corners \
 	  | tee $(DATASHEET)/corners.log; [ $${PIPESTATUS[0]} -eq 0 ]
 	signoff sim $(DATASHEET_CONFIG) im3 noise_sweep tuning --corner tt -j 2 --out $(DATASHEET)/typical \
@@ -98,7 +98,7 @@ datasheet: layout extracted model
 	$(MAKE) body-bias
 	@[ -n "$(PYTHON_EXE)" ] || { echo "PYTHON_EXE, the Python with the klayout module, is not set"; exit 1; }
 	$(PYTHON_EXE) ladder/layout_image.py build/layout/ladder_core.gds $(DATASHEET)/layout.png
-	$(PYTHON) ladder/datasheet.py plots $(DATASHEET) --layout $(DATASHEET)/layout.png --out doc
+	$(PYTHON) -m ladder.datasheet plots $(DATASHEET) --layout $(DATASHEET)/layout.png --out doc
 
 # The body bias bench is no sign-off row and runs a fixed 0.9 V rail, so it
 # goes straight to ngspice with the kit's MOS corner models.
@@ -132,8 +132,8 @@ model: extracted
 	  | tee build/model-im3.log
 	@! grep -q "not measured" build/model-im3.log
 	printf '%s\n' $(MODEL_CORNERS) | OMP_NUM_THREADS=1 xargs -P 2 -I{} \
-	  $(PYTHON) ladder/model_records.py build/model-bench/spec/model/{}/model_parameters.json --out build/model/{}
-	set -o pipefail; $(PYTHON) ladder/model_records.py \
+	  $(PYTHON) -m ladder.model_records build/model-bench/spec/model/{}/model_parameters.json --out build/model/{}
+	set -o pipefail; $(PYTHON) -m ladder.model_records \
 	  --summary $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/records.json) | tee build/model/summary.md
 
 # The host procedure on the transistors from both wrong starts, at every corner,

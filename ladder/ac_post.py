@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from measure import MeasurementError, ac_figures, print_figures, read_ac, run_folder
+from ladder.measure import MeasurementError, ac_figures, print_figures, read_ac, run_folder
 
 
 def main():

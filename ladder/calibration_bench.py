@@ -9,12 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from calibration import PILOT_HZ, CalibrationError, Procedure, typical_response  # noqa: E402
-from measure import MeasurementError, ac_figures, read_ac, read_transient  # noqa: E402
-from model_bench import expand  # noqa: E402
-from ngspice import SimulationError, figures as log_figures, run_deck  # noqa: E402
+from ladder.measure import MeasurementError, ac_figures, read_ac, read_transient
+from ladder.model_bench import expand
+from ladder.ngspice import SimulationError, figures as log_figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -8,10 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from ngspice import SimulationError, run_deck  # noqa: E402
-from measure import MeasurementError, ac_figures, read_ac  # noqa: E402
+from ladder.ngspice import SimulationError, run_deck
+from ladder.measure import MeasurementError, ac_figures, read_ac
 
 ROOT = Path(__file__).resolve().parent.parent
 MERGED = ROOT / "build" / "extracted" / "ladder_core_merged.spice"

@@ -9,10 +9,9 @@ import time
 from collections import Counter
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from ngspice import SimulationError, figures, run_deck  # noqa: E402
-from measure import MeasurementError, ac_figures, read_ac  # noqa: E402
+from ladder.ngspice import SimulationError, figures, run_deck
+from ladder.measure import MeasurementError, ac_figures, read_ac
 
 ROOT = Path(__file__).resolve().parent.parent
 CAPACITANCE_ONLY = ROOT / "build" / "extracted" / "ladder_core.spice"

@@ -12,9 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from measure import (MeasurementError, ac_figures, gain_db, im3_products, read_ac, read_transient,
+from ladder.measure import (MeasurementError, ac_figures, gain_db, im3_products, read_ac, read_transient,
                      read_wrdata, coherent_window, spectrum)
-from model import Ladder, ModelError, load_parameters
+from ladder.model import Ladder, ModelError, load_parameters
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_bcs"]
 BODY_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]

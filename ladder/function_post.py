@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from measure import (MeasurementError, function_figures, print_figures, read_transient, run_folder,
+from ladder.measure import (MeasurementError, function_figures, print_figures, read_transient, run_folder,
                      spice_time, startup_excursion)
 
 

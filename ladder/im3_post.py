@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from measure import MeasurementError, print_figures, read_transient, run_folder, spice_time, third_order_products
+from ladder.measure import MeasurementError, print_figures, read_transient, run_folder, spice_time, third_order_products
 
 
 def main():

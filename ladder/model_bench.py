@@ -10,12 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from ngspice import SimulationError, figures as log_figures, run_deck  # noqa: E402
-from measure import MeasurementError, ac_figures, read_ac, read_wrdata  # noqa: E402
-from calibration import butterworth, typical_response  # noqa: E402
-from model import GROUND, Ladder, ModelError, figures  # noqa: E402
+from ladder.ngspice import SimulationError, figures as log_figures, run_deck
+from ladder.measure import MeasurementError, ac_figures, read_ac, read_wrdata
+from ladder.calibration import butterworth, typical_response
+from ladder.model import GROUND, Ladder, ModelError, figures
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE_FREQUENCY = 10e6

@@ -8,10 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasurementError, read_transient, spectrum, third_order_products  # noqa: E402
-from model import Ladder, ModelError, load_parameters  # noqa: E402
+from ladder.measure import MeasurementError, read_transient, spectrum, third_order_products
+from ladder.model import Ladder, ModelError, load_parameters
 
 # 2^16 samples in a coherent 4 us window, 250 kHz bins
 SAMPLES = 2 ** 16

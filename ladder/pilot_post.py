@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from measure import (MeasurementError, pilot_feedthrough, pilot_figures, print_figures, read_ac,
+from ladder.measure import (MeasurementError, pilot_feedthrough, pilot_figures, print_figures, read_ac,
                      read_transient, run_folder, spice_time, window_mean)
 
 NAMES = ["vdiff", "input_cm", "common_mode", "supply_current"]

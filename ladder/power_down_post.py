@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from measure import MeasurementError, power_down_figures, print_figures, read_transient, run_folder
+from ladder.measure import MeasurementError, power_down_figures, print_figures, read_transient, run_folder
 
 
 def main():

@@ -6,9 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasurementError, check_sweep, cutoff, read_ac  # noqa: E402
+from ladder.measure import MeasurementError, check_sweep, cutoff, read_ac
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "ladder" / "typical_response.csv"

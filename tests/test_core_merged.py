@@ -16,7 +16,7 @@ def run_bench(tmp_path, merged, netlist=CASE, **unset):
                        SIGNOFF_NETLIST=str(netlist))
     for name in unset:
         environment.pop(name, None)
-    return subprocess.run([sys.executable, "ladder/core_merged.py", "--merged", str(merged)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "ladder.core_merged", "--merged", str(merged)], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=60)
 
 

@@ -156,7 +156,7 @@ def test_other_devices_fail(tmp_path):
 
 
 def test_bench_outside_signoff_fails():
-    completed = subprocess.run([sys.executable, "ladder/core_wiring.py"], cwd=ROOT, capture_output=True,
+    completed = subprocess.run([sys.executable, "-m", "ladder.core_wiring"], cwd=ROOT, capture_output=True,
                                text=True, timeout=60, env={"PATH": "/usr/bin:/bin"})
     assert completed.returncode != 0
     assert "SIGNOFF_DIR" in completed.stderr

@@ -1,14 +1,9 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "ladder"))
+from ladder import datasheet
+from ladder.measure import MeasurementError
 
-import datasheet  # noqa: E402
-from measure import MeasurementError  # noqa: E402
 
 TUNING_LOG = """Circuit: maeladderfilter cut-off against the tuning pin at every trim code
 tuning: code pin_V rail_V f3db_MHz gain_10m_dB

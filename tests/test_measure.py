@@ -38,7 +38,7 @@ def write_wrdata(path, scale, columns):
 
 def run_post(script, folder, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, f"ladder/{script}", *arguments], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", f"ladder.{script.removesuffix('.py')}", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
 
 
@@ -269,7 +269,7 @@ def test_garbled_file_fails_through_script(tmp_path):
 
 def test_missing_run_folder_fails():
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    completed = subprocess.run([sys.executable, "ladder/ac_post.py"], cwd=ROOT, env=environment,
+    completed = subprocess.run([sys.executable, "-m", "ladder.ac_post"], cwd=ROOT, env=environment,
                                capture_output=True, text=True, timeout=120)
     assert_fails(completed, "SIGNOFF_DIR")
 

@@ -130,7 +130,7 @@ def test_damaged_parameters_fail(tmp_path, damage):
 
 
 def test_bench_outside_signoff_fails():
-    completed = subprocess.run([sys.executable, "ladder/model_bench.py"], cwd=ROOT, capture_output=True,
+    completed = subprocess.run([sys.executable, "-m", "ladder.model_bench"], cwd=ROOT, capture_output=True,
                                text=True, timeout=60, env={"PATH": "/usr/bin:/bin"})
     assert completed.returncode != 0
     assert "SIGNOFF_DIR" in completed.stderr
@@ -173,7 +173,7 @@ def test_level_at_interpolates_in_decibels():
 
 
 def run_records(*arguments):
-    return subprocess.run([sys.executable, "ladder/model_records.py", *arguments], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "ladder.model_records", *arguments], cwd=ROOT,
                           capture_output=True, text=True, timeout=120)
 
 
