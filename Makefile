@@ -7,10 +7,11 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CORNERS := ss_cold ss_hot ff_cold ff_hot
 CROSSING_BENCHES := ac im3 noise regulator_dc loop function cm_loop trim_hold
+CALIBRATION_PARTS := corners temperature mismatch drift precision
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all typical test layout extracted check corners crossings sizing model datasheet body-bias calibration calibration-corners calibration-temperature calibration-mismatch clean
+.PHONY: all typical test layout extracted check corners crossings sizing model datasheet body-bias calibration $(addprefix calibration-,$(CALIBRATION_PARTS)) clean
 
 all: typical
 
@@ -136,17 +137,25 @@ model: extracted
 	set -o pipefail; $(PYTHON) -m ladder.model_records \
 	  --summary $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/records.json) | tee build/model/summary.md
 
-# The host procedure on the transistors from both wrong starts, at every corner,
-# at both ends of the temperature range at tt and in 30 mismatch samples at tt
-# from code 7, outside CI. The three runs are independent, so make -j3
-# calibration runs them side by side. signoff sim judges the calibration rows
-# at every corner that it runs, and the mismatch rows come from a scratch
-# configuration that signoff/calibration_runs.py writes.
+# The host procedure on the transistors from both wrong starts and the
+# tracking step, at every corner, at both ends of the temperature range at tt
+# and in 30 mismatch samples at tt from code 7, then the datasheet's tables of
+# the cut-off against temperature (tt, ss_cold, ff_hot) and of the estimate's
+# precision on transistor records (tt), outside CI. The runs are independent,
+# so make -j3 calibration runs them side by side. signoff sim judges the
+# calibration rows at every corner that it runs, and the mismatch rows and the
+# table benches come from a scratch configuration that
+# signoff/calibration_runs.py writes.
 CALIBRATION := build/calibration
-CALIBRATION_BENCHES := calibration_from_code0 calibration_from_code7
+CALIBRATION_CONFIG := $(CALIBRATION)/calibration.toml
+CALIBRATION_BENCHES := calibration_from_code0 calibration_from_code7 calibration_tracking
 
-calibration: calibration-corners calibration-temperature calibration-mismatch
-	@! grep -q "not measured" $(CALIBRATION)/corners.log $(CALIBRATION)/temperature.log $(CALIBRATION)/mismatch.log
+calibration: $(addprefix calibration-,$(CALIBRATION_PARTS))
+	@! grep -q "not measured" $(foreach part,$(CALIBRATION_PARTS),$(CALIBRATION)/$(part).log)
+
+$(CALIBRATION_CONFIG): signoff/calibration_runs.py
+	@mkdir -p $(CALIBRATION)
+	$(PYTHON) signoff/calibration_runs.py $@
 
 calibration-corners: extracted
 	@mkdir -p $(CALIBRATION)
@@ -155,14 +164,20 @@ calibration-corners: extracted
 
 calibration-temperature: extracted
 	@mkdir -p $(CALIBRATION)
-	set -o pipefail; signoff sim $(CONFIG) $(CALIBRATION_BENCHES) --corner tt --at temp=-20,85 -j $(JOBS) \
-	  --out $(CALIBRATION)/temperature | tee $(CALIBRATION)/temperature.log
+	set -o pipefail; signoff sim $(CONFIG) calibration_from_code0 calibration_from_code7 --corner tt \
+	  --at temp=-20,85 -j $(JOBS) --out $(CALIBRATION)/temperature | tee $(CALIBRATION)/temperature.log
 
-calibration-mismatch: extracted
-	@mkdir -p $(CALIBRATION)
-	$(PYTHON) signoff/calibration_runs.py $(CALIBRATION)/calibration.toml
-	set -o pipefail; signoff sim $(CALIBRATION)/calibration.toml calibration_from_code7 --corner tt --samples 30 \
+calibration-mismatch: extracted $(CALIBRATION_CONFIG)
+	set -o pipefail; signoff sim $(CALIBRATION_CONFIG) calibration_from_code7 --corner tt --samples 30 \
 	  -j $(JOBS) --out $(CALIBRATION)/mismatch | tee $(CALIBRATION)/mismatch.log
+
+calibration-drift: extracted $(CALIBRATION_CONFIG)
+	set -o pipefail; signoff sim $(CALIBRATION_CONFIG) drift --corner tt,ss_cold,ff_hot -j 3 \
+	  --out $(CALIBRATION)/drift | tee $(CALIBRATION)/drift.log
+
+calibration-precision: extracted $(CALIBRATION_CONFIG)
+	set -o pipefail; PRECISION_WORKERS=$(JOBS) signoff sim $(CALIBRATION_CONFIG) precision --corner tt \
+	  --out $(CALIBRATION)/precision | tee $(CALIBRATION)/precision.log
 
 clean:
 	rm -rf build

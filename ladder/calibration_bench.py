@@ -1,16 +1,17 @@
-"""Calibration bench: the host procedure on the transistors, from a wrong code and pin to the tuned point."""
+"""Calibration bench: the host procedure on the transistors, with records as the receiver's ADC takes them."""
 
 import argparse
+import copy
 import math
 import os
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-
-from calibration import PILOT_HZ, CalibrationError, Procedure, typical_response  # noqa: E402
+from host.calibration import PILOT_HZ, CalibrationError, Procedure, record_samples, typical_response
 from ladder.measure import MeasurementError, ac_figures, read_ac, read_transient
 from ladder.model_bench import expand
 from ladder.ngspice import SimulationError, figures as log_figures, run_deck
@@ -22,31 +23,63 @@ RATE_HZ = 998.4e6
 BITS = 6
 FULL_SCALE_V = 0.040
 NOISE_LSB = 1.0
-RECORD_SAMPLES = 65520
 
-# pilot transient
+# pilot transient, 832 points a pilot period
 REFCLK_HZ = 2 * PILOT_HZ
-OVERSAMPLING = 16
+PERIOD = 1 / PILOT_HZ
+POINTS = 832
 CAL_RISE_NS = 10.0
 SETTLE_NS = 400.0
 SIMULATED_PERIODS = 16
-PERIODIC_TOLERANCE_LSB = 0.05
+PERIODIC_TOLERANCE_V = 60e-6
+FINE_POINTS = 8192
+
+# the pilot's dither, a level held for DWELL periods on each of LEVELS codes
+DWELL = 4
+LEVELS = 64
 
 RECORD_BUDGET = 4
+TRACKING_BUDGET = 2
+TRACKING_STEP_K = 10.0
+TEMPERATURE_RANGE = (-20.0, 85.0)
+
+SOURCE_OHM = 50.0
+OPEN_OHM = 1e9
 
 
 class BenchError(Exception):
     pass
 
 
-def samples_per_period():
-    ratio = RATE_HZ / PILOT_HZ
-    if abs(ratio - round(ratio)) > 1e-9:
-        raise BenchError(f"the ADC's rate is {ratio:g} pilot periods, not a whole number")
-    return int(round(ratio))
+@dataclass(frozen=True)
+class Receiver:
+    rate_hz: float = RATE_HZ
+    bits: int = BITS
+    noise_lsb: float = NOISE_LSB
+    offset_ppm: float = 0.0
+    samples: int = 0
+    full_scale_v: float = FULL_SCALE_V
+
+    @property
+    def lsb(self):
+        return 2 * self.full_scale_v / 2 ** self.bits
+
+    def length(self):
+        return self.samples or record_samples(self.rate_hz, self.bits)
 
 
-def top_lines(header, netlist):
+@dataclass(frozen=True)
+class Pilot:
+    """One settled period of the output and the dither's staircase, as the transient shows them."""
+    shape: np.ndarray        # V, FINE_POINTS over one period from the window's start
+    step: float              # V a dither code
+    step_time: float         # s, first dither step after the window's start
+    drift: float             # V, largest difference between the halves of the window
+
+
+# Decks
+
+def top_lines(header, netlist, source_ohm=SOURCE_OHM):
     """Top level around the extracted core with the bench's source at its common mode."""
     seen = set()
     cells = expand(ROOT / "cells" / "maeladderfilter.sp", seen, {"ladder_core.sp"})
@@ -57,17 +90,32 @@ def top_lines(header, netlist):
         *cells,
         *fixture,
         "",
-        "* the receiver's source at its common mode, 50 ohm a side",
+        f"* the receiver's source at its common mode, {source_ohm:g} ohm a side",
         "vsp srcp vcm dc 0 ac 0.5",
         "vsn srcn vcm dc 0 ac -0.5",
-        "rsp srcp inp 50",
-        "rsn srcn inn 50",
+        f"rsp srcp inp {source_ohm:g}",
+        f"rsn srcn inn {source_ohm:g}",
     ]
 
 
-def setting_lines(code, pin):
-    """Trim pins from logic on the supply, and the pin from the host's DAC."""
-    lines = ["op", "let supply = v(vdd)", "set supply = $&supply", "destroy"]
+def setting_lines(code, pin, temperature):
+    """Die temperature, trim pins from logic on the supply, and the pin from the host's DAC.
+
+    With no code the benches' tuning search sets both and prints them.
+    """
+    lines = [f"option temp={temperature:g}"] if temperature is not None else []
+    lines += ["op", "let supply = v(vdd)", "set supply = $&supply", "destroy"]
+    if code is None:
+        # The search sets the code through the sources' dc values, which a
+        # transient ignores for their pwl, so the code goes into the pwl as well.
+        for name in ("tune_code.sp", "tune_pin.sp"):
+            lines += (ROOT / "benches" / name).read_text().splitlines()
+        lines += ["let tuned_pin = v(vtune)",
+                  "echo \"figure code $trim_code\"", "echo \"figure pin_v $&tuned_pin\""]
+        for bit in range(3):
+            lines += [f"let bit_level = floor($trim_code/{2 ** bit}) % 2 * $supply", "set bit_level = $&bit_level",
+                      f"alter @vtrim{bit}[pwl] = [ 0 $bit_level 1 $bit_level ]"]
+        return lines
     for bit in range(3):
         level = "$supply" if (code >> bit) & 1 else "0"
         lines.append(f"alter vtrim{bit} dc = {level}")
@@ -76,11 +124,11 @@ def setting_lines(code, pin):
     return lines
 
 
-def record_deck(header, netlist, code, pin):
+def record_deck(header, netlist, code, pin, temperature=None, source_ohm=SOURCE_OHM):
     period = 1 / REFCLK_HZ
-    step = 1 / (RATE_HZ * OVERSAMPLING)
-    stop = (SETTLE_NS * 1e-9) + SIMULATED_PERIODS / PILOT_HZ + 2 * step
-    control = setting_lines(code, pin) + [
+    step = PERIOD / POINTS
+    stop = SETTLE_NS * 1e-9 + SIMULATED_PERIODS * PERIOD + 2 * step
+    control = setting_lines(code, pin, temperature) + [
         "* REFCLK of VDD levels with 100 ps edges, CAL asserted after the operating point",
         f"alter @vrefclk[pulse] = [ 0 $supply 1n 100p 100p {period / 2 - 100e-12:.6e} {period:.6e} ]",
         f"alter @vcal[pwl] = [ 0 0 {CAL_RISE_NS}n 0 {CAL_RISE_NS + 0.2}n $supply ]",
@@ -93,12 +141,12 @@ def record_deck(header, netlist, code, pin):
         "set wr_vecnames",
         "wrdata record.txt vdiff vrail",
     ]
-    return "\n".join(["calibration bench, pilot record", *top_lines(header, netlist),
+    return "\n".join(["calibration bench, pilot record", *top_lines(header, netlist, source_ohm),
                       ".control", *control, ".endc", ".end"]) + "\n"
 
 
-def ac_deck(header, netlist, code, pin):
-    control = setting_lines(code, pin) + [
+def ac_deck(header, netlist, code, pin, temperature=None):
+    control = setting_lines(code, pin, temperature) + [
         "op",
         "let rail_v = v(vrail)",
         "echo \"figure rail_v $&rail_v\"",
@@ -119,31 +167,105 @@ def run(folder, name, text):
         raise BenchError(str(error)) from None
 
 
-def adc_record(path, seed):
-    """The pilot's steady state as the receiver's ADC takes it: a long record with the front end's noise.
+# Records
 
-    The transient is noiseless and periodic once settled, so its last periods are averaged into
-    one, checked against each other, and repeated to the record's length. The front end's noise
-    is added from a fixed seed before the quantiser.
+def staircase(times, step_time, wrap=True):
+    """Dither code at each time, counting up from the step at step_time, less the mean of a cycle.
+
+    The counter wraps from LEVELS - 1 to 0. Without the wrap the codes run on
+    (negative before step_time), as a window shorter than a cycle sees them.
     """
-    time, output, _ = read_transient(path, ["vdiff", "vrail"])
-    count = samples_per_period()
-    start = int(round(SETTLE_NS * 1e-9 * RATE_HZ * OVERSAMPLING))
-    samples = output[start::OVERSAMPLING][:count * SIMULATED_PERIODS]
-    if len(samples) < count * SIMULATED_PERIODS:
-        raise BenchError(f"{path}: the transient holds {len(samples)} ADC samples after settling, "
-                         f"{count * SIMULATED_PERIODS} needed")
-    periods = samples.reshape(SIMULATED_PERIODS, count)
-    lsb = 2 * FULL_SCALE_V / 2 ** BITS
-    half = SIMULATED_PERIODS // 2
-    drift = np.max(np.abs(periods[:half].mean(axis=0) - periods[half:].mean(axis=0))) / lsb
-    if drift > PERIODIC_TOLERANCE_LSB:
-        raise BenchError(f"{path}: the pilot has not settled, its periods differ by {drift:.3f} LSB")
-    steady = np.tile(periods.mean(axis=0), RECORD_SAMPLES // count + 1)[:RECORD_SAMPLES]
-    noise = np.random.default_rng(seed).normal(0.0, NOISE_LSB * lsb, RECORD_SAMPLES)
-    codes = np.round((steady + noise) / lsb)
-    return np.clip(codes, -2 ** (BITS - 1), 2 ** (BITS - 1) - 1).astype(int), drift
+    codes = np.floor((np.asarray(times) - step_time) / (DWELL * PERIOD))
+    if wrap:
+        codes = np.mod(codes, LEVELS)
+    return codes - (LEVELS - 1) / 2
 
+
+def settled_pilot(time, output):
+    """The settled pilot of a transient: its period's shape, the dither's step and when it steps.
+
+    The window's periods are the shape plus one dither level each, with a step
+    somewhere every DWELL periods. The step and its time are fitted to the
+    periods' means, then the staircase is taken out, and the window's two
+    halves must agree.
+    """
+    step = PERIOD / POINTS
+    start = int(round(SETTLE_NS * 1e-9 / step))
+    count = POINTS * SIMULATED_PERIODS
+    if len(output) < start + count:
+        raise BenchError(f"the transient holds {len(output) - start} points after settling, {count} needed")
+    if abs(time[start + count - 1] - time[start] - (count - 1) * step) > 1e-3 * step:
+        raise BenchError("the transient's points are not on the pilot's grid")
+    window = output[start:start + count]
+    local = np.arange(count) * step
+
+    # The means of the periods fit a staircase at one step time, tried on the grid.
+    means = window.reshape(SIMULATED_PERIODS, POINTS).mean(axis=1)
+    best = None
+    for offset in range(0, DWELL * POINTS, 4):
+        steps = staircase(local, offset * step, wrap=False).reshape(SIMULATED_PERIODS, POINTS).mean(axis=1)
+        design = np.column_stack([np.ones(SIMULATED_PERIODS), steps])
+        solution, _, _, _ = np.linalg.lstsq(design, means, rcond=None)
+        misfit = float(np.sum((design @ solution - means) ** 2))
+        if best is None or misfit < best[0]:
+            best = (misfit, offset * step, float(solution[1]))
+    _, step_time, code_step = best
+    if abs(code_step) * (LEVELS - 1) > FULL_SCALE_V:
+        raise BenchError(f"the dither spans {abs(code_step) * (LEVELS - 1) * 1e3:.1f} mV, more than the ADC's "
+                         f"full scale")
+
+    periods = (window - code_step * staircase(local, step_time, wrap=False)).reshape(SIMULATED_PERIODS, POINTS)
+    half = SIMULATED_PERIODS // 2
+    drift = float(np.max(np.abs(periods[:half].mean(axis=0) - periods[half:].mean(axis=0))))
+    if drift > PERIODIC_TOLERANCE_V:
+        raise BenchError(f"the pilot has not settled, its periods differ by {drift * 1e6:.1f} uV")
+
+    # finer grid of the same period, for any ADC clock
+    spectrum = np.fft.rfft(periods.mean(axis=0))
+    shape = np.fft.irfft(spectrum, n=FINE_POINTS) * (FINE_POINTS / POINTS)
+    return Pilot(shape=shape, step=code_step, step_time=step_time, drift=drift)
+
+
+def adc_record(pilot, receiver, seed):
+    """Codes of the receiver's ADC: its own clock, offset from REFCLK by offset_ppm, starting at
+    a random phase of the pilot and the dither, the front end's noise, the quantiser and its rails."""
+    random = np.random.default_rng(seed)
+    count = receiver.length()
+    start = random.uniform(0, LEVELS * DWELL * PERIOD)
+    times = start + np.arange(count) / (receiver.rate_hz * (1 + receiver.offset_ppm * 1e-6))
+
+    phase = np.mod(times, PERIOD) / PERIOD * FINE_POINTS
+    fine = np.append(pilot.shape, pilot.shape[0])
+    analog = np.interp(phase, np.arange(FINE_POINTS + 1), fine)
+    analog += pilot.step * staircase(times, pilot.step_time)
+    analog += random.normal(0.0, receiver.noise_lsb * receiver.lsb, count)
+
+    codes = np.round(analog / receiver.lsb)
+    return np.clip(codes, -2 ** (receiver.bits - 1), 2 ** (receiver.bits - 1) - 1).astype(np.int64)
+
+
+def take_record(folder, name, settings, code, pin, receiver, seed, temperature=None, source_ohm=SOURCE_OHM):
+    run(folder, name, record_deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], code, pin,
+                                  temperature, source_ohm))
+    time, output, _ = read_transient(folder / "record.txt", ["vdiff", "vrail"])
+    (folder / "record.txt").rename(folder / f"{name}.txt")
+    pilot = settled_pilot(time, output)
+    return adc_record(pilot, receiver, seed), pilot
+
+
+def response(folder, settings, code, pin, temperature=None):
+    values = run(folder, "response", ac_deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
+                                             code, pin, temperature))
+    if "rail_v" not in values:
+        raise BenchError("the response deck gave no rail_v")
+    frequency, vdiff = read_ac(folder / "response.txt")
+    figures = ac_figures(frequency, vdiff)
+    figures["rail_v"] = values["rail_v"]
+    (folder / "response.txt").rename(folder / f"response_{len(list(folder.glob('response_*.txt')))}.txt")
+    return figures
+
+
+# Runs
 
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -153,65 +275,145 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--code", type=int, required=True, help="starting trim code")
-    parser.add_argument("--pin", type=float, default=0.90, help="starting tuning pin, V")
-    parser.add_argument("--target", type=float, default=200e6, help="cut-off to reach, Hz")
-    arguments = parser.parse_args()
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if not text:
+        raise BenchError("SIGNOFF_TEMP is not set; run it through signoff sim")
+    return float(text)
 
-    settings = environment()
-    folder = Path(settings["SIGNOFF_DIR"])
-    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
-    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
-    procedure = Procedure(target_hz=arguments.target, rate_hz=RATE_HZ, bits=BITS, response=typical_response())
-    code, pin = arguments.code, arguments.pin
+def calibrate(folder, settings, procedure, receiver, code, pin, seed, temperature=None, prefix="record"):
+    """Records from a start until the procedure is done. Returns the code, pin and records, or None
+    where the procedure refused a record."""
     records = 0
-    largest_drift = 0.0
     while True:
         if records == RECORD_BUDGET:
             raise BenchError(f"{RECORD_BUDGET} records taken and the procedure is not done")
-        name = f"record{records + 1}"
-        run(folder, name, record_deck(header, netlist, code, pin))
-        record, drift = adc_record(folder / "record.txt", 1000 * seed + records + 1)
-        (folder / "record.txt").rename(folder / f"{name}.txt")
-        largest_drift = max(largest_drift, drift)
+        name = f"{prefix}{records + 1}"
+        record, pilot = take_record(folder, name, settings, code, pin, receiver, 1000 * seed + records + 1,
+                                    temperature)
         records += 1
         try:
             setting = procedure.step(record, code, pin)
         except CalibrationError as error:
-            # The procedure refuses a record without the pilot's pattern, as it
-            # must on silicon, and the bench reports that refusal as a figure.
+            # A refused record is the procedure's answer, and the bench reports it as a figure.
             print(f"{name}: refused: {error}", file=sys.stderr)
-            print("pilot_found = 0")
-            return
-        print(f"{name}: code {code}, pin {pin:.4f} V, estimate {setting.f3db_hz / 1e6:.2f} MHz, "
-              f"next code {setting.code}, pin {setting.pin:.4f} V", file=sys.stderr)
+            return None
+        print(f"{name}: code {code}, pin {pin:.4f} V, estimate {setting.f3db_hz / 1e6:.2f} MHz, next code "
+              f"{setting.code}, pin {setting.pin:.4f} V, dither step {pilot.step * 1e6:.1f} uV", file=sys.stderr)
+        code, pin = setting.code, setting.pin
+        if setting.done:
+            return code, pin, records, setting.f3db_hz
+
+
+def track(folder, settings, calibrated, receiver, code, pin, seed, temperature, name):
+    """Tracking steps from a calibrated state at a new temperature, at most TRACKING_BUDGET records."""
+    tracker = copy.deepcopy(calibrated)
+    records = 0
+    moved = None
+    recalibrate = 0
+    while records < TRACKING_BUDGET:
+        record, _ = take_record(folder, f"{name}{records + 1}", settings, code, pin, receiver,
+                                1000 * seed + 100 + records, temperature)
+        records += 1
+        setting = tracker.track(record, code, pin)
+        if moved is None:
+            moved = setting.f3db_hz / tracker.target_hz - 1
+        print(f"{name}{records}: {temperature:g} C, code {code}, pin {pin:.4f} V, estimate "
+              f"{setting.f3db_hz / 1e6:.2f} MHz, next pin {setting.pin:.4f} V", file=sys.stderr)
+        if setting.recalibrate:
+            recalibrate = 1
+            break
         code, pin = setting.code, setting.pin
         if setting.done:
             break
+    return code, pin, records, moved, recalibrate
 
-    values = run(folder, "response", ac_deck(header, netlist, code, pin))
-    if "rail_v" not in values:
-        raise BenchError("the response deck gave no rail_v")
-    frequency, response = read_ac(folder / "response.txt")
-    response_figures = ac_figures(frequency, response)
-    printed = {
-        "pilot_found": 1,
-        "f3db_mhz": response_figures["f3db_mhz"],
-        "gain_10m_db": response_figures["gain_10m_db"],
-        "rail_v": values["rail_v"],
-        "pin_v": pin,
-        "code": code,
-        "records": records,
-        "last_estimate_mhz": setting.f3db_hz / 1e6,
-        "settling_lsb": largest_drift,
-    }
+
+def print_figures(printed):
     for name, value in printed.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--code", type=int, default=7, help="starting trim code")
+    parser.add_argument("--pin", type=float, default=0.90, help="starting tuning pin, V")
+    parser.add_argument("--target", type=float, default=200e6, help="cut-off to reach, Hz")
+    parser.add_argument("--rate", type=float, default=RATE_HZ, help="ADC rate, Hz")
+    parser.add_argument("--bits", type=int, default=BITS, help="ADC resolution")
+    parser.add_argument("--noise", type=float, default=NOISE_LSB, help="noise before the quantiser, LSB rms")
+    parser.add_argument("--offset-ppm", type=float, default=0.0, help="ADC clock against REFCLK, ppm")
+    parser.add_argument("--source", default=str(SOURCE_OHM),
+                        help="source resistance a side in ohm, or 'open' (one record, which must be refused)")
+    parser.add_argument("--track", action="store_true",
+                        help=f"calibrate, then track a temperature step of {TRACKING_STEP_K:g} K either way")
+    arguments = parser.parse_args()
+
+    settings = environment()
+    folder = Path(settings["SIGNOFF_DIR"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    receiver = Receiver(rate_hz=arguments.rate, bits=arguments.bits, noise_lsb=arguments.noise,
+                        offset_ppm=arguments.offset_ppm)
+    procedure = Procedure(target_hz=arguments.target, rate_hz=receiver.rate_hz, bits=receiver.bits,
+                          full_scale_v=receiver.full_scale_v, response=typical_response())
+
+    # the source open, one record at the start
+    if arguments.source != str(SOURCE_OHM):
+        source_ohm = OPEN_OHM if arguments.source == "open" else float(arguments.source)
+        record, _ = take_record(folder, "record1", settings, arguments.code, arguments.pin, receiver, seed,
+                                source_ohm=source_ohm)
+        try:
+            procedure.step(record, arguments.code, arguments.pin)
+            print_figures({"pilot_found": 1})
+        except CalibrationError as error:
+            print(f"record1: refused: {error}", file=sys.stderr)
+            print_figures({"pilot_found": 0})
+        return
+
+    # calibration at the corner, or at a temperature that leaves a step either way inside the range
+    temperature = None
+    if arguments.track:
+        low, high = TEMPERATURE_RANGE
+        temperature = min(max(corner_temperature(), low + TRACKING_STEP_K), high - TRACKING_STEP_K)
+    result = calibrate(folder, settings, procedure, receiver, arguments.code, arguments.pin, seed, temperature)
+    if result is None:
+        print_figures({"pilot_found": 0})
+        return
+    code, pin, records, estimate = result
+
+    if not arguments.track:
+        reached = response(folder, settings, code, pin)
+        print_figures({
+            "pilot_found": 1,
+            "f3db_mhz": reached["f3db_mhz"],
+            "gain_10m_db": reached["gain_10m_db"],
+            "rail_v": reached["rail_v"],
+            "pin_v": pin,
+            "code": code,
+            "records": records,
+            "last_estimate_mhz": estimate / 1e6,
+        })
+        return
+
+    printed = {"pilot_found": 1, "calibrated_at_c": temperature, "calibration_records": records,
+               "calibrated_code": code, "calibrated_pin_v": pin}
+    for direction, sign in (("warming", 1), ("cooling", -1)):
+        stepped = temperature + sign * TRACKING_STEP_K
+        reached_code, reached_pin, taken, moved, recalibrate = track(
+            folder, settings, procedure, receiver, code, pin, seed, stepped, f"{direction}")
+        reached = response(folder, settings, reached_code, reached_pin, stepped)
+        printed.update({
+            f"{direction}_moved_pct": 100 * moved,
+            f"{direction}_f3db_mhz": reached["f3db_mhz"],
+            f"{direction}_records": taken,
+            f"{direction}_rail_v": reached["rail_v"],
+            f"{direction}_pin_v": reached_pin,
+            f"{direction}_recalibrate": recalibrate,
+        })
+    print_figures(printed)
 
 
 if __name__ == "__main__":

@@ -12,8 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from ladder.measure import (MeasurementError, ac_figures, gain_db, im3_products, read_ac, read_transient,
-                     read_wrdata, coherent_window, spectrum)
+from ladder.measure import (MeasurementError, ac_figures, coherent_window, gain_db, im3_products, read_ac,
+                            read_transient, read_wrdata, spectrum, tagged_rows)
 from ladder.model import Ladder, ModelError, load_parameters
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_bcs"]
@@ -56,30 +56,6 @@ def run_file(root, group, bench, corner, name):
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file (did the {bench} run at {corner} fail?)")
     return path
-
-
-def tagged_rows(path, tag, columns):
-    """Table that a deck echoed as lines 'tag: ...', the first of them its header."""
-    lines = [line.split(":", 1)[1].split() for line in Path(path).read_text().splitlines()
-             if line.startswith(tag + ":")]
-    if not lines:
-        raise MeasurementError(f"{path}: no '{tag}:' lines")
-    if lines[0] != columns:
-        raise MeasurementError(f"{path}: '{tag}:' header is {' '.join(lines[0])!r}")
-    rows = []
-    for fields in lines[1:]:
-        if len(fields) != len(columns):
-            raise MeasurementError(f"{path}: '{tag}:' line with {len(fields)} fields")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}: cannot parse '{tag}: {' '.join(fields)}'") from None
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: {len(rows)} '{tag}:' rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: a '{tag}:' value is not finite")
-    return {name: table[:, index] for index, name in enumerate(columns)}
 
 
 def model_response(model_root, corner, frequency):

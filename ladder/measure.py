@@ -105,6 +105,30 @@ def read_transient(path, names):
     return [pick(vectors, path, name) for name in ["time", *names]]
 
 
+def tagged_rows(path, tag, columns):
+    """Table that a deck echoed as lines 'tag: ...', the first of them its header."""
+    lines = [line.split(":", 1)[1].split() for line in Path(path).read_text().splitlines()
+             if line.startswith(tag + ":")]
+    if not lines:
+        raise MeasurementError(f"{path}: no '{tag}:' lines")
+    if lines[0] != columns:
+        raise MeasurementError(f"{path}: '{tag}:' header is {' '.join(lines[0])!r}")
+    rows = []
+    for fields in lines[1:]:
+        if len(fields) != len(columns):
+            raise MeasurementError(f"{path}: '{tag}:' line with {len(fields)} fields")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}: cannot parse '{tag}: {' '.join(fields)}'") from None
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: {len(rows)} '{tag}:' rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: a '{tag}:' value is not finite")
+    return {name: table[:, index] for index, name in enumerate(columns)}
+
+
 def spice_time(text):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)s?", text.strip())
     if not match:

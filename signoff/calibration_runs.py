@@ -16,12 +16,23 @@ ROWS = [
 ]
 
 
+# Benches of the datasheet's calibration tables, with no rows: the cut-off
+# against temperature with code and pin held, and the estimate's precision on
+# transistor records over the receiver's conditions.
+TABLE_BENCHES = [
+    ("drift", 'deck = "benches/drift.sp"', 'post = "python3 -m ladder.drift_post"'),
+    ("precision", 'command = "python3 -m ladder.precision"', 'cell = "ladder_core"', "minutes = 120"),
+]
+
+
 def configuration():
     lines = [
         "# Written by signoff/calibration_runs.py for make calibration, not committed",
         'include = "signoff/maeladderfilter.toml"',
         'name = "maeladderfilter-calibration"',
     ]
+    for name, *keys in TABLE_BENCHES:
+        lines += ["", "[[bench]]", f'name = "{name}"', *keys]
     for bench in BENCHES:
         for row, figure, least, most, unit in ROWS:
             lines += [

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ladder import datasheet
+from ladder import datasheet, measure
 from ladder.measure import MeasurementError
 
 
@@ -21,7 +21,7 @@ def write(tmp_path, text):
 
 
 def test_tagged_rows_reads_the_echoed_table(tmp_path):
-    table = datasheet.tagged_rows(write(tmp_path, TUNING_LOG), "tuning", datasheet.TUNING_COLUMNS)
+    table = measure.tagged_rows(write(tmp_path, TUNING_LOG), "tuning", datasheet.TUNING_COLUMNS)
     assert list(table["code"]) == [0, 0, 1]
     assert table["f3db_MHz"][1] == pytest.approx(216.181)
     assert table["rail_V"][2] == pytest.approx(0.8018)
@@ -36,7 +36,7 @@ def test_tagged_rows_reads_the_echoed_table(tmp_path):
 ])
 def test_tagged_rows_refuses_a_garbled_log(tmp_path, text):
     with pytest.raises(MeasurementError):
-        datasheet.tagged_rows(write(tmp_path, text), "tuning", datasheet.TUNING_COLUMNS)
+        measure.tagged_rows(write(tmp_path, text), "tuning", datasheet.TUNING_COLUMNS)
 
 
 def body_table(nmos_crossing, pmos_crossing):
