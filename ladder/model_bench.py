@@ -10,12 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# signoff runs the bench as a script, so the project's root goes on the path for the packages
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ngspice import SimulationError, figures as log_figures, run_deck  # noqa: E402
-from measure import MeasurementError, ac_figures, read_ac, read_wrdata  # noqa: E402
-from calibration import butterworth, typical_response  # noqa: E402
-from model import GROUND, Ladder, ModelError, figures  # noqa: E402
+from host.calibration import butterworth, typical_response  # noqa: E402
+from ladder.measure import MeasurementError, ac_figures, read_ac, read_wrdata  # noqa: E402
+from ladder.model import GROUND, Ladder, ModelError, figures  # noqa: E402
+from ladder.ngspice import SimulationError, figures as log_figures, run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE_FREQUENCY = 10e6

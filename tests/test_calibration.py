@@ -8,8 +8,8 @@ import pytest
 import scipy.interpolate
 import scipy.signal
 
-from ladder import calibration
-from ladder.calibration import CalibrationError, Procedure
+from host import calibration
+from host.calibration import CalibrationError, Procedure
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -50,11 +50,15 @@ def filtered_square(times, cutoff, duty=0.5, prototype=LOWPASS, pilot=PILOT):
     return output.real + (direct[0] * square if len(direct) else 0.0)
 
 
-def record(cutoff, rate=RATE, length=LENGTH, bits=6, fundamental=22.0, noise=1.0, duty=0.5, delay=3.1e-9,
-           offset=0.3, seed=1, prototype=LOWPASS, pilot=PILOT, sign=1.0, peak=None):
-    """ADC codes of the filtered pilot, its fundamental (or its peak) scaled to the given LSB."""
-    times = np.arange(length) / rate - delay
-    wave = filtered_square(times, cutoff, duty, prototype, pilot)
+def record(cutoff, rate=RATE, length=LENGTH, bits=6, fundamental=16.0, noise=1.0, duty=0.5, delay=3.1e-9,
+           offset=0.3, seed=1, prototype=LOWPASS, pilot=PILOT, sign=1.0, peak=None, ppm=0.0, staircase=0.0):
+    """ADC codes of the filtered pilot, its fundamental (or its peak) scaled to the given LSB.
+
+    ppm puts the pilot off its place against the ADC's clock, and staircase
+    adds the pilot's dither (LSB from its lowest to its highest level).
+    """
+    periods = (np.arange(length) * (1 + ppm * 1e-6) / rate - delay) * pilot
+    wave = filtered_square(periods / pilot, cutoff, duty, prototype, pilot)
     if peak:
         wave *= sign * peak / np.max(np.abs(wave))
     else:
@@ -62,8 +66,13 @@ def record(cutoff, rate=RATE, length=LENGTH, bits=6, fundamental=22.0, noise=1.0
         gain = abs(np.polyval(prototype[0], s) / np.polyval(prototype[1], s))
         wave *= sign * fundamental / (4 / math.pi * abs(math.sin(math.pi * duty)) * gain)
     rng = np.random.default_rng(seed)
-    analog = wave + offset + noise * rng.normal(size=length)
+    analog = wave + offset + noise * rng.normal(size=length) + staircase * dither(periods)
     return np.clip(np.round(analog), -2 ** (bits - 1), 2 ** (bits - 1) - 1).astype(np.int64)
+
+
+def dither(periods):
+    """The pilot's staircase from -0.5 to 0.5: 64 levels, each held for 4 whole periods."""
+    return np.mod(np.floor(periods / 4), 64) / 63 - 0.5
 
 
 def precise(cutoff, **options):
@@ -158,11 +167,11 @@ def test_inverted_output_reads_the_other_duty_and_the_same_cutoff():
 
 @pytest.mark.parametrize("seed", [1, 2, 3, 4])
 def test_six_bits_with_noise(seed):
-    # 1 LSB of noise, 22 LSB of fundamental, 2^16 samples: 0.13% one sigma
+    # 1 LSB of noise, 16 LSB of fundamental (20 mV), 2^18 samples: 0.09% one sigma
     estimated = calibration.estimate(record(200e6, seed=seed, duty=0.5 + 0.004 * (seed - 2),
-                                            delay=seed * 0.7e-9))
-    assert estimated.f3db_hz == pytest.approx(200e6, rel=4e-3)
-    assert 0.09e-2 < estimated.f3db_sigma_hz / 200e6 < 0.2e-2
+                                            delay=seed * 0.7e-9, length=2 ** 18))
+    assert estimated.f3db_hz == pytest.approx(200e6, rel=3e-3)
+    assert 0.07e-2 < estimated.f3db_sigma_hz / 200e6 < 0.1e-2
     assert estimated.noise == pytest.approx(math.sqrt(1 + 1 / 12), rel=0.05)
 
 
@@ -183,7 +192,7 @@ def test_folding_matters_at_half_the_rate():
 @pytest.mark.parametrize("cutoff, tolerance", [(36.6e6, 0.01), (589e6, 0.05)])
 def test_usable_far_from_the_target(cutoff, tolerance):
     truth = calibration.cutoff_3db(calibration.butterworth, cutoff, PILOT)
-    estimated = calibration.estimate(record(cutoff, seed=2, duty=0.49))
+    estimated = calibration.estimate(record(cutoff, seed=2, duty=0.49), sigma_limit=calibration.STEERING_SIGMA_LIMIT)
     assert estimated.f3db_hz == pytest.approx(truth, rel=tolerance)
 
 
@@ -210,8 +219,9 @@ def test_a_measured_shape_as_the_model():
 # Records that do not carry the pilot
 
 def test_highpass_pattern_is_refused():
+    # a full scale that puts the weak fundamental inside the pilot's window, so the fit itself refuses
     with pytest.raises(CalibrationError, match="no low-pass response|outside the plausible"):
-        calibration.estimate(record(200e6, prototype=HIGHPASS, peak=20.0))
+        calibration.estimate(record(200e6, prototype=HIGHPASS, peak=20.0), full_scale_v=0.25)
 
 
 def test_wrong_pilot_frequency_is_refused():
@@ -227,7 +237,7 @@ def test_no_pilot(noise, message):
         calibration.estimate(codes)
 
 
-@pytest.mark.parametrize("offset", [-14.0, 14.0])
+@pytest.mark.parametrize("offset", [-18.0, 18.0])
 def test_clipped_at_either_rail(offset):
     with pytest.raises(CalibrationError, match="clipped"):
         calibration.estimate(record(200e6, offset=offset))
@@ -366,7 +376,7 @@ def test_procedure_on_records(part, start):
     seeds = iter(range(100, 200))
 
     def measure(procedure, code, pin):
-        return procedure.step(record(part(code, pin), seed=next(seeds), duty=0.495), code, pin)
+        return procedure.step(record(part(code, pin), seed=next(seeds), duty=0.495, length=2 ** 18), code, pin)
 
     procedure = Procedure()
     code, pin, taken = converge(part, start, 0.90, procedure, measure)
@@ -449,7 +459,7 @@ def test_procedure_tables_are_checked():
 def test_command_line(tmp_path):
     path = tmp_path / "record.npy"
     np.save(path, record(230e6))
-    completed = subprocess.run([sys.executable, "ladder/calibration.py", str(path), "--code", "0", "--pin", "0.9"],
+    completed = subprocess.run([sys.executable, "-m", "host.calibration", str(path), "--code", "0", "--pin", "0.9"],
                                cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert completed.returncode == 0, completed.stderr
     values = dict(line.split(" = ") for line in completed.stdout.splitlines())
@@ -461,7 +471,7 @@ def test_command_line(tmp_path):
 def test_command_line_fails_on_a_garbled_file(tmp_path):
     path = tmp_path / "record.npy"
     path.write_text("not a record")
-    completed = subprocess.run([sys.executable, "ladder/calibration.py", str(path), "--code", "0", "--pin", "0.9"],
+    completed = subprocess.run([sys.executable, "-m", "host.calibration", str(path), "--code", "0", "--pin", "0.9"],
                                cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert completed.returncode == 1
     assert "cannot read" in completed.stderr
