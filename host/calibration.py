@@ -347,6 +347,15 @@ def newton(codes, cycles, harmonics, iterations):
     return cycles
 
 
+def interpolated(power, peak):
+    """The peak's place in bins, from a parabola through the log of its bin and its neighbours."""
+    if not 0 < peak < power.size - 1:
+        return float(peak)
+    left, middle, right = np.log(np.maximum(power[peak - 1:peak + 2], 1e-300))
+    bend = left - 2 * middle + right
+    return peak + (0.5 * (left - right) / bend if bend < 0 else 0.0)
+
+
 def pilot_frequency(codes, pilot_hz, rate_hz):
     """The pilot's frequency in cycles a sample, as the record shows it.
 
@@ -371,7 +380,7 @@ def pilot_frequency(codes, pilot_hz, rate_hz):
         if amplitude[strongest] < floor:
             raise CalibrationError(f"no pilot at {pilot_hz / 1e6:.1f} MHz: no line of the record reaches "
                                    f"{floor:.2f} LSB over {noise:.2f} LSB rms of noise (CAL low or no REFCLK)")
-        line = frequencies[strongest]
+        line = interpolated(power, strongest) / size
         for harmonic in range(3, 16, 2):
             turns = (harmonic * nominal) % 1.0
             if abs(min(turns, 1 - turns) - line) <= harmonic * reach:
@@ -381,12 +390,7 @@ def pilot_frequency(codes, pilot_hz, rate_hz):
                                f"lands at {pilot_hz / line / 1e6:.1f} MS/s, not at the {rate_hz / 1e6:.1f} MS/s "
                                f"given for the ADC")
 
-    # Gaussian interpolation of the peak, then Newton's method
-    if 0 < peak < power.size - 1:
-        left, middle, right = np.log(np.maximum(power[peak - 1:peak + 2], 1e-300))
-        bend = left - 2 * middle + right
-        peak = peak + (0.5 * (left - right) / bend if bend < 0 else 0.0)
-    cycles = newton(codes, peak / size, np.array([1]), 4)
+    cycles = newton(codes, interpolated(power, peak) / size, np.array([1]), 4)
     return newton(codes, cycles, strong_harmonics(nominal, codes.size), 3)
 
 
@@ -700,9 +704,14 @@ def transfer(response, cutoff, pilot_hz):
 
 
 def needed(length, sigma, rate_hz, pilot_hz, limit=SIGMA_LIMIT):
-    """Samples for a one sigma of the cut-off at the limit, from the sigma of a record of length samples."""
-    floor = math.ceil(MINIMUM_PERIODS * rate_hz / pilot_hz)
-    return max(floor, int(math.ceil(length * (sigma / limit) ** 2 / 1000.0)) * 1000)
+    """Samples for a one sigma of the cut-off at the limit, from the sigma of a record of length samples.
+
+    They are rounded up to whole repeats of the dither staircase, since a
+    quiet ADC on a clock locked to REFCLK reads up to 0.35% off (against
+    0.24%) on a record that ends inside a repeat.
+    """
+    repeat = MINIMUM_PERIODS * rate_hz / pilot_hz
+    return int(math.ceil(math.ceil(length * (sigma / limit) ** 2 / repeat) * repeat))
 
 
 def check_sigma(estimated, limit, rate_hz, pilot_hz):

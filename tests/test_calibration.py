@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -214,6 +215,111 @@ def test_a_measured_shape_as_the_model():
 
     estimated = calibration.estimate(precise(210e6), bits=16, response=measured)
     assert estimated.f3db_hz == pytest.approx(210e6, rel=1e-3)
+
+
+# Receiver conditions: the ADC's clock, quantiser, record length and source
+
+def lsb(bits):
+    return 2 * calibration.FULL_SCALE_V / 2 ** bits
+
+
+def pilot_record(bits=6, noise=0.5, length=2 ** 17, ppm=0.0, seed=1, cutoff=200e6, fundamental_v=0.020, **options):
+    """A record with the dither staircase (2.75 mV across its levels) and the pilot's fundamental in volts."""
+    return record(cutoff, bits=bits, fundamental=fundamental_v / lsb(bits), noise=noise, length=length, ppm=ppm,
+                  seed=seed, staircase=0.00275 / lsb(bits), **options)
+
+
+@pytest.mark.parametrize("ppm", [0, 2, -2, 5, -5, 20, -20, 50, -50, 100, -100, 200, -200])
+def test_clock_offset(ppm):
+    # 6 bits, 0.5 LSB of noise, 2^17 samples: 0.07% one sigma, the offset read within 0.02 ppm rms
+    estimated = calibration.estimate(pilot_record(ppm=ppm, seed=abs(ppm) + 3, delay=1.3e-9))
+    assert estimated.f3db_hz == pytest.approx(200e6, rel=5e-3)
+    assert estimated.offset_ppm == pytest.approx(ppm, abs=0.2)
+
+
+@pytest.mark.parametrize("ppm", [-500, 400])
+def test_a_larger_offset_is_refused_and_named(ppm):
+    with pytest.raises(CalibrationError, match=re.escape(f"{ppm:+d}.") + r"\d ppm"):
+        calibration.estimate(pilot_record(ppm=ppm))
+
+
+def test_offset_splits_harmonics_that_coincide():
+    # at 52 samples a period harmonics 1 and 51 share a place; 100 ppm puts them 6.5 cycles apart over 2^16
+    folding = calibration.fold(1 / 52 * (1 + 1e-4), 208, 2 ** 16, 1 / 104)
+    assert folding.group[0] != folding.group[50]
+    assert folding.group[0] != folding.group[52]
+    together = calibration.fold(1 / 52, 208, 2 ** 16, 1 / 104)
+    assert together.group[0] == together.group[50] == together.group[52]
+
+
+QUIET_FIVE_BITS = pytest.mark.xfail(strict=True, reason="listed miss: a 5-bit ADC with under 0.25 LSB of noise on a "
+                                                       "clock locked to REFCLK reads up to 0.56% off, with the "
+                                                       "staircase spanning 1.1 LSB")
+
+
+@pytest.mark.parametrize("bits", [5, 6, 8])
+@pytest.mark.parametrize("noise", [0.0, 0.1, 0.25, 0.5, 1.0, 2.0])
+def test_noise_and_quantiser_on_a_locked_clock(bits, noise):
+    # a record a quarter longer than the shortest the procedure takes at 20 mV
+    length = int(1.25 * calibration.samples_needed(bits=bits, noise_lsb=noise, fundamental_v=0.020))
+    estimated = calibration.estimate(pilot_record(bits, noise, length, seed=int(10 * noise) + bits), bits=bits)
+    assert estimated.f3db_hz == pytest.approx(200e6, rel=5e-3)
+    assert estimated.f3db_sigma_hz / estimated.f3db_hz < calibration.SIGMA_LIMIT
+
+
+@pytest.mark.parametrize("noise", [pytest.param(0.0, marks=QUIET_FIVE_BITS), pytest.param(0.1, marks=QUIET_FIVE_BITS),
+                                   0.25])
+def test_quiet_five_bits_over_seeds(noise):
+    length = calibration.samples_needed(bits=5, noise_lsb=noise, fundamental_v=0.020)
+    errors = [calibration.estimate(pilot_record(5, noise, length, seed=seed, delay=seed * 0.37e-9,
+                                                duty=0.5 + 0.002 * (seed - 3)), bits=5).f3db_hz / 200e6 - 1
+              for seed in range(8)]
+    assert max(abs(error) for error in errors) < 5e-3
+
+
+def test_a_short_record_is_refused_with_the_samples_needed():
+    # 6 bits and 1 LSB of noise need about 240,000 samples at 20 mV
+    with pytest.raises(CalibrationError, match=r"about (\d+) samples are needed") as refused:
+        calibration.estimate(pilot_record(noise=1.0, length=65520))
+    asked = int(re.search(r"about (\d+) samples", str(refused.value)).group(1))
+    assert 0.7 < asked / calibration.samples_needed(noise_lsb=1.0, fundamental_v=0.020) < 1.5
+
+
+def test_samples_needed_hold_the_limit():
+    length = calibration.samples_needed(noise_lsb=1.0, fundamental_v=0.020)
+    assert length % 13312 == 0
+    sigma = calibration.estimate(pilot_record(noise=1.0, length=length, seed=5)).f3db_sigma_hz / 200e6
+    assert sigma == pytest.approx(calibration.SIGMA_LIMIT, rel=0.15)
+    assert calibration.samples_needed(bits=8, noise_lsb=0.0) == 13312
+
+
+def test_a_record_under_one_staircase_repeat_is_refused():
+    with pytest.raises(CalibrationError, match="at least 256"):
+        calibration.estimate(pilot_record(bits=8, noise=0.0, length=13000), bits=8)
+
+
+@pytest.mark.parametrize("taken, rate", [(499.2e6, "499.2"), (1996.8e6, "1996.8")])
+def test_a_record_at_another_rate_names_it(taken, rate):
+    codes = pilot_record(length=2 ** 17, rate=taken)
+    with pytest.raises(CalibrationError, match=rf"lands at {rate} MS/s") as refused:
+        calibration.estimate(codes)
+    assert "CAL" not in str(refused.value)
+
+
+@pytest.mark.parametrize("fundamental_v, reading", [(0.010, "10.0"), (0.030, "30.0")])
+def test_a_pilot_outside_the_window_is_refused(fundamental_v, reading):
+    with pytest.raises(CalibrationError, match=rf"reads {reading} mV peak"):
+        calibration.estimate(pilot_record(fundamental_v=fundamental_v, offset=0.0))
+
+
+@pytest.mark.parametrize("full_scale, message", [(0.040, "clipped"), (2.0, "mV peak at the output")])
+def test_an_open_source_is_refused(full_scale, message):
+    # inputs swinging 1.67 V p-p instead of about 40 mV take the output's fundamental to about 0.8 V
+    bits = 8
+    step = 2 * full_scale / 2 ** bits
+    codes = record(200e6, bits=bits, fundamental=0.020 * 1.67 / 0.040 / step, noise=0.5, length=2 ** 16)
+    with pytest.raises(CalibrationError, match=message):
+        calibration.estimate(codes, bits=bits, full_scale_v=full_scale)
 
 
 # Records that do not carry the pilot
@@ -454,6 +560,70 @@ def test_procedure_tables_are_checked():
         Procedure(pin_table=(300e6, 200e6, 250e6, 260e6, 270e6))
 
 
+# Tracking after a calibration
+
+class Moved:
+    """A part after a temperature step: its cut-off scaled, and its slope against the pin turned (1/V).
+
+    The step lands about 6% times the slope's relative change off the target,
+    so a turn of 0.5/V, 15% of the slope at ff_hot, lands 1.7% off.
+    """
+
+    def __init__(self, part, factor, turn=0.0):
+        self.part, self.factor, self.turn = part, factor, turn
+
+    def __call__(self, code, pin):
+        return self.part(code, pin) * self.factor * math.exp(self.turn * (pin - 0.9))
+
+
+def calibrated(part, seed):
+    rng = np.random.default_rng(seed)
+    procedure = Procedure()
+    measure = lambda procedure, c, p: procedure.advance(part(c, p) * (1 + 0.001 * rng.normal()), c, p)
+    code, pin, _ = converge(part, 7, 0.90, procedure, measure)
+    return procedure, code, pin
+
+
+@pytest.mark.parametrize("part", [Part("tt"), Part("ss_cold", scale=6.0), Part("ff_hot", scale=0.45)])
+@pytest.mark.parametrize("factor, turn", [(1.06, 0.0), (0.94, 0.0), (1.06, -0.25), (0.94, 0.25)])
+def test_tracking_a_temperature_step(part, factor, turn):
+    procedure, code, pin = calibrated(part, 11)
+    moved = Moved(part, factor, turn)
+    seeds = iter(range(300, 310))
+
+    def track(pin):
+        codes = pilot_record(cutoff=moved(code, pin), seed=next(seeds), delay=2.3e-9)
+        return procedure.track(codes, code, pin)
+
+    first = track(pin)
+    assert not first.done and not first.recalibrate and first.code == code
+    assert moved(code, first.pin) == pytest.approx(TARGET, rel=1e-2)
+    second = track(first.pin)
+    assert second.code == code
+    assert second.f3db_hz == pytest.approx(TARGET, rel=1.5e-2)
+    if second.done:
+        assert second.pin == first.pin
+
+
+def test_tracking_asks_for_a_calibration_when_the_pin_leaves_its_window():
+    part = Part("ss_cold", scale=0.9)
+    procedure, code, pin = calibrated(part, 12)
+    assert pin > 0.98
+    setting = procedure.follow(Moved(part, 0.94)(code, pin), code, pin)
+    assert setting.recalibrate and not setting.done
+    assert (setting.code, setting.pin) == (code, pin)
+
+
+def test_tracking_needs_a_finished_calibration_on_its_code():
+    procedure = Procedure()
+    with pytest.raises(CalibrationError, match="finished calibration"):
+        procedure.follow(205e6, 1, 0.86)
+    procedure, code, pin = calibrated(Part("tt"), 13)
+    with pytest.raises(CalibrationError, match="calibrated code"):
+        procedure.follow(205e6, (code + 1) % 8, pin)
+    assert procedure.follow(200.2e6, code, pin).done
+
+
 # Command line
 
 def test_command_line(tmp_path):
@@ -464,8 +634,19 @@ def test_command_line(tmp_path):
     assert completed.returncode == 0, completed.stderr
     values = dict(line.split(" = ") for line in completed.stdout.splitlines())
     assert float(values["f3db_mhz"]) == pytest.approx(230, rel=5e-3)
+    assert abs(float(values["offset_ppm"])) < 1
+    assert float(values["fundamental_mv"]) == pytest.approx(20.0, rel=0.02)
     assert values["next_pin"] == "0.8550"
     assert values["done"] == "0"
+
+
+def test_command_line_takes_the_full_scale(tmp_path):
+    path = tmp_path / "record.npy"
+    np.save(path, record(230e6))
+    completed = subprocess.run([sys.executable, "-m", "host.calibration", str(path), "--code", "0", "--pin", "0.9",
+                                "--full-scale", "0.02"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert completed.returncode == 1
+    assert "reads 10.0 mV peak" in completed.stderr
 
 
 def test_command_line_fails_on_a_garbled_file(tmp_path):
