@@ -86,62 +86,97 @@ there, since a square wave's kth harmonic is 1/k of its fundamental. The
 input network is resistive far above 250 MHz, so these ratios depend neither
 on the pilot's amplitude nor on the source's impedance.
 
-The host procedure is ladder/calibration.py, the reference implementation:
+The host procedure is host/calibration.py, the reference implementation.
+The host folder holds all of it (the procedure and the filter's typical
+response) and goes into the receiver's firmware as it is:
 
 1. Hold the receiver's source at its common mode, set CAL high and wait
    1 us for the pilot to settle.
-2. Take a record of 65,520 samples of the output with the receiver's ADC
-   (65.6 us at 998.4 MS/s).
-3. Call ``Procedure.step(record, code, pin)``. It fits the record with the
-   pilot's rising and falling step trains through the filter's typical
-   response (ladder/typical_response.csv, the ac bench at tt, scaled in
-   frequency), folded to the ADC's rate, and takes the cut-off 3 dB below
-   the gain at the fundamental. It returns the next code and pin. The code
-   follows the rule of the benches' tuning search, the smallest code whose
-   cut-off with the pin at 0.855 V is at most 200 MHz, and the pin then
-   moves within 0.80 to 1.00 V along a line through the records on that
-   code.
+2. Take a record of the output with the receiver's ADC, at least as long as
+   the table below gives for the ADC's resolution and noise.
+3. Call ``Procedure.step(record, code, pin)``. It reads the pilot's
+   frequency against the ADC's clock from the record, then fits the record
+   with the pilot's rising and falling step trains through the filter's
+   typical response (host/typical_response.csv, the ac bench at tt, scaled
+   in frequency), folded to the ADC's rate, and takes the cut-off 3 dB
+   below the gain at the fundamental. It returns the next code and pin. The
+   code follows the rule of the benches' tuning search, the smallest code
+   whose cut-off with the pin at 0.855 V is at most 200 MHz, and the pin
+   then moves within 0.80 to 1.00 V along a line through the records on
+   that code.
 4. Set the returned code and pin and repeat from step 2 until ``done``,
    at most 4 records. Then set CAL low.
 
-A record that does not carry the pilot's pattern (CAL stuck low, no REFCLK,
-IBIAS missing, a clipped or garbled record, a pattern that no low-pass
-response fits) raises ``CalibrationError`` and leaves the procedure's state
-unchanged. A whole calibration takes 4 records and 4 settling waits, under
-0.3 ms.
+A fresh procedure usually takes 3 records, since the code that the tables
+pick from the first record is read at the rule's pin (0.855 V) before the
+pin is tuned. It is done when the last record reads within 0.2% of the
+target. A record is refused with ``CalibrationError``, and the procedure's
+state is left unchanged, when it does not carry the pilot's pattern (CAL
+stuck low, no REFCLK, IBIAS missing, a clipped or garbled record, a pattern
+that no low-pass response fits), when it was taken at another rate than
+the one given (the message names the rate where the pilot would land),
+when the pilot sits more than 300 ppm off its place against the ADC's clock
+(the message names the offset), when the pilot's fundamental at the output
+lies outside 14 to 26 mV peak (an open or mismatched source), and when the
+record's one sigma on the cut-off exceeds 0.1% (the message gives the
+samples needed). The last limit applies within 5% of the target. Farther
+away a record only steers the procedure and 1% is accepted.
 
 The cut-off moves by about 0.5% per kelvin with code and pin held (152 MHz
-at -20 C to 255 MHz at 85 C at tt), so the host repeats the procedure from
-the present code and pin in idle slots whenever the die temperature has
-moved by 2 K, which keeps the drift inside 1% of the 3% window. Near the
-target one record and one pin step suffice.
+at -20 C to 255 MHz at 85 C at tt). After a calibration the host keeps the
+procedure and, whenever the die temperature has moved, calls
+``Procedure.track(record, code, pin)`` at the calibrated code. It takes one
+record and returns one pin step along the local slope that the
+calibration's records gave, or ``done`` when the record reads within 0.2%.
+A 6% move is brought within 1% by one step and confirmed by a second
+record (synthetic cases in tests/test_calibration.py, with the slope
+turned by up to 0.25/V). When the step would leave 0.80 to 1.00 V the
+setting carries ``recalibrate`` and the host runs a whole calibration.
 
 What the receiver's ADC must provide (figures from synthetic records in
-tests/test_calibration.py and scratch studies of the estimator, 30 seeds):
+tests/test_calibration.py and scratch studies of the estimator, with the
+pilot's dither staircase of 2.75 mV and the ADC's clock locked to REFCLK
+unless an offset is given):
 
 =============================== ===============================================
 Item                            Requirement
 =============================== ===============================================
-Resolution                      6 bits or more
-Rate                            any; the procedure folds the response to it.
-                                998.4 MS/s (52 samples a pilot period) in the
-                                benches; 499.2 to 1500 MS/s gave 0.12 to 0.15%
-                                one sigma
-Full scale                      the pilot's fundamental at 16 LSB or more; the
-                                benches' 40 mV peak differential at 6 bits
-                                gives 16 LSB. The spread goes as the noise
-                                over the fundamental (0.16% at 22 LSB and
-                                1 LSB of noise)
-Noise before the quantiser      at least 0.5 LSB rms. A coherent, noiseless
-                                6-bit record reads the cut-off 1.5% off (one
-                                sigma), up to 3.3%, because the quantisation
-                                error repeats with the pilot and lands on its
-                                harmonics
-Record                          2^16 samples; one sigma 0.07% at 0.5 LSB and
-                                0.16% at 1 LSB of noise, 0.33% at 2^13 samples
+Resolution                      5 bits or more. With less than 0.25 LSB rms of
+                                noise a 5-bit ADC reads up to 0.56% off (8
+                                seeds), which the procedure does not catch
+Full scale                      ``full_scale_v``, 40 mV peak differential in
+                                the benches, which puts the pilot's 20 mV
+                                fundamental at 8, 16 and 64 LSB at 5, 6 and
+                                8 bits
+Rate                            any, given to the procedure. Its clock may be
+                                up to 300 ppm off REFCLK. From 0 to 200 ppm
+                                either way the cut-off reads within 0.2% at 6
+                                bits and 0.5 LSB of noise (5 seeds), and the
+                                offset within 0.02 ppm rms
+Record                          ``samples_needed(rate, bits, noise)``, whole
+                                repeats of the staircase (13,312 samples at
+                                998.4 MS/s), at least one
 =============================== ===============================================
 
-The calibration bench runs the procedure on the transistors. Each pilot
+Samples that ``samples_needed`` gives at 998.4 MS/s, for the weakest pilot
+that the procedure takes (14 mV) and, in brackets, for the benches' 20 mV
+(the model of the fit's Jacobian, noise before the quantiser):
+
+========== ====================== ==================== ==================
+Noise      5 bits                 6 bits               8 bits
+(LSB rms)
+========== ====================== ==================== ==================
+0          146,432 (79,872)       39,936 (26,624)      13,312 (13,312)
+0.25       266,240 (133,120)      66,560 (39,936)      13,312 (13,312)
+0.5        585,728 (292,864)      146,432 (79,872)     13,312 (13,312)
+1          1,903,616 (931,840)    479,232 (239,616)    39,936 (26,624)
+2          7,148,544 (3,501,056)  1,797,120 (878,592)  119,808 (66,560)
+========== ====================== ==================== ==================
+
+The calibration bench runs the procedure on the transistors. The figures
+below were taken with the earlier procedure (a tolerance of 0.3%, no limit
+on the one sigma and the pilot's frequency taken as exact), before the
+procedure moved to the host folder, and have not been run again. Each pilot
 record is a transient of the top level with the extracted core (1.23 us),
 whose last 16 periods are checked to be periodic, averaged, repeated to
 65,520 samples, given 1 LSB rms of noise from a fixed seed and quantised to

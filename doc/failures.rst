@@ -477,3 +477,35 @@ so the whole run failed on the fault. A 2 pF edge capacitor on the pilot's
 outputs did the same: the fit left -27.3 dB of the fundamental's power and
 was refused. The bench now prints the refusal as pilot_found = 0, and the
 row calibration_pilot_found catches the fault.
+
+Harmonic readings scattered once the ADC's clock was off
+--------------------------------------------------------
+
+With the pilot's frequency read from the record, harmonics that share a
+place at a rate locked to REFCLK (k and 52 - k, and their aliases above the
+rate) fall into groups of their own a small fraction of a cycle apart over
+the record. Summing the fitted amplitudes of the close groups read the
+fundamental at 45 mV instead of 20 mV on a record 2 ppm off (synthetic, 6
+bits), because the fit splits their content at random. A harmonic is now
+read as one tone at its place, fitted together with every group more than a
+cycle away, and the fit itself keeps every group.
+
+Dither staircase taken for harmonics near DC
+--------------------------------------------
+
+Once an offset split the groups, the harmonics at multiples of 52 landed a
+few cycles over the record away from DC, where the pilot's dither staircase
+sits. The fit left -26 to -29 dB of the fundamental's power at 20 and 37 ppm
+and refused the record (synthetic, 6 bits, 2.2 LSB of staircase). Groups
+below half the pilot's frequency are left out of the fit, and the noise is
+taken from the residual's spectrum above that, so the staircase counts
+neither as a harmonic nor as noise.
+
+Records that end inside a staircase repeat
+------------------------------------------
+
+A quiet 6-bit ADC on a clock locked to REFCLK read up to 0.35% off on
+23,400 samples (1.76 repeats of the staircase), against 0.24% on whole
+repeats (synthetic, 10 seeds). The record lengths that the procedure asks
+for are rounded up to whole repeats (13,312 samples at 998.4 MS/s), and
+one repeat is the shortest record it takes.

@@ -10,7 +10,7 @@ the node capacitances takes up the process and temperature spread that the
 rail window cannot. A host cannot sweep the filter's response on silicon, so
 the part carries a pilot: with CAL high it divides the receiver's reference
 clock by 2 and injects the square wave at the filter's input, and a host
-procedure (ladder/calibration.py) reads its harmonics from the receiver's own
+procedure (host/calibration.py) reads its harmonics from the receiver's own
 ADC samples of the output and returns the trim code and the pin. PD turns the
 filter off between bursts and keeps the code and the pin.
 
@@ -96,18 +96,24 @@ The host sets the trim code and the pin through the pilot. With CAL high the
 part injects a 19.2 MHz square wave (REFCLK divided by 2), whose odd
 harmonics at 172.8, 211.2 and 249.6 MHz straddle the cut-off. The host takes
 a record of the output with the receiver's ADC and hands it, with the present
-code and pin, to `Procedure.step` in ladder/calibration.py, which returns the
-next code and pin. The procedure fits the record with the pilot's step train
-through the filter's typical response (ladder/typical_response.csv, from the
+code and pin, to `Procedure.step` in host/calibration.py, which returns the
+next code and pin. The procedure reads the pilot's frequency against the
+ADC's clock from the record, fits the record with the pilot's step train
+through the filter's typical response (host/typical_response.csv, from the
 ac bench at tt) scaled in frequency, takes the cut-off 3 dB below the gain at
 the fundamental, picks the code by the rule of the benches' tuning search
 (the smallest code whose cut-off with the pin at 0.855 V is at most 200 MHz)
-and tunes the pin within 0.80 to 1.00 V. It needs at most 4 records. A record
-without the pilot's pattern (CAL stuck low, no REFCLK, IBIAS missing, a
-clipped or garbled record) raises CalibrationError and changes nothing.
-doc/datasheet.rst (Calibration through the pilot) gives the steps, the
-figures over corners, temperature and mismatch, and what the receiver's ADC
-must provide. Every bench still tunes with the search of benches/tune.sp,
+and tunes the pin within 0.80 to 1.00 V. It needs at most 4 records. After a
+calibration, `Procedure.track` follows the cut-off with the code held, one
+record and one pin step at a time. A record without the pilot's pattern (CAL
+stuck low, no REFCLK, IBIAS missing, a clipped or garbled record), taken at
+another rate than the one given, with the pilot more than 300 ppm off its
+place, with a fundamental outside 14 to 26 mV peak at the output, or too
+short for 0.1% one sigma on the cut-off raises CalibrationError and changes
+nothing. The host folder is the whole procedure, for the receiver's
+firmware. doc/datasheet.rst (Calibration through the pilot) gives the steps,
+the figures over corners, temperature and mismatch, and what the receiver's
+ADC must provide. Every bench still tunes with the search of benches/tune.sp,
 which the procedure reproduces.
 
 ## Layout
