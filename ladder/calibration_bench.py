@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from host.calibration import PILOT_HZ, CalibrationError, Procedure, record_samples, typical_response
+from host.calibration import PILOT_HZ, CalibrationError, Procedure, record_length, typical_response
 from ladder.measure import MeasurementError, ac_figures, read_ac, read_transient
 from ladder.model_bench import expand
 from ladder.ngspice import SimulationError, figures as log_figures, run_deck
@@ -65,7 +65,7 @@ class Receiver:
         return 2 * self.full_scale_v / 2 ** self.bits
 
     def length(self):
-        return self.samples or record_samples(self.rate_hz, self.bits)
+        return self.samples or record_length(self.rate_hz, self.bits)
 
 
 @dataclass(frozen=True)
@@ -202,7 +202,7 @@ def settled_pilot(time, output):
     # The means of the periods fit a staircase at one step time, tried on the grid.
     means = window.reshape(SIMULATED_PERIODS, POINTS).mean(axis=1)
     best = None
-    for offset in range(0, DWELL * POINTS, 4):
+    for offset in range(DWELL * POINTS):
         steps = staircase(local, offset * step, wrap=False).reshape(SIMULATED_PERIODS, POINTS).mean(axis=1)
         design = np.column_stack([np.ones(SIMULATED_PERIODS), steps])
         solution, _, _, _ = np.linalg.lstsq(design, means, rcond=None)

@@ -10,11 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-
-from ladder.ngspice import SimulationError, figures as log_figures, run_deck
+from host.calibration import butterworth, typical_response
 from ladder.measure import MeasurementError, ac_figures, read_ac, read_wrdata
-from ladder.calibration import butterworth, typical_response
 from ladder.model import GROUND, Ladder, ModelError, figures
+from ladder.ngspice import SimulationError, figures as log_figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE_FREQUENCY = 10e6

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from host.calibration import CalibrationError, estimate, record_samples, typical_response
+from host.calibration import CalibrationError, estimate, record_length, typical_response
 from ladder.calibration_bench import (BenchError, Receiver, ac_deck, adc_record, environment, print_figures,
                                       record_deck, run, settled_pilot)
 from ladder.measure import MeasurementError, ac_figures, read_ac, read_transient
@@ -59,7 +59,7 @@ def main():
     truth = ac_figures(frequency, response)["f3db_mhz"] * 1e6
 
     conditions = list(itertools.product(RATES, RESOLUTIONS, NOISES, OFFSETS))
-    jobs = [(pilot, rate, bits, noise, offset, 1000 * index + seed, record_samples(rate, bits))
+    jobs = [(pilot, rate, bits, noise, offset, 1000 * index + seed, record_length(rate, bits))
             for index, (rate, bits, noise, offset) in enumerate(conditions) for seed in range(arguments.seeds)]
     with ProcessPoolExecutor(max_workers=arguments.workers) as pool:
         results = list(pool.map(one, jobs, chunksize=1))
@@ -71,7 +71,7 @@ def main():
         accepted = errors[np.isfinite(errors)]
         rows.append({
             "rate_msps": rate / 1e6, "bits": bits, "noise_lsb": noise, "offset_ppm": offset,
-            "samples": record_samples(rate, bits), "accepted": int(accepted.size),
+            "samples": record_length(rate, bits), "accepted": int(accepted.size),
             "mean_pct": float(accepted.mean()) if accepted.size else math.nan,
             "sigma_pct": float(accepted.std(ddof=1)) if accepted.size > 1 else math.nan,
             "worst_pct": float(accepted[np.argmax(np.abs(accepted))]) if accepted.size else math.nan,

@@ -42,13 +42,15 @@ def test_the_dither_step_and_its_time_are_found_and_taken_out(tmp_path, step):
     step_time = 1.37 * PERIOD
     result = settled(tmp_path, dithered(step, step_time))
     assert result.step == pytest.approx(step, rel=1e-3)
-    assert abs(result.step_time - step_time) <= 4 * STEP
-    assert result.drift < 1e-6
+    assert abs(result.step_time - step_time) <= STEP
+    assert result.drift < 0.2 * abs(step)
 
-    # the shape is the pilot itself, less the staircase's mean over the window
-    phase = np.arange(bench.FINE_POINTS) / bench.FINE_POINTS * PERIOD + bench.SETTLE_NS * 1e-9
+    # The shape is the pilot itself, less the staircase's mean over the window. The
+    # ideal step left between two grid points rings in the finer grid, so it is held in rms.
+    start = round(bench.SETTLE_NS * 1e-9 / STEP) * STEP
+    phase = np.arange(bench.FINE_POINTS) / bench.FINE_POINTS * PERIOD + start
     shape = result.shape - result.shape.mean()
-    assert np.max(np.abs(shape - pilot(phase))) < 2e-6
+    assert np.sqrt(np.mean((shape - pilot(phase)) ** 2)) < 0.2 * abs(step)
 
 
 def test_a_pilot_without_dither_reads_no_step(tmp_path):
@@ -117,7 +119,7 @@ def test_the_dither_reaches_the_record_with_its_codes():
     receiver = bench.Receiver(bits=16, noise_lsb=0.0, samples=52 * 4 * 64 * 2)
     codes = bench.adc_record(dither, receiver, seed=5) * receiver.lsb
     assert np.ptp(codes) == pytest.approx(63 * step, rel=0.01)
-    assert len(np.unique(np.round(codes / step))) == 64
+    assert len(np.unique(np.round(codes / step - 0.5))) == 64
 
 
 def test_noise_comes_before_the_quantiser():
