@@ -11,6 +11,10 @@ CALIBRATION_PARTS := corners temperature mismatch drift precision
 comma := ,
 space := $(empty) $(empty)
 
+# One thread a process: the Python fits and the benches run side by side.
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+
 .PHONY: all typical test layout extracted check corners crossings sizing model datasheet body-bias calibration $(addprefix calibration-,$(CALIBRATION_PARTS)) clean
 
 all: typical

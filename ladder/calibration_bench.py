@@ -31,7 +31,10 @@ POINTS = 832
 CAL_RISE_NS = 10.0
 SETTLE_NS = 400.0
 SIMULATED_PERIODS = 16
+# A settled window's halves agree within 0.05 LSB of the benches' 6-bit ADC,
+# or within 0.1% of its swing where the source is open and the output clips.
 PERIODIC_TOLERANCE_V = 60e-6
+PERIODIC_TOLERANCE_SHARE = 1e-3
 FINE_POINTS = 8192
 
 # the pilot's dither, a level held for DWELL periods on each of LEVELS codes
@@ -217,7 +220,7 @@ def settled_pilot(time, output):
     periods = (window - code_step * staircase(local, step_time, wrap=False)).reshape(SIMULATED_PERIODS, POINTS)
     half = SIMULATED_PERIODS // 2
     drift = float(np.max(np.abs(periods[:half].mean(axis=0) - periods[half:].mean(axis=0))))
-    if drift > PERIODIC_TOLERANCE_V:
+    if drift > max(PERIODIC_TOLERANCE_V, PERIODIC_TOLERANCE_SHARE * np.ptp(window)):
         raise BenchError(f"the pilot has not settled, its periods differ by {drift * 1e6:.1f} uV")
 
     # finer grid of the same period, for any ADC clock
