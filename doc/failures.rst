@@ -509,3 +509,38 @@ A quiet 6-bit ADC on a clock locked to REFCLK read up to 0.35% off on
 repeats (synthetic, 10 seeds). The record lengths that the procedure asks
 for are rounded up to whole repeats (13,312 samples at 998.4 MS/s), and
 one repeat is the shortest record it takes.
+
+A quiet ADC locked to REFCLK read the cut-off 7% low
+----------------------------------------------------
+
+The calibration bench once tiled one settled period to the record and added
+1 LSB of noise before the quantiser, and every record passed. Built as the
+receiver takes it, with no noise and the ADC's clock locked to REFCLK, the
+tt transistor record at the calibrated setting read 185.5 MHz against
+199.5 MHz (the calibration bench's record construction on a transient of the
+earlier pilot), and the procedure accepted it. The same 52 samples repeat
+every period, so the quantiser's rounding error is periodic and lands on
+the pilot's harmonics, however long the record. The pilot now adds a slow
+differential staircase of 64 levels, each held for 4 whole periods, which
+has no content at the pilot's harmonics but gives every sample phase 64
+different offsets, so the rounding error no longer repeats.
+
+An ADC clock off REFCLK read the cut-off wrong
+----------------------------------------------
+
+The fit took the pilot at exactly 19.2 MHz against the ADC's clock. On the
+same transient, a clock 20 ppm off read 185.7 MHz against 199.3 MHz with
+1 LSB of noise and was accepted, since over 2^16 samples the 13th harmonic
+turns by several radians. The procedure now reads the pilot's frequency
+from the record and builds its fit there, and it refuses an offset beyond
+300 ppm by naming it.
+
+The open source failed the bench's settling check
+-------------------------------------------------
+
+With the receiver's source open the pilot swings the inputs by 1.7 V and
+the output clips. The bench refused its own window, whose halves differed
+by 332 uV against the 60 uV that holds a 6-bit record to 0.05 LSB, before
+the procedure saw the record. A window is now taken as settled within
+60 uV or 0.1% of its swing, and the procedure refuses the clipped record
+as it must.

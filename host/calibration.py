@@ -840,10 +840,10 @@ RECORD_NOISE_LSB = 2.0
 RECORD_MARGIN = 1.25
 
 
-def record_length(rate_hz=RATE_HZ, bits=BITS, full_scale_v=FULL_SCALE_V):
+def record_length(rate_hz=RATE_HZ, bits=BITS, full_scale_v=FULL_SCALE_V, pilot_hz=PILOT_HZ):
     """Samples of the record that the datasheet asks for at a rate and resolution."""
-    shortest = samples_needed(rate_hz, bits, RECORD_NOISE_LSB, full_scale_v)
-    repeat = MINIMUM_PERIODS * rate_hz / PILOT_HZ
+    shortest = samples_needed(rate_hz, bits, RECORD_NOISE_LSB, full_scale_v, pilot_hz=pilot_hz)
+    repeat = MINIMUM_PERIODS * rate_hz / pilot_hz
     return int(math.ceil(math.ceil(RECORD_MARGIN * shortest / repeat) * repeat))
 
 

@@ -74,6 +74,7 @@ class Receiver:
 @dataclass(frozen=True)
 class Pilot:
     """One settled period of the output and the dither's staircase, as the transient shows them."""
+    period: float            # s, of the pilot
     shape: np.ndarray        # V, FINE_POINTS over one period from the window's start
     step: float              # V a dither code
     step_time: float         # s, first dither step after the window's start
@@ -113,8 +114,7 @@ def setting_lines(code, pin, temperature):
         # transient ignores for their pwl, so the code goes into the pwl as well.
         for name in ("tune_code.sp", "tune_pin.sp"):
             lines += (ROOT / "benches" / name).read_text().splitlines()
-        lines += ["let tuned_pin = v(vtune)",
-                  "echo \"figure code $trim_code\"", "echo \"figure pin_v $&tuned_pin\""]
+        lines += ["echo \"figure code $trim_code\"", "echo \"figure pin_v $&tune_v\""]
         for bit in range(3):
             lines += [f"let bit_level = floor($trim_code/{2 ** bit}) % 2 * $supply", "set bit_level = $&bit_level",
                       f"alter @vtrim{bit}[pwl] = [ 0 $bit_level 1 $bit_level ]"]
@@ -127,10 +127,10 @@ def setting_lines(code, pin, temperature):
     return lines
 
 
-def record_deck(header, netlist, code, pin, temperature=None, source_ohm=SOURCE_OHM):
-    period = 1 / REFCLK_HZ
-    step = PERIOD / POINTS
-    stop = SETTLE_NS * 1e-9 + SIMULATED_PERIODS * PERIOD + 2 * step
+def record_deck(header, netlist, code, pin, temperature=None, source_ohm=SOURCE_OHM, refclk_hz=REFCLK_HZ):
+    period = 1 / refclk_hz
+    step = 2 * period / POINTS
+    stop = SETTLE_NS * 1e-9 + SIMULATED_PERIODS * 2 * period + 2 * step
     control = setting_lines(code, pin, temperature) + [
         "* REFCLK of VDD levels with 100 ps edges, CAL asserted after the operating point",
         f"alter @vrefclk[pulse] = [ 0 $supply 1n 100p 100p {period / 2 - 100e-12:.6e} {period:.6e} ]",
@@ -172,19 +172,19 @@ def run(folder, name, text):
 
 # Records
 
-def staircase(times, step_time, wrap=True):
+def staircase(times, step_time, period=PERIOD, wrap=True):
     """Dither code at each time, counting up from the step at step_time, less the mean of a cycle.
 
     The counter wraps from LEVELS - 1 to 0. Without the wrap the codes run on
     (negative before step_time), as a window shorter than a cycle sees them.
     """
-    codes = np.floor((np.asarray(times) - step_time) / (DWELL * PERIOD))
+    codes = np.floor((np.asarray(times) - step_time) / (DWELL * period))
     if wrap:
         codes = np.mod(codes, LEVELS)
     return codes - (LEVELS - 1) / 2
 
 
-def settled_pilot(time, output):
+def settled_pilot(time, output, period=PERIOD):
     """The settled pilot of a transient: its period's shape, the dither's step and when it steps.
 
     The window's periods are the shape plus one dither level each, with a step
@@ -192,7 +192,7 @@ def settled_pilot(time, output):
     periods' means, then the staircase is taken out, and the window's two
     halves must agree.
     """
-    step = PERIOD / POINTS
+    step = period / POINTS
     start = int(round(SETTLE_NS * 1e-9 / step))
     count = POINTS * SIMULATED_PERIODS
     if len(output) < start + count:
@@ -206,7 +206,7 @@ def settled_pilot(time, output):
     means = window.reshape(SIMULATED_PERIODS, POINTS).mean(axis=1)
     best = None
     for offset in range(DWELL * POINTS):
-        steps = staircase(local, offset * step, wrap=False).reshape(SIMULATED_PERIODS, POINTS).mean(axis=1)
+        steps = staircase(local, offset * step, period, wrap=False).reshape(SIMULATED_PERIODS, POINTS).mean(axis=1)
         design = np.column_stack([np.ones(SIMULATED_PERIODS), steps])
         solution, _, _, _ = np.linalg.lstsq(design, means, rcond=None)
         misfit = float(np.sum((design @ solution - means) ** 2))
@@ -217,7 +217,7 @@ def settled_pilot(time, output):
         raise BenchError(f"the dither spans {abs(code_step) * (LEVELS - 1) * 1e3:.1f} mV, more than the ADC's "
                          f"full scale")
 
-    periods = (window - code_step * staircase(local, step_time, wrap=False)).reshape(SIMULATED_PERIODS, POINTS)
+    periods = (window - code_step * staircase(local, step_time, period, wrap=False)).reshape(SIMULATED_PERIODS, POINTS)
     half = SIMULATED_PERIODS // 2
     drift = float(np.max(np.abs(periods[:half].mean(axis=0) - periods[half:].mean(axis=0))))
     if drift > max(PERIODIC_TOLERANCE_V, PERIODIC_TOLERANCE_SHARE * np.ptp(window)):
@@ -226,7 +226,7 @@ def settled_pilot(time, output):
     # finer grid of the same period, for any ADC clock
     spectrum = np.fft.rfft(periods.mean(axis=0))
     shape = np.fft.irfft(spectrum, n=FINE_POINTS) * (FINE_POINTS / POINTS)
-    return Pilot(shape=shape, step=code_step, step_time=step_time, drift=drift)
+    return Pilot(period=period, shape=shape, step=code_step, step_time=step_time, drift=drift)
 
 
 def adc_record(pilot, receiver, seed):
@@ -234,13 +234,13 @@ def adc_record(pilot, receiver, seed):
     a random phase of the pilot and the dither, the front end's noise, the quantiser and its rails."""
     random = np.random.default_rng(seed)
     count = receiver.length()
-    start = random.uniform(0, LEVELS * DWELL * PERIOD)
+    start = random.uniform(0, LEVELS * DWELL * pilot.period)
     times = start + np.arange(count) / (receiver.rate_hz * (1 + receiver.offset_ppm * 1e-6))
 
-    phase = np.mod(times, PERIOD) / PERIOD * FINE_POINTS
+    phase = np.mod(times, pilot.period) / pilot.period * FINE_POINTS
     fine = np.append(pilot.shape, pilot.shape[0])
     analog = np.interp(phase, np.arange(FINE_POINTS + 1), fine)
-    analog += pilot.step * staircase(times, pilot.step_time)
+    analog += pilot.step * staircase(times, pilot.step_time, pilot.period)
     analog += random.normal(0.0, receiver.noise_lsb * receiver.lsb, count)
 
     codes = np.round(analog / receiver.lsb)

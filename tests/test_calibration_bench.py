@@ -81,7 +81,8 @@ def test_a_garbled_transient_is_refused(tmp_path):
 
 def plain_pilot(amplitude=0.02):
     phase = np.arange(bench.FINE_POINTS) / bench.FINE_POINTS * PERIOD
-    return bench.Pilot(shape=amplitude * np.sin(2 * np.pi * phase / PERIOD), step=0.0, step_time=0.0, drift=0.0)
+    shape = amplitude * np.sin(2 * np.pi * phase / PERIOD)
+    return bench.Pilot(period=PERIOD, shape=shape, step=0.0, step_time=0.0, drift=0.0)
 
 
 def fundamental(codes, rate):
@@ -115,7 +116,7 @@ def test_an_offset_clock_turns_the_pilot_at_the_offset(offset):
 
 def test_the_dither_reaches_the_record_with_its_codes():
     step = 2.5e-3 / 63
-    dither = bench.Pilot(shape=np.zeros(bench.FINE_POINTS), step=step, step_time=0.0, drift=0.0)
+    dither = bench.Pilot(period=PERIOD, shape=np.zeros(bench.FINE_POINTS), step=step, step_time=0.0, drift=0.0)
     receiver = bench.Receiver(bits=16, noise_lsb=0.0, samples=52 * 4 * 64 * 2)
     codes = bench.adc_record(dither, receiver, seed=5) * receiver.lsb
     assert np.ptp(codes) == pytest.approx(63 * step, rel=0.01)
