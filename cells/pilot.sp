@@ -65,6 +65,58 @@ cwslave_bar slave_bar VSS 1f
 cwq_dummy q_dummy VSS 0.5f
 .ends pilot_flop
 
+* Toggle flip-flop of the dither counter, positive edge, with an asynchronous reset
+* to Q = 0 while RESET_BAR (the block's enable) is low. It is a
+* static transmission-gate master-slave of 22 devices, lighter than pilot_flop
+* (36): the counter needs no matched outputs, and its eight stages are simulated
+* with the whole top level for microseconds. The reset enters through the NAND of
+* each latch, so every node has one driver while RESET is high, whatever the
+* clock's level, and nothing fights: the block draws no current while off.
+* QB (the feedback NAND's output, equal to the slave node) is the toggle input and
+* clocks the next stage, so the chain counts up on the rising edges of CLK.
+.subckt pilot_count_flop CLK RESET_BAR Q QB VDD VSS
+* clock phase, minimum inverter: the clock edges come from a minimum gate anyway
+xckb_n ckb CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xckb_p ckb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* master, transparent while the clock is low: it takes QB (toggle)
+xm_n QB ckb master VSS sg13_lv_nmos w=0.5u l=0.13u
+xm_p QB CLK master VDD sg13_lv_pmos w=0.5u l=0.13u
+* master_bar = NAND(master, RESET_BAR): high during reset
+xmb_pa master_bar master VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmb_pb master_bar RESET_BAR VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmb_na master_bar master master_stack VSS sg13_lv_nmos w=1u l=0.13u    ; stacked pair at twice the width
+xmb_nb master_stack RESET_BAR VSS VSS sg13_lv_nmos w=1u l=0.13u
+* master's hold loop, closed while the clock is high
+xmf_n master_back master_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmf_p master_back master_bar VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmh_n master_back CLK master VSS sg13_lv_nmos w=0.5u l=0.13u
+xmh_p master_back ckb master VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* slave, transparent while the clock is high
+xs_n master_bar CLK slave VSS sg13_lv_nmos w=0.5u l=0.13u
+xs_p master_bar ckb slave VDD sg13_lv_pmos w=0.5u l=0.13u
+* Q = NOT slave, and QB = NAND(Q, RESET_BAR), which holds the slave through the
+* feedback gate while the clock is low and is high (Q = 0) during reset
+xq_n Q slave VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xq_p Q slave VDD VDD sg13_lv_pmos w=1u l=0.13u
+xqb_pa QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u
+xqb_pb QB RESET_BAR VDD VDD sg13_lv_pmos w=1u l=0.13u
+xqb_na QB Q qb_stack VSS sg13_lv_nmos w=1u l=0.13u                     ; stacked pair at twice the width
+xqb_nb qb_stack RESET_BAR VSS VSS sg13_lv_nmos w=1u l=0.13u
+xsh_n QB ckb slave VSS sg13_lv_nmos w=0.5u l=0.13u
+xsh_p QB CLK slave VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* estimated wire loads
+cwckb ckb VSS 1f
+cwmaster master VSS 1f
+cwmaster_bar master_bar VSS 1f
+cwmaster_back master_back VSS 0.5f
+cwslave slave VSS 1f
+cwq Q VSS 1f
+cwqb QB VSS 2f
+.ends pilot_count_flop
+
 .subckt pilot VDD VSS REFCLK CAL PD VCM INP INN
 * Logic gates are 0.5/1 um at L = 0.13 um unless noted. At ss, -20 C and 1.14 V a gate
 * switches in well under 1 ns, against the 13 ns half period of REFCLK.
@@ -99,6 +151,31 @@ xclk_nb clock ready_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * divide by 2, every rising edge of REFCLK toggles Q
 xdivider half_bar clock ready_bar half half_bar VDD VSS pilot_flop
+
+* Dither counter. The pilot's harmonics are read from ADC samples locked to REFCLK,
+* so a quiet ADC's rounding error repeats every pilot period and lands on them. A
+* differential DC staircase of 64 levels, each held for 4 whole pilot periods, gives
+* every sample phase 64 offsets while adding nothing at the pilot's harmonics. Each
+* side of the divider drives one minimum inverter, so both keep the same load and
+* edge; the one on half_bar gives count_clock, which rises with half.
+xtap_p_n count_clock half_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xtap_p_p count_clock half_bar VDD VDD sg13_lv_pmos w=1u l=0.13u
+xtap_n_n tap_dummy half VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xtap_n_p tap_dummy half VDD VDD sg13_lv_pmos w=1u l=0.13u
+* Two divide-by-2 stages, then a 6-bit ripple counter, all held at Q = 0 while the
+* block is off. Every toggle descends from a rising edge of half, so the code steps
+* at the same point of the pilot's period: at tt it starts 0.65 ns after a rising
+* edge of half and the ripple through up to 6 bits ends 1.6 ns later at most. The
+* first step comes 3 periods after the first rising edge of half (code 0 lasts
+* from the enable), then one every 4 periods; the code wraps from 63 to 0.
+xdiv4 count_clock enable div4 div4_bar VDD VSS pilot_count_flop
+xdiv8 div4_bar enable div8 div8_bar VDD VSS pilot_count_flop
+xbit0 div8_bar enable bit0 bit0_bar VDD VSS pilot_count_flop
+xbit1 bit0_bar enable bit1 bit1_bar VDD VSS pilot_count_flop
+xbit2 bit1_bar enable bit2 bit2_bar VDD VSS pilot_count_flop
+xbit3 bit2_bar enable bit3 bit3_bar VDD VSS pilot_count_flop
+xbit4 bit3_bar enable bit4 bit4_bar VDD VSS pilot_count_flop
+xbit5 bit4_bar enable bit5 bit5_bar VDD VSS pilot_count_flop
 
 * Matched buffers. Both sides are the same chain with the same wire loads. The
 * last stage runs from the regulated high level, so that the square wave is
@@ -147,6 +224,96 @@ xon_p square_n gate_np high VDD sg13_lv_pmos w=12u l=0.13u ng=6
 * on the open output stage.
 xinject_p square_p INP VSS rppd w=2u l=15.4u            ; 2.0 kohm
 xinject_n square_n INN VSS rppd w=2u l=15.4u
+
+* Dither DAC, one R-2R ladder of rppd a side (INP for the code, INN for its
+* complement) whose output reaches the input through 6.75 kohm: with the ladder's
+* own 20.25 kohm, loaded by the sense resistor below, 0.91 V of span (the high
+* level, 63/64 of it) into 50 ohm gives about 1.6 mV a side, 3.2 mV peak to peak
+* differential, 52 uV a step. The ladders run between the high level and VSS like
+* the output stages. The dither and the square wave are both currents into the
+* same node, so their ratio holds whatever the source's impedance.
+* The P drivers' PMOS run straight from the high level, which sits at VDD while the
+* block is off, where the reset code (QB high) holds them off. Their NMOS and the
+* N side's drivers reach their rails through switches that open while the block
+* is off, so each ladder ends on open nodes, draws no DC current from its input and
+* the two inputs stay apart. Every driver has the same size, 720 ohm (NMOS, VGS of
+* VDD) and about 720 ohm (PMOS, VSG of the high level) at tt, and each leg's
+* resistor is 720 ohm short of 2R, so the legs match twice the series resistors;
+* the switches are wide (about 180 and 300 ohm) because they are shared and their
+* drop moves with the code: with these sizes the steps stay within about 10% of
+* each other.
+xdp0_n leg_p0 bit0_bar dac_low_p VSS sg13_lv_nmos w=1u l=0.13u
+xdp0_p leg_p0 bit0_bar high VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xdp1_n leg_p1 bit1_bar dac_low_p VSS sg13_lv_nmos w=1u l=0.13u
+xdp1_p leg_p1 bit1_bar high VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xdp2_n leg_p2 bit2_bar dac_low_p VSS sg13_lv_nmos w=1u l=0.13u
+xdp2_p leg_p2 bit2_bar high VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xdp3_n leg_p3 bit3_bar dac_low_p VSS sg13_lv_nmos w=1u l=0.13u
+xdp3_p leg_p3 bit3_bar high VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xdp4_n leg_p4 bit4_bar dac_low_p VSS sg13_lv_nmos w=1u l=0.13u
+xdp4_p leg_p4 bit4_bar high VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xdp5_n leg_p5 bit5_bar dac_low_p VSS sg13_lv_nmos w=1u l=0.13u
+xdp5_p leg_p5 bit5_bar high VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xdn0_n leg_n0 bit0 dac_low_n VSS sg13_lv_nmos w=1u l=0.13u
+xdn0_p leg_n0 bit0 dac_high_n VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xdn1_n leg_n1 bit1 dac_low_n VSS sg13_lv_nmos w=1u l=0.13u
+xdn1_p leg_n1 bit1 dac_high_n VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xdn2_n leg_n2 bit2 dac_low_n VSS sg13_lv_nmos w=1u l=0.13u
+xdn2_p leg_n2 bit2 dac_high_n VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xdn3_n leg_n3 bit3 dac_low_n VSS sg13_lv_nmos w=1u l=0.13u
+xdn3_p leg_n3 bit3 dac_high_n VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xdn4_n leg_n4 bit4 dac_low_n VSS sg13_lv_nmos w=1u l=0.13u
+xdn4_p leg_n4 bit4 dac_high_n VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xdn5_n leg_n5 bit5 dac_low_n VSS sg13_lv_nmos w=1u l=0.13u
+xdn5_p leg_n5 bit5 dac_high_n VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xdac_low_p dac_low_p enable VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xdac_low_n dac_low_n enable VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xdac_high_n dac_high_n enable_bar high VDD sg13_lv_pmos w=12u l=0.13u ng=4
+
+* Ladders, R = 20.25 kohm: legs 39.8 kohm (2R less a driver's 720 ohm), series
+* 20.25 kohm, terminations 40.5 kohm to the switched low rail, all 0.5 um wide
+* (514 ohm/um).
+xrp_leg0 leg_p0 rp0 VSS rppd w=0.5u l=77.15u      ; 39.8 kohm
+xrp_leg1 leg_p1 rp1 VSS rppd w=0.5u l=77.15u
+xrp_leg2 leg_p2 rp2 VSS rppd w=0.5u l=77.15u
+xrp_leg3 leg_p3 rp3 VSS rppd w=0.5u l=77.15u
+xrp_leg4 leg_p4 rp4 VSS rppd w=0.5u l=77.15u
+xrp_leg5 leg_p5 dac_p VSS rppd w=0.5u l=77.15u
+xrp_term rp0 dac_low_p VSS rppd w=0.5u l=78.55u   ; 40.5 kohm
+xrp_s01 rp0 rp1 VSS rppd w=0.5u l=39.14u           ; 20.25 kohm
+xrp_s12 rp1 rp2 VSS rppd w=0.5u l=39.14u
+xrp_s23 rp2 rp3 VSS rppd w=0.5u l=39.14u
+xrp_s34 rp3 rp4 VSS rppd w=0.5u l=39.14u
+xrp_s45 rp4 dac_p VSS rppd w=0.5u l=39.14u
+xrn_leg0 leg_n0 rn0 VSS rppd w=0.5u l=77.15u
+xrn_leg1 leg_n1 rn1 VSS rppd w=0.5u l=77.15u
+xrn_leg2 leg_n2 rn2 VSS rppd w=0.5u l=77.15u
+xrn_leg3 leg_n3 rn3 VSS rppd w=0.5u l=77.15u
+xrn_leg4 leg_n4 rn4 VSS rppd w=0.5u l=77.15u
+xrn_leg5 leg_n5 dac_n VSS rppd w=0.5u l=77.15u
+xrn_term rn0 dac_low_n VSS rppd w=0.5u l=78.55u
+xrn_s01 rn0 rn1 VSS rppd w=0.5u l=39.14u
+xrn_s12 rn1 rn2 VSS rppd w=0.5u l=39.14u
+xrn_s23 rn2 rn3 VSS rppd w=0.5u l=39.14u
+xrn_s34 rn3 rn4 VSS rppd w=0.5u l=39.14u
+xrn_s45 rn4 dac_n VSS rppd w=0.5u l=39.14u
+* Into the inputs through 6.75 kohm (a resistor and a switch). The DAC's nodes are sensed with the square
+* wave's, through 19.55 times that (as the 40 kohm sense resistors are 19.55 times
+* the 2 kohm injection resistors), so the regulator nulls the common-mode current
+* of both together into the inputs: about 5 mV of the DAC's mean above VCM (the
+* high level sits above twice VCM by the output stages' unequal drops) would
+* otherwise push 0.7 uA through the source into VCM and lift it by 0.7 mV.
+xrp_out dac_p dac_switch_p VSS rppd w=0.5u l=11.70u        ; 6.15 kohm, 6.75 kohm with the switch
+xrn_out dac_n dac_switch_n VSS rppd w=0.5u l=11.70u
+* The switches at the inputs take the ladders' 130 fF of resistor off INP and INN
+* while the block is off: hung on an input through 7 kohm and ending on open nodes,
+* the ladders shunted it with a lossy admittance that took 0.02 dB off the 13th
+* harmonic of the filter's normal response. Off, each input sees one drain (about
+* 2 fF); on, about 600 ohm, in the DAC's series resistance and common-mode sense.
+xdac_switch_p dac_switch_p enable INP VSS sg13_lv_nmos w=2u l=0.13u
+xdac_switch_n dac_switch_n enable INN VSS sg13_lv_nmos w=2u l=0.13u
+xrp_sense dac_p sense_p VSS rppd w=0.5u l=256.6u   ; 132 kohm
+xrn_sense dac_n sense_n VSS rppd w=0.5u l=256.6u
 
 * Common mode of the square wave, the mean of both output stages. It is sensed
 * after the stages, so that the regulator also takes out their unequal NMOS and
@@ -215,4 +382,11 @@ cwregulate regulate VSS 5f
 cwpair_sense pair_sense VSS 2f
 cwpair_reference pair_reference VSS 2f
 cwhigh high VSS 20f
+cwcount_clock count_clock VSS 2f
+cwtap_dummy tap_dummy VSS 2f
+cwdac_low_p dac_low_p VSS 5f
+cwdac_low_n dac_low_n VSS 5f
+cwdac_high_n dac_high_n VSS 5f
+cwdac_p dac_p VSS 2f
+cwdac_n dac_n VSS 2f
 .ends pilot

@@ -491,18 +491,78 @@ def response_at(frequency, response, at):
     return magnitude
 
 
-def pilot_figures(time, output, frequency, response, count=16, earliest=None, pilot=PILOT):
+PILOT_DWELL = 4        # pilot periods that each level of the dither holds
+PILOT_LEVELS = 64      # levels of the dither's staircase
+
+
+def remove_staircase(window, count, dwell=PILOT_DWELL):
+    """Line amplitudes of a window of count whole periods, the dither's staircase taken out.
+
+    With CAL high the output carries a DC staircase (the dither) that rises one
+    step every dwell periods. Over a window of whole dwells the staircase is a
+    ramp plus a sawtooth that repeats every dwell, so it has lines at every
+    multiple of 1/(dwell periods), the pilot's harmonics among them: the ramp's
+    leakage and the sawtooth's line both come to about a step over 16 pilot
+    amplitudes, 0.001 to 0.003 dB at the harmonics' levels for the dither's 45 uV.
+    The ramp comes out exactly: the means of whole dwells hold the same share of
+    the sawtooth and of the pilot, so their differences are the ramp's rise a
+    dwell. The sawtooth's line at each pilot harmonic (its n-th, n = dwell times
+    the order) is taken from its neighbours n - 1 and n + 1, which hold nothing
+    else: n times the line is the filter's response with a linear phase, so it is
+    the geometric mean of its neighbours' (n - 1) and (n + 1) times theirs.
+
+    Returns the window less the ramp, and the complex line amplitudes (peak) of
+    every bin with the sawtooth's lines at the pilot's harmonics removed.
+    """
+    if count % dwell or count < 2 * dwell:
+        raise MeasurementError(f"the window must hold at least 2 whole dwells of {dwell} periods, "
+                               f"not {count} periods")
+    dwells = count // dwell
+    size = len(window)
+    blocks = window.reshape(dwells, -1).mean(axis=1)
+    rise = float(np.mean(np.diff(blocks)))
+    ramp = rise * (np.arange(size) - (size - 1) / 2) / (size / dwells)
+    window = window - ramp
+
+    lines = 2 * np.fft.rfft(window) / size
+    corrected = lines.copy()
+    for harmonic in range(1, (len(lines) - 1 - dwells) // count + 1):
+        center = harmonic * count
+        order = harmonic * dwell               # the sawtooth's own line number
+        below = (order - 1) * lines[center - dwells]
+        above = (order + 1) * lines[center + dwells]
+        estimate = np.sqrt(below * above)
+        if abs(estimate - (below + above) / 2) > abs(-estimate - (below + above) / 2):
+            estimate = -estimate
+        corrected[center] -= estimate / order
+    return window, corrected
+
+
+def pilot_amplitudes(time, output, count, earliest=None, pilot=PILOT, dwell=PILOT_DWELL):
+    """Line amplitudes of the last count pilot periods, the dither's staircase removed."""
+    span, samples = period_window(time, 1 / pilot, count, earliest)
+    window, lines = remove_staircase(output[span], count, dwell)
+    amplitude = np.abs(lines)
+    fundamental = amplitude[count]
+    if fundamental <= 0 or fundamental < 0.5 * np.max(amplitude[1:]):
+        raise MeasurementError("the output's largest line is not the pilot's fundamental")
+    return window, samples, amplitude, fundamental
+
+
+def pilot_figures(time, output, frequency, response, count=16, earliest=None, pilot=PILOT,
+                  dwell=PILOT_DWELL):
     """Harmonics of the pilot at the output against the ac response.
 
     For each odd harmonic k the level 20 log10(k A_k / A_1) is printed, which
     is the filter's response at k f0 against f0 for an ideal square wave, beside
     the ac response itself and the difference of the two.
+
+    settling_uv is the largest change of the waveform in a period, taken over the
+    last dwell (the last period against the one dwell periods before it) less the
+    mean of that change, and divided by dwell: the dither's step between the two
+    is a constant, so it drops out, and so does any other DC drift.
     """
-    span, samples = period_window(time, 1 / pilot, count, earliest)
-    amplitude = spectrum(output[span])
-    fundamental = amplitude[count]
-    if fundamental <= 0 or fundamental < 0.5 * np.max(amplitude[1:]):
-        raise MeasurementError("the output's largest line is not the pilot's fundamental")
+    window, samples, amplitude, fundamental = pilot_amplitudes(time, output, count, earliest, pilot, dwell)
 
     figures = {}
     reference = response_at(frequency, response, pilot)
@@ -518,10 +578,75 @@ def pilot_figures(time, output, frequency, response, count=16, earliest=None, pi
         figures[f"h{order}_dbc"] = ratio_db(amplitude[order * count], fundamental)
 
     figures["fundamental_mv"] = fundamental * 1e3
-    last = output[span.stop - samples:span.stop]
-    previous = output[span.stop - 2 * samples:span.stop - samples]
-    figures["settling_uv"] = float(np.max(np.abs(last - previous))) * 1e6
+    if count < dwell + 1:
+        raise MeasurementError(f"settling needs {dwell + 1} periods in the window, it holds {count}")
+    change = window[-samples:] - window[-(dwell + 1) * samples:-dwell * samples]
+    figures["settling_uv"] = float(np.max(np.abs(change - np.mean(change)))) / dwell * 1e6
     return figures
+
+
+def dither_figures(time, output, count=16, earliest=None, pilot=PILOT, dwell=PILOT_DWELL,
+                   levels=PILOT_LEVELS):
+    """The dither's step and span at the output, from the means of consecutive dwells.
+
+    The last count periods are cut into blocks of dwell periods. Whatever the
+    phase of the blocks against the dither's steps, each block holds whole pilot
+    periods, so the pilot adds the same mean to every block, and two consecutive
+    blocks differ by one step (a weighted mean of two consecutive steps). The step
+    is the mean of those differences and the span is levels - 1 steps. A window in
+    which the staircase wraps from its top level to 0, or that holds no dither,
+    has steps of both signs and fails.
+    """
+    if count % dwell or count < 2 * dwell:
+        raise MeasurementError(f"the dither needs at least 2 whole dwells of {dwell} periods, "
+                               f"not {count} periods")
+    span, samples = period_window(time, 1 / pilot, count, earliest)
+    blocks = output[span].reshape(count // dwell, dwell * samples).mean(axis=1)
+    steps = np.diff(blocks)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasurementError("the dither's steps in the window are not all of one sign "
+                               "(a wrap of the staircase, or no dither)")
+    step = float(np.mean(steps))
+    return {"dither_step_uv": step * 1e6, "dither_span_mv": (levels - 1) * step * 1e3}
+
+
+SOURCE_ORDERS = (9, 11, 13)
+
+
+def source_impedance_figures(records, count=8, reference="50", orders=SOURCE_ORDERS, pilot=PILOT):
+    """The pilot's fundamental and its harmonics' levels against the source's impedance.
+
+    records maps a name (such as "25", "50", "100" or "open") to (time, output),
+    each record ending at the end of its segment. For each, the fundamental at the
+    output (mV peak) is printed as pilot_fundamental_NAME_mv, and for every name
+    but the reference, pilot_shift_NAME_db is the change of the levels
+    20 log10(k A_k / A_1) of the given orders against the reference's that is
+    largest in magnitude, with its sign.
+    """
+    if reference not in records:
+        raise MeasurementError(f"no record at the reference source, {reference}")
+    levels = {}
+    figures = {}
+    for name, (time, output) in records.items():
+        _, _, amplitude, fundamental = pilot_amplitudes(time, output, count, pilot=pilot)
+        if max(orders) * count >= len(amplitude):
+            raise MeasurementError(f"harmonic {max(orders)} is above the Nyquist frequency of the record")
+        levels[name] = np.array([ratio_db(order * amplitude[order * count], fundamental) for order in orders])
+        figures[f"pilot_fundamental_{name}_mv"] = fundamental * 1e3
+    for name in records:
+        if name == reference:
+            continue
+        change = levels[name] - levels[reference]
+        figures[f"pilot_shift_{name}_db"] = float(change[np.argmax(np.abs(change))])
+    return figures
+
+
+def record_until(time, signal, end):
+    """The record up to and including the sample at end."""
+    index = int(np.searchsorted(time, end - 0.01 * (time[1] - time[0])))
+    if index >= len(time) or abs(time[index] - end) > 0.01 * (time[1] - time[0]):
+        raise MeasurementError(f"the record holds no sample at {end * 1e9:.6g} ns")
+    return time[:index + 1], signal[:index + 1]
 
 
 def pilot_feedthrough(time, output, count=8, pilot=PILOT):

@@ -103,11 +103,125 @@ def test_even_harmonics_in_their_own_places():
 
 
 def test_settling_is_the_change_over_the_last_period():
+    # a line at the pilot growing by 1 mV a microsecond changes by 52.08 uV a period
+    response = butterworth(HARMONICS)
+    output = square_through(response) + 1e-3 * ON_TIME / 1e-6 * np.sin(2 * math.pi * 19.2e6 * ON_TIME)
+    result = measure.pilot_figures(ON_TIME, output, HARMONICS, response)
+    assert result["settling_uv"] == pytest.approx(1e3 * PERIOD / 1e-6, rel=2e-3)
+    assert result["settling_uv"] == pytest.approx(52.08, abs=0.1)
+
+
+def test_settling_leaves_out_a_dc_drift():
     response = butterworth(HARMONICS)
     output = square_through(response) + 1e-3 * ON_TIME / 1e-6   # 1 mV a microsecond
     result = measure.pilot_figures(ON_TIME, output, HARMONICS, response)
-    assert result["settling_uv"] == pytest.approx(1e3 * PERIOD / 1e-6, rel=1e-3)
-    assert result["settling_uv"] == pytest.approx(52.08, abs=0.01)
+    assert result["settling_uv"] < 1e-3
+    assert result["error13_db"] == pytest.approx(0, abs=1e-6)
+
+
+# The dither: a DC staircase that rises one step every 4 pilot periods, the steps
+# at a fixed point of the period, filtered like the pilot
+
+def staircase(step, time=ON_TIME, phase=0.37, first=0, levels=64, shape=None):
+    """Levels first, first + 1, ... held for 4 periods each, stepping at phase of a period."""
+    code = np.floor((time / PERIOD - phase) / 4).astype(int) + 1 + first
+    steps = np.flatnonzero(np.diff(code)) + 1
+    output = (code % levels) * step
+    if shape is not None:
+        # each step through a first-order lag of the given time constant
+        output = np.full_like(time, (code[0] % levels) * step)
+        for index in steps:
+            jump = ((code[index] % levels) - (code[index - 1] % levels)) * step
+            output[index:] += jump * (1 - np.exp(-(time[index:] - time[index]) / shape))
+    return output
+
+
+def test_dither_step_and_span():
+    response = butterworth(HARMONICS)
+    output = square_through(response) + staircase(45e-6)
+    result = measure.dither_figures(ON_TIME, output, earliest=600e-9)
+    assert result["dither_step_uv"] == pytest.approx(45, rel=1e-6)
+    assert result["dither_span_mv"] == pytest.approx(63 * 0.045, rel=1e-6)
+    assert result["dither_span_mv"] == pytest.approx(2.835, abs=1e-4)
+
+
+def test_dither_falling_reads_negative():
+    response = butterworth(HARMONICS)
+    output = square_through(response) - staircase(30e-6, shape=2e-9)
+    result = measure.dither_figures(ON_TIME, output)
+    assert result["dither_step_uv"] == pytest.approx(-30, rel=1e-3)
+
+
+def test_dither_wrap_in_the_window_fails():
+    response = butterworth(HARMONICS)
+    output = square_through(response) + staircase(45e-6, first=58)
+    with pytest.raises(MeasurementError, match="one sign"):
+        measure.dither_figures(ON_TIME, output)
+
+
+def test_no_dither_fails():
+    response = butterworth(HARMONICS)
+    rng = np.random.default_rng(3)
+    output = square_through(response) + 1e-7 * rng.normal(size=ON_TIME.size)
+    with pytest.raises(MeasurementError, match="one sign"):
+        measure.dither_figures(ON_TIME, output)
+
+
+def test_dither_window_of_part_of_a_dwell_fails():
+    with pytest.raises(MeasurementError, match="whole dwells"):
+        measure.dither_figures(ON_TIME, staircase(45e-6), count=14)
+
+
+@pytest.mark.parametrize("phase", [0.02, 0.37, 0.81])
+def test_dither_moves_neither_harmonics_nor_settling(phase):
+    # 1 mV steps, 20 times the dither's, so that a trend left in would show
+    response = butterworth(HARMONICS)
+    output = square_through(response) + staircase(1e-3, phase=phase, shape=1e-9)
+    result = measure.pilot_figures(ON_TIME, output, HARMONICS, response)
+    for order in range(3, 16, 2):
+        assert abs(result[f"error{order}_db"]) < 1e-3
+    assert result["settling_uv"] < 5
+    # without the trend removed the same record reads up to 0.05 dB off at the 13th
+    span, _ = measure.period_window(ON_TIME, PERIOD, 16)
+    amplitude = measure.spectrum(output[span])
+    raw = 20 * math.log10(13 * amplitude[13 * 16] / amplitude[16]) - ideal_levels(response)[13]
+    assert abs(raw) > 3 * abs(result["error13_db"])
+
+
+def test_source_impedance_levels():
+    response = butterworth(HARMONICS)
+    low = butterworth(HARMONICS, cutoff=190e6)
+    records = {
+        "50": (ON_TIME, square_through(response) + staircase(45e-6)),
+        "25": (ON_TIME, 0.5 * square_through(response)),
+        "open": (ON_TIME, 3 * square_through(low)),
+    }
+    result = measure.source_impedance_figures(records)
+    fundamental = 4 / math.pi * 20 * abs(response[0])
+    assert result["pilot_fundamental_50_mv"] == pytest.approx(fundamental, rel=1e-4)
+    assert result["pilot_fundamental_25_mv"] == pytest.approx(fundamental / 2, rel=1e-6)
+    assert result["pilot_fundamental_open_mv"] == pytest.approx(3 * 4 / math.pi * 20 * abs(low[0]), rel=1e-6)
+    assert result["pilot_shift_25_db"] == pytest.approx(0, abs=1e-4)
+    # a lower cut-off takes the most off the 13th of 9, 11 and 13, and the sign says so
+    shifts = [20 * math.log10(abs(low[k - 1] / low[0]) / abs(response[k - 1] / response[0])) for k in (9, 11, 13)]
+    assert result["pilot_shift_open_db"] == pytest.approx(min(shifts), abs=1e-3)
+    assert result["pilot_shift_open_db"] < -0.5
+    assert "pilot_shift_50_db" not in result
+
+
+def test_source_impedance_without_the_reference_fails():
+    response = butterworth(HARMONICS)
+    with pytest.raises(MeasurementError, match="reference"):
+        measure.source_impedance_figures({"25": (ON_TIME, square_through(response))})
+
+
+def test_record_until_a_segment_end():
+    time, signal = measure.record_until(ON_TIME, ON_TIME * 2, 10 * PERIOD)
+    assert len(time) == 10 * 1024 + 1
+    assert time[-1] == pytest.approx(10 * PERIOD)
+    assert signal[-1] == pytest.approx(20 * PERIOD)
+    with pytest.raises(MeasurementError, match="no sample"):
+        measure.record_until(ON_TIME, ON_TIME, 40 * PERIOD)
 
 
 def test_feedthrough_lines_in_their_own_places():
@@ -158,13 +272,29 @@ def test_record_without_pilot_fails():
 
 # Through the script
 
+# The CAL-high record of the bench: 29 periods at 50 ohm a side, then 11 each at 25 ohm,
+# 100 ohm and open
+FULL_TIME = np.arange((29 + 3 * 11) * 1024 + 1) * STEP
+SEGMENTS = {"25": (0.5, 200e6), "100": (2.0, 200e6), "open": (20.0, 180e6)}
+
+
+def cal_high_record(response, dither=45e-6):
+    output = square_through(response, FULL_TIME) + even_lines(response, -70, -80, FULL_TIME)
+    output += staircase(dither, FULL_TIME)
+    for index, (scale, cutoff) in enumerate(SEGMENTS.values()):
+        inside = FULL_TIME > (29 + 11 * index) * PERIOD + STEP / 2
+        output[inside] = scale * square_through(butterworth(HARMONICS, cutoff), FULL_TIME[inside])
+    return output
+
+
 def write_records(folder, on_cm=0.4512, off_cm=0.4503, on_vcm=0.4509, off_vcm=0.4501,
-                  on_current=270e-6, off_current=0.8e-9):
+                  on_current=270e-6, off_current=0.8e-9, dither=45e-6, periods=29 + 3 * 11):
     response = butterworth(HARMONICS)
     write_wrdata(folder / "pilot_ac.txt", "frequency", {"frequency": HARMONICS, "vdiff": response})
-    ones = np.ones_like(ON_TIME)
+    time = FULL_TIME[:periods * 1024 + 1]
+    ones = np.ones_like(time)
     write_wrdata(folder / "pilot_on.txt", "time", {
-        "time": ON_TIME, "vdiff": square_through(response) + even_lines(response, -70, -80),
+        "time": time, "vdiff": cal_high_record(response, dither)[:time.size],
         "input_cm": on_cm * ones,
         "common_mode": on_vcm * ones, "supply_current": on_current * ones})
     ones = np.ones_like(OFF_TIME)
@@ -184,6 +314,35 @@ def test_script_reads_the_bench_records(tmp_path):
     assert "supply_off_na" not in result
     assert result["feedthrough_38m4_uv"] == pytest.approx(2, rel=1e-4)
     assert result["feedthrough_19m2_uv"] < 1e-3
+    assert result["settling_uv"] < 1e-3
+
+
+def test_script_reads_the_dither_and_the_source(tmp_path):
+    write_records(tmp_path, dither=45e-6)
+    result = figures(run_post("pilot_post.py", tmp_path))
+    assert result["dither_step_uv"] == pytest.approx(45, rel=1e-4)
+    assert result["dither_span_mv"] == pytest.approx(2.835, rel=1e-4)
+
+    fundamental = 4 / math.pi * 20 * 0.9
+    assert result["pilot_fundamental_50_mv"] == pytest.approx(fundamental, rel=1e-3)
+    assert result["pilot_fundamental_25_mv"] == pytest.approx(fundamental / 2, rel=1e-3)
+    assert result["pilot_fundamental_100_mv"] == pytest.approx(2 * fundamental, rel=1e-3)
+    low = butterworth(HARMONICS, 180e6)
+    assert result["pilot_fundamental_open_mv"] == pytest.approx(20 * 4 / math.pi * 20 * abs(low[0]), rel=1e-3)
+    assert result["pilot_shift_25_db"] == pytest.approx(0, abs=1e-3)
+    assert result["pilot_shift_100_db"] == pytest.approx(0, abs=1e-3)
+    assert result["pilot_shift_open_db"] < -1
+
+
+def test_script_keeps_the_sign_of_the_dither(tmp_path):
+    write_records(tmp_path, dither=-20e-6)
+    result = figures(run_post("pilot_post.py", tmp_path))
+    assert result["dither_step_uv"] == pytest.approx(-20, rel=1e-4)
+
+
+def test_record_without_the_segments_fails(tmp_path):
+    write_records(tmp_path, periods=29)
+    assert_fails(run_post("pilot_post.py", tmp_path), "before the segments' end")
 
 
 def test_script_keeps_the_sign_of_the_shift(tmp_path):
