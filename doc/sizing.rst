@@ -653,6 +653,61 @@ bench). Halving the amplitude removes that, but doubles the spread of the
 estimate for a given ADC, so the amplitude was kept and the calibration
 runs at ss_cold show what it costs.
 
+With CAL high the pilot also carries a dither: a differential DC staircase of
+64 levels, each held for exactly 4 pilot periods, so that a quiet ADC locked to
+REFCLK no longer rounds the same 52 samples the same way every period (its
+error landed on the pilot's harmonics and moved the estimate by 3 to 6%). A
+level constant over whole periods adds nothing at the harmonics. A chain of
+toggle flip-flops divides the pilot by 4 and counts in 6 bits (two stages and
+a ripple counter of a 22-device static flip-flop, pilot_count_flop, held at 0
+while the block is off); every toggle descends from a rising edge of the
+divider's Q, so the code steps 0.65 ns after that edge and settles within
+1.6 ns more (tt), the first step 3 periods after the pilot starts and then one
+every 4.000 periods, wrapping from 63 to 0. Each input has an R-2R ladder of
+rppd (R = 20.25 kohm, legs shortened by a driver's 720 ohm) driven between the
+high level and VSS, INP with the code and INN with its complement, reaching the
+input through 6.15 kohm and an NMOS switch that opens while the block is off.
+The ladders' nodes are sensed with the square wave's through 132 kohm (19.55
+times the series resistance, as the 40 kohm sense resistors are to the 2 kohm
+injection), so the regulator nulls the common-mode current of both; without
+it the DAC's mean, 5 mV above VCM, pushed 0.7 uA into VCM. Without the
+switches the ladders hung on the inputs with CAL low took 0.02 dB off the
+13th harmonic of the filter's own response; with them the block adds 38.8 fF
+to each input and draws -0.90 and -0.39 nA from INP and INN (out of the
+pilot) at tt. A scratch run of the pilot alone on 50 ohm a side over all 64
+codes, with the first cut of the ladders (R = 27 kohm straight onto the
+inputs), read steps of 46 to 60 uV at the inputs (within 13% of their mean,
+each level over the last 2 periods of its dwell) and a span of 3.3 mV; the
+final ladders have not had that run over all 64 codes.
+
+The pilot bench reads the dither at the output from the means of consecutive
+4-period dwells (ladder/measure.py, dither_figures): at tt, extracted core,
+the other blocks schematic, dither_step_uv = 38.3 uV and dither_span_mv =
+2.41 mV. The harmonic analysis takes out the staircase's ramp and its
+sawtooth line at each harmonic (remove_staircase), and settling_uv is now the
+change of the waveform over the last dwell less its mean, a period's worth.
+The same transient then steps the source to 25 and 100 ohm a side and open
+(3 periods to settle, 8 read): the fundamental at the output reads 10.1,
+20.0, 39.0 and 539 mV (25, 50, 100 ohm, open) and the 9th to 13th harmonics'
+levels move by at most +0.012, -0.024 and -1.40 dB against 50 ohm. With the
+dither the odd harmonics read within 0.018 dB of the ac response (0.0099 dB at
+the 13th without it): the ladders' current from the high level changes with
+the code by a few uA, and the regulator's level bumps by about 1 mV after each
+step, which modulates the square wave's amplitude for some 30 ns (settling_uv
+of 15 uV). A scratch run with the ladders on an ideal copy of the high level
+read 1.8 uV there; giving the ladders their own rail is open. The common-mode
+shift with CAL high reads -0.17 mV at the inputs and -0.16 mV at VCM at tt
+(+0.05 mV without the dither), and the pilot draws 298 uA with CAL high (244
+uA without). At ss_cold_bcs (same bench) the dither reads 42.7 uV and
+2.69 mV, the 13th harmonic 0.050 dB above the ac response, but the common-mode
+shift is -6.6 mV at the inputs and at VCM, which is not understood yet; at
+ff_hot 38.8 uV and 2.44 mV, the odd harmonics within 0.004 dB, the common-mode
+shift +0.20 mV, and with CAL low the ladders' drivers leak 97 and 49 nA out of
+INP and INN (their PMOS sources sit on the high level, at VDD while off; a
+header on the P side as on the N side would stack two off devices). The
+dither's 209 devices and 28 resistors make the pilot bench's transients about
+2.7 times slower per nanosecond.
+
 Layout of the core
 ------------------
 
