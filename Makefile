@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CORNERS := ss_cold ss_hot ff_cold ff_hot
 CROSSING_BENCHES := ac im3 noise regulator_dc loop function cm_loop trim_hold
-CALIBRATION_PARTS := corners temperature mismatch drift precision
+CALIBRATION_PARTS := corners temperature mismatch drift precision source
 comma := ,
 space := $(empty) $(empty)
 
@@ -144,8 +144,10 @@ model: extracted
 # The host procedure on the transistors from both wrong starts and the
 # tracking step, at every corner, at both ends of the temperature range at tt
 # and in 30 mismatch samples at tt from code 7, then the datasheet's tables of
-# the cut-off against temperature (tt, ss_cold, ff_hot) and of the estimate's
-# precision on transistor records (tt), outside CI. The runs are independent,
+# the cut-off against temperature (tt, ss_cold, ff_hot), of the estimate's
+# precision on transistor records and of the pilot against the source's
+# impedance (tt), outside CI. ladder/calibration_tables.py writes the tables
+# to doc/calibration_tables.rst. The runs are independent,
 # so make -j3 calibration runs them side by side. signoff sim judges the
 # calibration rows at every corner that it runs, and the mismatch rows and the
 # table benches come from a scratch configuration that
@@ -156,6 +158,7 @@ CALIBRATION_BENCHES := calibration_from_code0 calibration_from_code7 calibration
 
 calibration: $(addprefix calibration-,$(CALIBRATION_PARTS))
 	@! grep -q "not measured" $(foreach part,$(CALIBRATION_PARTS),$(CALIBRATION)/$(part).log)
+	$(PYTHON) -m ladder.calibration_tables $(CALIBRATION) --out doc/calibration_tables.rst
 
 $(CALIBRATION_CONFIG): signoff/calibration_runs.py
 	@mkdir -p $(CALIBRATION)
@@ -178,6 +181,10 @@ calibration-mismatch: extracted $(CALIBRATION_CONFIG)
 calibration-drift: extracted $(CALIBRATION_CONFIG)
 	set -o pipefail; signoff sim $(CALIBRATION_CONFIG) drift --corner tt,ss_cold,ff_hot -j 3 \
 	  --out $(CALIBRATION)/drift | tee $(CALIBRATION)/drift.log
+
+calibration-source: extracted $(CALIBRATION_CONFIG)
+	set -o pipefail; signoff sim $(CALIBRATION_CONFIG) pilot_source --corner tt --at source_steps=1 \
+	  --out $(CALIBRATION)/source | tee $(CALIBRATION)/source.log
 
 calibration-precision: extracted $(CALIBRATION_CONFIG)
 	set -o pipefail; PRECISION_WORKERS=$(JOBS) signoff sim $(CALIBRATION_CONFIG) precision --corner tt \

@@ -4,9 +4,12 @@ maeladderfilter calibration pilot at the tuned point
 
 * 100 ohm differential source, EMF of 1 V differential, held at VCM in the transients.
 * Each side's resistance is a conductance that the source_g pwl sets, 1/50 S in every
-* analysis but the end of the CAL-high transient, which steps the source through 25
-* and 100 ohm a side and open (1 Gohm), so the pilot's amplitude and harmonics are
-* read against the source in the same run, without a start-up for each.
+* analysis. With source_steps = 1 (the datasheet's run, not CI's) the end of the
+* CAL-high transient steps the source through 25 and 100 ohm a side and open
+* (1 Gohm), so the pilot's amplitude and harmonics are read against the source in
+* the same run, without a start-up for each.
+.param source_steps = 0
+vsource_steps source_steps 0 dc {source_steps}
 vsp srcp vcm dc 0 ac 0.5
 vsn srcn vcm dc 0 ac -0.5
 vsource_g source_g 0 dc 0.02 pwl(0 0.02 1 0.02)
@@ -27,6 +30,8 @@ op
 let rail_v = v(vrail)
 let supply = v(vdd)
 set supply_v = $&supply
+let steps_on = v(source_steps)
+set source_steps_v = $&steps_on
 
 * The pilot's leakage with CAL low comes from the operating point, because a
 * transient's average of the clock's charge is not exact to a nA. So does the DC
@@ -76,11 +81,16 @@ alter @vtrim2[pwl] = [ 0 $trim2_v 1 $trim2_v ]
 alter @vrefclk[pulse] = [ 0 $supply_v 1n 150p 150p 12.8708333n 26.0416667n ]
 
 * CAL high from 4 ns. The record is 29 pilot periods of 1024 steps each at 50 ohm a
-* side, then 11 periods each at 25 ohm, 100 ohm and open (3 to settle, 8 read).
+* side, then with source_steps 11 periods each at 25 ohm, 100 ohm and open (3 to
+* settle, 8 read).
 alter @vcal[pwl] = [ 0 0 4n 0 4.2n $supply_v ]
-alter @vsource_g[pwl] = [ 0 0.02 1510.41667n 0.02 1510.46667n 0.04 2083.33333n 0.04 2083.38333n 0.01 2656.25n 0.01 2656.30n 1e-9 ]
 option method=gear reltol=1e-4
-tran 50.8626302p 3229.16667n 0 50p
+if $source_steps_v > 0.5
+  alter @vsource_g[pwl] = [ 0 0.02 1510.41667n 0.02 1510.46667n 0.04 2083.33333n 0.04 2083.38333n 0.01 2656.25n 0.01 2656.30n 1e-9 ]
+  tran 50.8626302p 3229.16667n 0 50p
+else
+  tran 50.8626302p 1510.41667n 0 50p
+end
 linearize v(outp) v(outn) v(inp) v(inn) v(vcm) i(vprobe_supply)
 let vdiff = v(outp) - v(outn)
 let input_cm = (v(inp) + v(inn))/2

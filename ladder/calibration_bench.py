@@ -309,6 +309,23 @@ def calibrate(folder, settings, procedure, receiver, code, pin, seed, temperatur
             return code, pin, records, setting.f3db_hz
 
 
+def calibrate_by_response(folder, settings, procedure, code, pin, temperature):
+    """The procedure's own steps from a start, each on the cut-off of the ac response, until it is done.
+
+    It leaves the procedure in a calibrated state, as records would, for the
+    tracking step, at the cost of an ac sweep a step instead of a transient.
+    """
+    for steps in range(1, RECORD_BUDGET + 1):
+        cutoff = response(folder, settings, code, pin, temperature)["f3db_mhz"] * 1e6
+        setting = procedure.advance(cutoff, code, pin)
+        print(f"response{steps}: {temperature:g} C, code {code}, pin {pin:.4f} V, f3db {cutoff / 1e6:.2f} MHz, "
+              f"next code {setting.code}, pin {setting.pin:.4f} V", file=sys.stderr)
+        code, pin = setting.code, setting.pin
+        if setting.done:
+            return code, pin, steps
+    raise BenchError(f"{RECORD_BUDGET} steps on the ac response and the procedure is not done")
+
+
 def track(folder, settings, calibrated, receiver, code, pin, seed, temperature, name):
     """Tracking steps from a calibrated state at a new temperature, at most TRACKING_BUDGET records."""
     tracker = copy.deepcopy(calibrated)
@@ -376,18 +393,12 @@ def main():
             print_figures({"pilot_found": 0})
         return
 
-    # calibration at the corner, or at a temperature that leaves a step either way inside the range
-    temperature = None
-    if arguments.track:
-        low, high = TEMPERATURE_RANGE
-        temperature = min(max(corner_temperature(), low + TRACKING_STEP_K), high - TRACKING_STEP_K)
-    result = calibrate(folder, settings, procedure, receiver, arguments.code, arguments.pin, seed, temperature)
-    if result is None:
-        print_figures({"pilot_found": 0})
-        return
-    code, pin, records, estimate = result
-
     if not arguments.track:
+        result = calibrate(folder, settings, procedure, receiver, arguments.code, arguments.pin, seed)
+        if result is None:
+            print_figures({"pilot_found": 0})
+            return
+        code, pin, records, estimate = result
         reached = response(folder, settings, code, pin)
         print_figures({
             "pilot_found": 1,
@@ -401,7 +412,15 @@ def main():
         })
         return
 
-    printed = {"pilot_found": 1, "calibrated_at_c": temperature, "calibration_records": records,
+    # Calibrated at the corner's temperature, or 10 K inside the range at its ends
+    # so that a step either way stays in it. The tracking step under test takes
+    # pilot records; the calibration before it takes its cut-offs from the ac
+    # response, which saves three transients.
+    low, high = TEMPERATURE_RANGE
+    temperature = min(max(corner_temperature(), low + TRACKING_STEP_K), high - TRACKING_STEP_K)
+    code, pin, steps = calibrate_by_response(folder, settings, procedure, arguments.code, arguments.pin,
+                                             temperature)
+    printed = {"pilot_found": 1, "calibrated_at_c": temperature, "calibration_steps": steps,
                "calibrated_code": code, "calibrated_pin_v": pin}
     for direction, sign in (("warming", 1), ("cooling", -1)):
         stepped = temperature + sign * TRACKING_STEP_K

@@ -29,6 +29,8 @@ def main():
                         help="pilot periods read at the end of each segment and of the 50 ohm part (default 8)")
     parser.add_argument("--off-periods", type=int, default=8,
                         help="pilot periods at the end of the CAL-low record (default 8)")
+    parser.add_argument("--sources", action="store_true",
+                        help="the record carries the segments at 25 ohm, 100 ohm and open (source_steps = 1)")
     arguments = parser.parse_args()
 
     try:
@@ -36,7 +38,8 @@ def main():
         frequency, response = read_ac(folder / "pilot_ac.txt")
         time, output, input_cm, common_mode, current = read_transient(folder / "pilot_on.txt", NAMES)
         end = arguments.on_periods / PILOT
-        total = (arguments.on_periods + len(SOURCES) * arguments.segment_periods) / PILOT
+        segments = len(SOURCES) if arguments.sources else 0
+        total = (arguments.on_periods + segments * arguments.segment_periods) / PILOT
         if time[-1] < total * (1 - 1e-6):
             raise MeasurementError(f"the CAL-high record ends at {time[-1] * 1e9:.6g} ns, "
                                    f"before the segments' end at {total * 1e9:.6g} ns")
@@ -49,10 +52,12 @@ def main():
         for name, vector in (("input_cm", input_cm), ("common_mode", common_mode), ("current", current)):
             on[name] = window_mean(*record_until(time, vector, end), arguments.periods)
 
-        records = {"50": (part, signal)}
-        for index, source in enumerate(SOURCES, start=1):
-            records[source] = record_until(time, output, end + index * arguments.segment_periods / PILOT)
-        source = source_impedance_figures(records, count=arguments.source_periods)
+        source = {}
+        if arguments.sources:
+            records = {"50": (part, signal)}
+            for index, name in enumerate(SOURCES, start=1):
+                records[name] = record_until(time, output, end + index * arguments.segment_periods / PILOT)
+            source = source_impedance_figures(records, count=arguments.source_periods)
 
         time, output, input_cm, common_mode, current = read_transient(folder / "pilot_off.txt", NAMES)
         figures.update(pilot_feedthrough(time, output, arguments.off_periods))

@@ -16,10 +16,17 @@ ROWS = [
 ]
 
 
-# Benches of the datasheet's calibration tables, with no rows: the cut-off
+# Benches of the datasheet's calibration tables, with no rows: the pilot
+# against the source's impedance (run with source_steps = 1), the cut-off
 # against temperature with code and pin held, and the estimate's precision on
 # transistor records over the receiver's conditions.
 TABLE_BENCHES = [
+    ("pilot_source", 'deck = "benches/pilot.sp"',
+     'post = "python3 -m ladder.pilot_post --periods 16 --settled 600n --on-periods 29 --segment-periods 11 '
+     '--source-periods 8 --off-periods 8 --sources"',
+     'as_printed = ["feedthrough_19m2_uv", "feedthrough_38m4_uv", "settling_uv", "supply_off_na", '
+     '"input_cm_shift_mv", "vcm_shift_mv", "pilot_dc_inp_na", "pilot_dc_inn_na", "pilot_shift_25_db", '
+     '"pilot_shift_100_db", "pilot_shift_open_db"]'),
     ("drift", 'deck = "benches/drift.sp"', 'post = "python3 -m ladder.drift_post"'),
     ("precision", 'command = "python3 -m ladder.precision"', 'cell = "ladder_core"', "minutes = 120"),
 ]

@@ -319,7 +319,7 @@ def test_script_reads_the_bench_records(tmp_path):
 
 def test_script_reads_the_dither_and_the_source(tmp_path):
     write_records(tmp_path, dither=45e-6)
-    result = figures(run_post("pilot_post.py", tmp_path))
+    result = figures(run_post("pilot_post.py", tmp_path, "--sources"))
     assert result["dither_step_uv"] == pytest.approx(45, rel=1e-4)
     assert result["dither_span_mv"] == pytest.approx(2.835, rel=1e-4)
 
@@ -340,8 +340,20 @@ def test_script_keeps_the_sign_of_the_dither(tmp_path):
     assert result["dither_step_uv"] == pytest.approx(-20, rel=1e-4)
 
 
-def test_record_without_the_segments_fails(tmp_path):
+def test_record_without_the_segments_fails_where_they_are_asked_for(tmp_path):
     write_records(tmp_path, periods=29)
+    assert_fails(run_post("pilot_post.py", tmp_path, "--sources"), "before the segments' end")
+
+
+def test_record_of_the_50_ohm_part_alone_reads_no_source(tmp_path):
+    write_records(tmp_path, periods=29)
+    result = figures(run_post("pilot_post.py", tmp_path))
+    assert result["dither_step_uv"] == pytest.approx(45, rel=1e-4)
+    assert not any(name.startswith("pilot_fundamental_") for name in result)
+
+
+def test_record_shorter_than_the_50_ohm_part_fails(tmp_path):
+    write_records(tmp_path, periods=20)
     assert_fails(run_post("pilot_post.py", tmp_path), "before the segments' end")
 
 
