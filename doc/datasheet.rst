@@ -82,18 +82,25 @@ side, about 40 mV peak to peak differential with the 50 ohm a side of the
 benches' source. The square wave's odd harmonics at 172.8, 211.2 and
 249.6 MHz (the 9th, 11th and 13th) straddle the 200 MHz cut-off, and their
 levels at the output against the fundamental are the filter's response
-there, since a square wave's kth harmonic is 1/k of its fundamental. The
-input network is resistive far above 250 MHz, so these ratios depend neither
-on the pilot's amplitude nor on the source's impedance.
+there, since a square wave's kth harmonic is 1/k of its fundamental.
+
+The pilot also adds a slow differential staircase of 64 levels, each held
+for 4 whole pilot periods (13.3 us a cycle), about 2.4 mV at the output from
+end to end. A level that is constant over whole periods has no content at
+the pilot's harmonics, so the fit does not see it. Its job is the ADC's
+rounding error: with the ADC's clock locked to REFCLK the same samples of
+the pilot repeat every period, and without the staircase a quiet ADC's
+error would repeat with them and land on the harmonics.
 
 The host procedure is host/calibration.py, the reference implementation.
 The host folder holds all of it (the procedure and the filter's typical
-response) and goes into the receiver's firmware as it is:
+response) and goes into the receiver's firmware as it is.
 
 1. Hold the receiver's source at its common mode, set CAL high and wait
    1 us for the pilot to settle.
-2. Take a record of the output with the receiver's ADC, at least as long as
-   the table below gives for the ADC's resolution and noise.
+2. Take a record of the output with the receiver's ADC, as long as the
+   record table below gives for its rate and resolution
+   (``record_length(rate, bits)``).
 3. Call ``Procedure.step(record, code, pin)``. It reads the pilot's
    frequency against the ADC's clock from the record, then fits the record
    with the pilot's rising and falling step trains through the filter's
@@ -108,81 +115,107 @@ response) and goes into the receiver's firmware as it is:
    at most 4 records. Then set CAL low.
 
 A fresh procedure usually takes 3 records, since the code that the tables
-pick from the first record is read at the rule's pin (0.855 V) before the
-pin is tuned. It is done when the last record reads within 0.2% of the
-target. A record is refused with ``CalibrationError``, and the procedure's
-state is left unchanged, when it does not carry the pilot's pattern (CAL
-stuck low, no REFCLK, IBIAS missing, a clipped or garbled record, a pattern
-that no low-pass response fits), when it was taken at another rate than
-the one given (the message names the rate where the pilot would land),
-when the pilot sits more than 300 ppm off its place against the ADC's clock
-(the message names the offset), when the pilot's fundamental at the output
-lies outside 14 to 26 mV peak (an open or mismatched source), and when the
-record's one sigma on the cut-off exceeds 0.1% (the message gives the
-samples needed). The last limit applies within 5% of the target. Farther
-away a record only steers the procedure and 1% is accepted.
+pick from the first record is read at the rule's pin before the pin is
+tuned. It is done when the last record reads within 0.2% of the target.
 
-The cut-off moves by about 0.5% per kelvin with code and pin held (152 MHz
-at -20 C to 255 MHz at 85 C at tt). After a calibration the host keeps the
-procedure and, whenever the die temperature has moved, calls
-``Procedure.track(record, code, pin)`` at the calibrated code. It takes one
-record and returns one pin step along the local slope that the
+Afterwards the host keeps the procedure and tracks the die's temperature.
+Whenever the drift could reach 1% (every 1.5 K, see below) it sets CAL
+high for one record and calls ``Procedure.track(record, code, pin)`` at the
+calibrated code. That returns one pin step along the local slope that the
 calibration's records gave, or ``done`` when the record reads within 0.2%.
-A 6% move is brought within 1% by one step and confirmed by a second
-record (synthetic cases in tests/test_calibration.py, with the slope
-turned by up to 0.25/V). When the step would leave 0.80 to 1.00 V the
-setting carries ``recalibrate`` and the host runs a whole calibration.
+When the step would take the pin out of 0.80 to 1.00 V, the setting
+carries ``recalibrate`` and the host runs a whole calibration.
 
-What the receiver's ADC must provide (figures from synthetic records in
-tests/test_calibration.py and scratch studies of the estimator, with the
-pilot's dither staircase of 2.75 mV and the ADC's clock locked to REFCLK
-unless an offset is given):
+A record is refused with ``CalibrationError``, and the procedure's state is
+left unchanged, when:
 
-=============================== ===============================================
-Item                            Requirement
-=============================== ===============================================
-Resolution                      5 bits or more. With less than 0.25 LSB rms of
-                                noise a 5-bit ADC reads up to 0.56% off (8
-                                seeds), which the procedure does not catch
-Full scale                      ``full_scale_v``, 40 mV peak differential in
-                                the benches, which puts the pilot's 20 mV
-                                fundamental at 8, 16 and 64 LSB at 5, 6 and
-                                8 bits
-Rate                            any, given to the procedure. Its clock may be
-                                up to 300 ppm off REFCLK. From 0 to 200 ppm
-                                either way the cut-off reads within 0.2% at 6
-                                bits and 0.5 LSB of noise (5 seeds), and the
-                                offset within 0.02 ppm rms
-Record                          ``samples_needed(rate, bits, noise)``, whole
-                                repeats of the staircase (13,312 samples at
-                                998.4 MS/s), at least one
-=============================== ===============================================
+- it does not carry the pilot's pattern (CAL stuck low, no REFCLK, a
+  clipped or garbled record, a pattern that no low-pass response fits);
+- it was taken at another rate than the one given (the message names the
+  rate at which the pilot would land where it does);
+- the pilot sits more than 300 ppm off its place against the ADC's clock
+  (the message names the offset);
+- the pilot's fundamental at the output lies outside 14 to 26 mV peak, as
+  with an open or mismatched source;
+- its own one sigma on the cut-off exceeds 0.1% (the message gives the
+  samples that it needs). Farther than 5% from the target a record only
+  steers the procedure, and 1% is accepted there.
 
-Samples that ``samples_needed`` gives at 998.4 MS/s, for the weakest pilot
-that the procedure takes (14 mV) and, in brackets, for the benches' 20 mV
-(the model of the fit's Jacobian, noise before the quantiser):
+Note that a part without IBIAS still passes the pilot, since its filter
+runs on leakage, and the procedure calibrates it. Nothing on the part or in
+the procedure refuses that case yet.
 
-========== ====================== ==================== ==================
-Noise      5 bits                 6 bits               8 bits
-(LSB rms)
-========== ====================== ==================== ==================
-0          146,432 (79,872)       39,936 (26,624)      13,312 (13,312)
-0.25       266,240 (133,120)      66,560 (39,936)      13,312 (13,312)
-0.5        585,728 (292,864)      146,432 (79,872)     13,312 (13,312)
-1          1,903,616 (931,840)    479,232 (239,616)    39,936 (26,624)
-2          7,148,544 (3,501,056)  1,797,120 (878,592)  119,808 (66,560)
-========== ====================== ==================== ==================
+Receiver
+~~~~~~~~
 
-The calibration bench runs the procedure on the transistors. The figures
-below were taken with the earlier procedure (a tolerance of 0.3%, no limit
-on the one sigma and the pilot's frequency taken as exact), before the
-procedure moved to the host folder, and have not been run again. Each pilot
-record is a transient of the top level with the extracted core (1.23 us),
-whose last 16 periods are checked to be periodic, averaged, repeated to
-65,520 samples, given 1 LSB rms of noise from a fixed seed and quantised to
-6 bits of a 40 mV full scale. After the last step it runs the ac response
-at the code and pin reached. The rows of our own hold the cut-off at 194 to
-206 MHz, at most 4 records and the rail in 0.80 to 1.00 V.
+What the receiver's ADC must provide:
+
+=========================== ===================================================
+Item                        Requirement
+=========================== ===================================================
+Rate                        any, given to the procedure, at least twice the
+                            cut-off. The tables below cover 499.2, 998.4 and
+                            1996.8 MS/s
+Clock                       locked to REFCLK, or off it by up to 300 ppm
+                            either way
+Resolution                  5 to 8 bits
+Full scale                  40 mV peak differential at the output, given as
+                            ``full_scale_v``, so that the pilot's fundamental
+                            (20 mV at tt) spans 8, 16 and 64 LSB at 5, 6 and
+                            8 bits
+Noise before the quantiser  0 to 2 LSB rms
+Record                      ``record_length(rate, bits)`` samples (table
+                            below). A quieter ADC can take a shorter record:
+                            ``samples_needed(rate, bits, noise)`` gives the
+                            shortest that the procedure takes
+Source                      a resistance of 25 to 100 ohm a side at the
+                            filter's input while CAL is high
+=========================== ===================================================
+
+Error budget
+~~~~~~~~~~~~
+
+The cut-off after a calibration or a tracking step must stay within the 3%
+of the specification's window. The estimate of one record is held within
+0.5% under every receiver condition above together (the precision table
+below), the procedure stops within 0.2% of the target, and a tracking step
+is taken before the drift reaches 1%, so 1.7% is spent. The rows of our
+own on the tracking step hold the cut-off within 197 to 203 MHz (1.5%). The
+supply's share, the cut-off against VDD at a held pin, is not bounded yet.
+
+The drift bench tunes the pin at each temperature and reads the cut-off
+2 K higher. The steepest drift of a part tuned at its own temperature sets
+the tracking interval (table below, 1% of drift in about 1.5 K at the
+steepest corner).
+
+Calibration bench
+~~~~~~~~~~~~~~~~~
+
+The calibration bench runs the procedure on the transistors. Each pilot
+record starts from a transient of the top level with the extracted core,
+400 ns for the pilot to settle and then 16 pilot periods. The bench fits the
+staircase's step and timing to the periods' means, takes the staircase out,
+checks that the two halves of the window agree within 60 uV (0.05 LSB of
+the 6-bit ADC), and keeps one period of the pilot. It then builds the
+record as the receiver's ADC takes it: sampling times on the ADC's own
+clock (offset from REFCLK where asked) from a random phase of the pilot and
+of the staircase, the period interpolated at those times, the staircase
+added as an ideal 64-level counter with the measured step, the noise added
+before the quantiser from a fixed seed, and the codes rounded and clipped at
+the rails. The staircase's own small steps through the filter are left out,
+since they have no content at the pilot's harmonics. After the last step the
+bench runs the ac response at the code and pin reached.
+
+In CI each calibration bench runs at tt under a receiver condition of its
+own: from code 7 with no noise on a clock locked to REFCLK, from code 0
+with 1 LSB of noise and the clock 50 ppm fast, and the tracking bench with
+0.5 LSB and the clock 20 ppm slow. ``make calibration`` runs them at every
+corner. The tracking bench calibrates with the procedure's own steps on the
+cut-off of the ac response (``Procedure.advance``), which saves three
+transients, then steps the temperature by 10 K either way and tracks with
+pilot records.
+
+.. include:: calibration_tables.rst
 
 The procedure's response model and the filter's response side by side at
 tt, as levels of the odd harmonics against the fundamental in dB with the
@@ -211,37 +244,6 @@ model sits 0.06 dB above the transistors at the 13th harmonic, about 0.4%
 of cut-off, in line with its 0.26% agreement on the cut-off itself. The
 Butterworth differs by up to 0.42 dB, which is why the procedure uses the
 filter's own response.
-
-From ``make -j3 calibration`` (the calibration benches through ``signoff
-sim``, top level with the extracted core, other blocks schematic), starting
-from code 0 and from code 7 with the pin at 0.90 V:
-
-============= ====== ======== ========= ======== ====== ======== ========= ========
-              Code   Pin (V)  f-3dB     Records  Code   Pin (V)  f-3dB     Records
-                              (MHz)                              (MHz)
-============= ====== ======== ========= ======== ====== ======== ========= ========
-tt, 27 C      1      0.857    199.33    3        1      0.857    199.32    3
-tt, -20 C     0      0.871    200.01    4        0      0.871    199.76    3
-tt, 85 C      3      0.864    198.76    3        3      0.864    198.78    3
-ss_cold       0      0.981    199.17    4        0      0.981    198.95    3
-ss_hot        0      0.885    198.53    3        0      0.885    198.50    4
-ff_cold       5      0.866    200.78    4        5      0.865    200.50    3
-ff_hot        7      0.835    199.25    4        7      0.835    199.24    4
-ss_cold_bcs   0      0.968    199.58    4        0      0.968    199.65    4
-============= ====== ======== ========= ======== ====== ======== ========= ========
-
-Every run ends inside the aim of 197 to 203 MHz, within 0.80 to 1.00 V and in
-at most 4 records, and every corner ends on the code that the benches'
-search picks there (whole run). At tt the procedure lands 0.34% low, and at
-85 C 0.6% low, where the ladder's shape near its cut-off departs most from
-the typical response. At the temperature ends the procedure picks a code of
-its own (0 at -20 C, 3 at 85 C), as a part calibrated there would.
-
-In 30 fixed-seed mismatch samples at tt, from code 7 (the same run), the
-cut-off after the procedure is 198.89 to 200.46 MHz (mean 199.73, sigma
-0.42 MHz), the rail 0.858 to 0.885 V, and the procedure takes 2 to 4 records
-(4 in 15 samples). 28 samples end on code 1 and 2 on code 2, since the
-typical part sits only a few mV above the code rule's 0.855 V.
 
 Power-down
 ----------

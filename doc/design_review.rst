@@ -643,3 +643,174 @@ Findings of our own review of the pilot, the procedure and the power-down:
      - low
      - None yet. The datasheet asks for the pin to follow VDD.
      - Not covered by a bench.
+
+Review of the redrawn core, the pilot calibration and power-down
+----------------------------------------------------------------
+
+A reading of the layout, both extractions, the benches, the host procedure
+and the datasheet, with runs in clean clones beside them, found the faults
+below. The host procedure's faults (S1 to S4 and S6) are repaired here. S5
+and S9 belong to the bias and supply work, S7, S8 and S10 to the core's
+second drawing, and they are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - 20 ppm between REFCLK and the ADC's clock read the cut-off 7.1 to
+       7.4% low and 50 ppm 35% low, both accepted (synthetic records).
+     - high
+     - The procedure reads the pilot's frequency against the ADC's clock
+       from the record and fits there. It refuses an offset beyond
+       300 ppm by naming it, and a record whose pilot lands where another
+       rate would put it by naming that rate.
+     - tests/test_calibration.py at 0, 2, 5, 20, 50, 100 and 200 ppm
+       either way and refusals beyond; calibration_from_code0 at +50 ppm
+       (tt in CI, every corner in make calibration); the precision table
+       at 0 and 50 ppm either way (make calibration).
+   * - S2
+     - The tt transistor record, quantised to 6 bits with no noise on a
+       clock locked to REFCLK, read 188.28 MHz (-5.8%) and was accepted.
+       The filter's own noise (0.07 LSB) leaves an ordinary receiver in
+       this case.
+     - high
+     - The pilot adds a differential staircase of 64 levels, 4 periods a
+       level, about 2.4 mV at the output, which has no content at the
+       pilot's harmonics and breaks the repetition of the quantiser's
+       error. The procedure leaves the staircase out of its fit.
+     - calibration_from_code7 with no noise on a locked clock (tt in CI,
+       every corner in make calibration); tests/test_calibration.py at 0
+       to 2 LSB; the precision table at 0, 1 and 2 LSB. A 5-bit ADC with
+       less than 0.25 LSB of noise still reads up to 0.56% off in the
+       synthetic cases, which stay in as listed misses.
+   * - S3
+     - The datasheet's "one record and one pin step" near the target is
+       not what the procedure did: it took 3 records and sat its second at
+       the rule's pin. With code and pin held the cut-off moves 0.64%/K on
+       the cold side, so 2 K costs 1.3% against the 1% of the budget.
+     - medium
+     - ``Procedure.track``: one record and one pin step along the
+       calibrated local slope, code held, and a full calibration only
+       where the pin would leave 0.80 to 1.00 V. The drift bench gives the
+       slope of a part tuned at its own temperature and the datasheet the
+       interval between tracking steps from it.
+     - calibration_tracking, 10 K either way: rows tracking_warming_cutoff
+       and tracking_cooling_cutoff (197 to 203 MHz) and the records rows
+       (at most 2) at tt in CI, every corner in make calibration; the
+       drift bench at tt, ss_cold and ff_hot.
+   * - S4
+     - The datasheet's precision came from synthetic records; a
+       transistor record at 499.2 MS/s read 0.49% sigma, and a record of
+       16 periods was accepted with 1.41% sigma.
+     - medium
+     - The procedure refuses a record whose own one sigma on the cut-off
+       exceeds 0.1%, naming the samples that it needs, and the datasheet
+       states the record for each rate and resolution. Its precision
+       comes from transistor records.
+     - the precision bench in make calibration (3 rates, 3 resolutions,
+       0 to 2 LSB, 0 and 50 ppm either way, 10 seeds each);
+       tests/test_calibration.py on short records.
+   * - S5
+     - Without IBIAS the filter runs on leakage, still passes the pilot,
+       and the procedure calibrates it.
+     - high
+     - Open: the bias hold-off belongs to the bias and supply work. The
+       datasheet no longer claims that a missing IBIAS is refused.
+     - Not covered yet.
+   * - S6
+     - The pilot's amplitude follows the source: 36.7 mV at 50 ohm a side,
+       1.67 V peak to peak at the inputs with the source open, harmonics
+       off by -1.44 to +1.85 dB.
+     - medium
+     - The datasheet states the source range over which the figures
+       hold, and the procedure refuses a pilot whose fundamental at the
+       output lies outside 14 to 26 mV peak.
+     - calibration_open_source (refused at tt in CI); the pilot bench
+       with source_steps = 1 at 25, 50, 100 ohm and open (make
+       calibration); tests/test_calibration.py on the window.
+   * - S7
+     - Rail ripple reaches the differential output through the layout.
+     - medium
+     - Open, for the core's second drawing.
+     - Not covered yet.
+   * - S8
+     - Wiring rows at room-temperature typical metal.
+     - medium
+     - Open, for the core's second drawing.
+     - Not covered yet.
+   * - S9
+     - A pin live before VDD overshoots the rail by 49.9 mV at tt.
+     - low
+     - Open, for the bias and supply work.
+     - Not covered yet.
+   * - S10
+     - The core is 3.28 times its MIM and device cells.
+     - medium
+     - Open, for the core's second drawing (signoff/pending).
+     - ladder_core-area in signoff/pending.
+
+Review of the repairs' plan
+---------------------------
+
+The plan of the repairs was read before any of it was built. Q1 and Q2
+changed the host procedure's repairs above. Q3 to Q5 belong to the bias and
+supply work and to the core's second drawing, and they are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The bench tiled one settled period to 65,520 samples and added
+       1 LSB: over that length a 0.3% refusal trips near 4 ppm, and with
+       the clock locked the quiet quantiser's error repeats, so refusing
+       offsets or quiet records would refuse ordinary receivers.
+     - high
+     - The calibration bench builds each record at the ADC's own clock,
+       offset from REFCLK where asked, at a random phase of the pilot and
+       the dither, with the stated noise before the quantiser, at the
+       record length of the datasheet. The procedure corrects the offset
+       and holds the quiet case through the dither.
+     - tests/test_calibration_bench.py (records at an offset, with the
+       staircase, noise before the quantiser); the calibration benches
+       with no noise (code 7), at +50 ppm (code 0) and at -20 ppm with
+       0.5 LSB (tracking).
+   * - Q2
+     - The error budget did not close: 2 K of drift is 1.28% against 1%,
+       the procedure stopped within 0.3% against 0.2%, and the ideal
+       receiver already landed 0.55% low.
+     - high
+     - Estimation within 0.5% under every receiver condition together,
+       the procedure's stop within 0.2%, and a tracking step wherever the
+       drift could reach 1%, for 1.7% of the 3% window. The supply's share
+       (0.5% from 1.14 to 1.32 V) belongs to the bias and supply work.
+     - the precision table and the tracking rows; the datasheet's
+       budget (Calibration through the pilot).
+   * - Q3
+     - VDD ripple moves the rail and so the cut-off.
+     - medium
+     - Open, for the bias and supply work.
+     - Not covered yet.
+   * - Q4
+     - A uniform 1.45 undercounts the vias at the kit's high-resistance
+       corner.
+     - medium
+     - Open, for the core's second drawing.
+     - Not covered yet.
+   * - Q5
+     - A full dummy ring, one unit size and the 1.4 rule cannot hold
+       together.
+     - medium
+     - Open, for the core's second drawing (signoff/pending).
+     - ladder_core-dummy-ring in signoff/pending.

@@ -106,12 +106,15 @@ the fundamental, picks the code by the rule of the benches' tuning search
 and tunes the pin within 0.80 to 1.00 V. It needs at most 4 records. After a
 calibration, `Procedure.track` follows the cut-off with the code held, one
 record and one pin step at a time. A record without the pilot's pattern (CAL
-stuck low, no REFCLK, IBIAS missing, a clipped or garbled record), taken at
-another rate than the one given, with the pilot more than 300 ppm off its
-place, with a fundamental outside 14 to 26 mV peak at the output, or too
-short for 0.1% one sigma on the cut-off raises CalibrationError and changes
-nothing. The host folder is the whole procedure, for the receiver's
-firmware. doc/datasheet.rst (Calibration through the pilot) gives the steps,
+stuck low, no REFCLK, a clipped or garbled record), taken at another rate
+than the one given, with the pilot more than 300 ppm off its place, with a
+fundamental outside 14 to 26 mV peak at the output, or too short for 0.1%
+one sigma on the cut-off raises CalibrationError and changes nothing. The
+pilot carries a slow staircase of 64 levels that breaks the repetition of a
+quiet ADC's rounding error when its clock is locked to REFCLK. Without
+IBIAS the filter still runs on leakage and passes the pilot, and nothing
+refuses that record yet. The host folder is the whole procedure, for the
+receiver's firmware. doc/datasheet.rst (Calibration through the pilot) gives the steps,
 the figures over corners, temperature and mismatch, and what the receiver's
 ADC must provide. Every bench still tunes with the search of benches/tune.sp,
 which the procedure reproduces.
@@ -163,7 +166,7 @@ pending list.
     make check      # pytest, the layout and its extraction, then signoff run on every configuration in signoff/
     make model      # the model bench at every corner, its long two-tone records and dynamic range
     make datasheet  # the datasheet's runs and its PNGs in doc/
-    make -j3 calibration  # the host procedure at every corner, both temperature ends and 30 mismatch samples
+    make -j3 calibration  # the host procedure and its tracking at every corner, and the datasheet's calibration tables
 
 `make datasheet` makes the runs behind doc/datasheet.rst and redraws its
 plots (doc/datasheet_*.png) with ladder/datasheet.py. It needs matplotlib and,
@@ -180,10 +183,14 @@ and hot with bcs passives, fast and cold with wcs passives), from a scratch
 configuration that it writes to build/crossings.toml, and its figures are
 recorded in doc/sizing.rst. `make -j3 calibration` runs the calibration
 benches (the host procedure on the transistors from code 0 and from code 7,
-pin 0.90 V) at the six corners, at -20 and 85 C at tt and, from code 7, in 30
-mismatch samples at tt, three sweeps side by side. It takes about 50 minutes
-on 8 cores, and its figures are in doc/datasheet.rst (Calibration through
-the pilot). `.ci/run` installs what the checks need and calls `make check`.
+pin 0.90 V, and the tracking step after 10 K either way) at the six corners,
+the first two at -20 and 85 C at tt and, from code 7, in 30 mismatch samples
+at tt, then the drift bench (cut-off against temperature with code and pin
+held, tt, ss_cold and ff_hot), the precision bench (the estimate on
+transistor records over 3 rates, 3 resolutions, 0 to 2 LSB of noise and
+0 and 50 ppm either way, 10 seeds each, and 3 more REFCLKs) and the pilot
+against the source's impedance. ladder/calibration_tables.py writes their
+tables to doc/calibration_tables.rst, which doc/datasheet.rst includes. `.ci/run` installs what the checks need and calls `make check`.
 
 ## Layout of the repository
 
@@ -191,7 +198,8 @@ the pilot). `.ci/run` installs what the checks need and calls `make check`.
 |---|---|
 | cells/ | one SPICE subcircuit a file; maeladderfilter.sp is the top level |
 | benches/ | ngspice testbenches, the shared fixture and the tuning search |
-| ladder/ | Python measurements that the benches call as post scripts, the model of the ladder with its bench and long records, the host calibration procedure (calibration.py) with its bench and the typical response it uses |
+| host/ | the host calibration procedure (calibration.py) and the filter's typical response that it reads, the folder that goes into the receiver's firmware |
+| ladder/ | Python measurements that the benches call as post scripts, the model of the ladder with its bench and long records, the calibration, precision and drift benches and the generator of the calibration tables |
 | layout/ | the Magic script that draws the ladder core from the kit's device generators |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases, with their own inputs in tests/cases/, and the planted faults in tests/faults/ |
