@@ -154,7 +154,7 @@ model: extracted
 # signoff/calibration_runs.py writes.
 CALIBRATION := build/calibration
 CALIBRATION_CONFIG := $(CALIBRATION)/calibration.toml
-CALIBRATION_BENCHES := calibration_from_code0 calibration_from_code7 calibration_tracking
+CALIBRATION_BENCHES := calibration_from_code0 calibration_from_code7 calibration_warming calibration_cooling
 
 calibration: $(addprefix calibration-,$(CALIBRATION_PARTS))
 	@! grep -q "not measured" $(foreach part,$(CALIBRATION_PARTS),$(CALIBRATION)/$(part).log)

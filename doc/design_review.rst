@@ -700,10 +700,10 @@ second drawing, and they are open.
        where the pin would leave 0.80 to 1.00 V. The drift bench gives the
        slope of a part tuned at its own temperature and the datasheet the
        interval between tracking steps from it.
-     - calibration_tracking, 10 K either way: rows tracking_warming_cutoff
-       and tracking_cooling_cutoff (197 to 203 MHz) and the records rows
-       (at most 2) at tt in CI, every corner in make calibration; the
-       drift bench at tt, ss_cold and ff_hot.
+     - calibration_warming and calibration_cooling, 10 K either way:
+       rows tracking_warming_cutoff and tracking_cooling_cutoff (197 to
+       203 MHz) and the records rows (at most 2) at tt in CI, every corner
+       in make calibration; the drift bench at tt, ss_cold and ff_hot.
    * - S4
      - The datasheet's precision came from synthetic records; a
        transistor record at 499.2 MS/s read 0.49% sigma, and a record of

@@ -368,8 +368,8 @@ def main():
     parser.add_argument("--offset-ppm", type=float, default=0.0, help="ADC clock against REFCLK, ppm")
     parser.add_argument("--source", default=str(SOURCE_OHM),
                         help="source resistance a side in ohm, or 'open' (one record, which must be refused)")
-    parser.add_argument("--track", action="store_true",
-                        help=f"calibrate, then track a temperature step of {TRACKING_STEP_K:g} K either way")
+    parser.add_argument("--track", choices=["warming", "cooling"],
+                        help=f"calibrate, then track a temperature step of {TRACKING_STEP_K:g} K up or down")
     arguments = parser.parse_args()
 
     settings = environment()
@@ -420,21 +420,24 @@ def main():
     temperature = min(max(corner_temperature(), low + TRACKING_STEP_K), high - TRACKING_STEP_K)
     code, pin, steps = calibrate_by_response(folder, settings, procedure, arguments.code, arguments.pin,
                                              temperature)
-    printed = {"pilot_found": 1, "calibrated_at_c": temperature, "calibration_steps": steps,
-               "calibrated_code": code, "calibrated_pin_v": pin}
-    for direction, sign in (("warming", 1), ("cooling", -1)):
-        stepped = temperature + sign * TRACKING_STEP_K
-        reached_code, reached_pin, taken, moved, recalibrate = track(
-            folder, settings, procedure, receiver, code, pin, seed, stepped, f"{direction}")
-        reached = response(folder, settings, reached_code, reached_pin, stepped)
-        printed.update({
-            f"{direction}_moved_pct": 100 * moved,
-            f"{direction}_f3db_mhz": reached["f3db_mhz"],
-            f"{direction}_records": taken,
-            f"{direction}_rail_v": reached["rail_v"],
-            f"{direction}_pin_v": reached_pin,
-            f"{direction}_recalibrate": recalibrate,
-        })
+    stepped = temperature + (TRACKING_STEP_K if arguments.track == "warming" else -TRACKING_STEP_K)
+    reached_code, reached_pin, taken, moved, recalibrate = track(
+        folder, settings, procedure, receiver, code, pin, seed, stepped, arguments.track)
+    reached = response(folder, settings, reached_code, reached_pin, stepped)
+    printed = {
+        "pilot_found": 1,
+        "calibrated_at_c": temperature,
+        "calibration_steps": steps,
+        "calibrated_code": code,
+        "calibrated_pin_v": pin,
+        "tracked_at_c": stepped,
+        "moved_pct": 100 * moved,
+        "f3db_mhz": reached["f3db_mhz"],
+        "records": taken,
+        "rail_v": reached["rail_v"],
+        "pin_v": reached_pin,
+        "recalibrate": recalibrate,
+    }
     print_figures(printed)
 
 

@@ -82,14 +82,14 @@ def calibration_rows(root):
 def tracking_rows(root):
     rows = []
     for corner in CORNERS:
-        path = root / "corners" / "spec" / "calibration_tracking" / corner / "command.log"
-        values = figures(path)
-        cells = [corner, f"{need(values, 'calibrated_at_c', path):g}", f"{need(values, 'calibrated_code', path):.0f}"]
+        cells = [corner]
         for direction in ("warming", "cooling"):
-            cells += [f"{need(values, f'{direction}_moved_pct', path):+.2f}",
-                      f"{need(values, f'{direction}_f3db_mhz', path):.2f}",
-                      f"{need(values, f'{direction}_records', path):.0f}",
-                      f"{need(values, f'{direction}_pin_v', path):.3f}"]
+            path = root / "corners" / "spec" / f"calibration_{direction}" / corner / "command.log"
+            values = figures(path)
+            cells += [f"{need(values, 'calibrated_at_c', path):g} to {need(values, 'tracked_at_c', path):g}",
+                      f"{need(values, 'calibrated_code', path):.0f}", f"{need(values, 'moved_pct', path):+.2f}",
+                      f"{need(values, 'f3db_mhz', path):.2f}", f"{need(values, 'records', path):.0f}",
+                      f"{need(values, 'pin_v', path):.3f}"]
         rows.append(cells)
     return rows
 
@@ -153,8 +153,8 @@ def write(root, output):
     lines += ["Tracking a 10 K step either way from a calibrated state, with the cut-off's move before "
               "the step (from the first record's estimate), the cut-off after it (ac response) and "
               "the records taken:", ""]
-    lines += table(["Corner", "Calibrated at (C)", "Code", "Warming move (%)", "f-3dB (MHz)", "Records",
-                    "Pin (V)", "Cooling move (%)", "f-3dB (MHz)", "Records", "Pin (V)"], tracking_rows(root))
+    lines += table(["Corner", "Warming (C)", "Code", "Move (%)", "f-3dB (MHz)", "Records", "Pin (V)",
+                    "Cooling (C)", "Code", "Move (%)", "f-3dB (MHz)", "Records", "Pin (V)"], tracking_rows(root))
 
     cutoff, records, rail = mismatch_summary(root)
     lines += [f"In {len(cutoff)} mismatch samples at tt from code 7 the cut-off lands at "
