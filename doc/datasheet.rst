@@ -135,7 +135,7 @@ left unchanged, when:
   rate at which the pilot would land where it does);
 - the pilot sits more than 300 ppm off its place against the ADC's clock
   (the message names the offset);
-- the pilot's fundamental at the output lies outside 14 to 26 mV peak, as
+- the pilot's fundamental at the output lies outside 9 to 30 mV peak, as
   with an open or mismatched source;
 - its own one sigma on the cut-off exceeds 0.1% (the message gives the
   samples that it needs). Farther than 5% from the target a record only
@@ -165,11 +165,15 @@ Full scale                  40 mV peak differential at the output, given as
                             8 bits
 Noise before the quantiser  0 to 2 LSB rms
 Record                      ``record_length(rate, bits)`` samples (table
-                            below). A quieter ADC can take a shorter record:
-                            ``samples_needed(rate, bits, noise)`` gives the
-                            shortest that the procedure takes
-Source                      a resistance of 25 to 100 ohm a side at the
-                            filter's input while CAL is high
+                            below), for a pilot of 14 mV or more at the
+                            output. A quieter ADC or a stronger pilot can
+                            take a shorter record and a weaker pilot needs a
+                            longer one: ``samples_needed(rate, bits, noise,
+                            fundamental_v=...)`` gives the shortest that the
+                            procedure takes
+Source                      a resistance of 25 to 50 ohm a side at the
+                            filter's input while CAL is high (source table
+                            below)
 =========================== ===================================================
 
 Error budget

@@ -730,7 +730,7 @@ second drawing, and they are open.
      - medium
      - The datasheet states the source range over which the figures
        hold, and the procedure refuses a pilot whose fundamental at the
-       output lies outside 14 to 26 mV peak.
+       output lies outside 9 to 30 mV peak.
      - calibration_open_source (refused at tt in CI); the pilot bench
        with source_steps = 1 at 25, 50, 100 ohm and open (make
        calibration); tests/test_calibration.py on the window.

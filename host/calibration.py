@@ -60,11 +60,14 @@ SIGMA_LIMIT = 1e-3
 STEERING_RANGE = 0.05
 STEERING_SIGMA_LIMIT = 0.01
 
-# The pilot's fundamental at the output, V peak differential. The window is
-# provisional, about 20 mV with the benches' 50 ohm a side, until the pilot
-# bench gives it at 25, 50 and 100 ohm a side.
-PILOT_LOW_V = 0.014
-PILOT_HIGH_V = 0.026
+# The pilot's fundamental at the output, V peak differential. The pilot bench
+# reads 10.1 to 13.2 mV with 25 ohm a side, 19.9 to 25.8 mV with 50 ohm and
+# 38.8 to 50.6 mV with 100 ohm (tt, ss_cold_bcs, ff_hot). Up to 30 mV the
+# 9th to 13th harmonics move by at most about 0.03 dB against 50 ohm, while
+# 100 ohm moves them by 0.12 dB at ss_cold_bcs, where the filter's own
+# nonlinearity grows with the amplitude.
+PILOT_LOW_V = 0.009
+PILOT_HIGH_V = 0.030
 
 # REFCLK against the ADC's clock. A line this far from the pilot's place is
 # still read as the pilot, so that an offset beyond the limit is named.
@@ -832,17 +835,18 @@ def samples_needed(rate_hz=RATE_HZ, bits=BITS, noise_lsb=1.0, full_scale_v=FULL_
     return needed(length, sigma, rate_hz, pilot_hz)
 
 
-# The datasheet's record for a rate and resolution: the weakest pilot under
-# 2 LSB of noise, with a quarter more, because a record's own sigma scatters
-# about its expectation and one of exactly the needed length is refused about
-# a third of the time.
+# The datasheet's record for a rate and resolution: a pilot of 14 mV (a source
+# of about 35 ohm a side at tt) under 2 LSB of noise, with a quarter more,
+# because a record's own sigma scatters about its expectation and one of
+# exactly the needed length is refused about a third of the time.
 RECORD_NOISE_LSB = 2.0
 RECORD_MARGIN = 1.25
+RECORD_PILOT_V = 0.014
 
 
 def record_length(rate_hz=RATE_HZ, bits=BITS, full_scale_v=FULL_SCALE_V, pilot_hz=PILOT_HZ):
     """Samples of the record that the datasheet asks for at a rate and resolution."""
-    shortest = samples_needed(rate_hz, bits, RECORD_NOISE_LSB, full_scale_v, pilot_hz=pilot_hz)
+    shortest = samples_needed(rate_hz, bits, RECORD_NOISE_LSB, full_scale_v, RECORD_PILOT_V, pilot_hz=pilot_hz)
     repeat = MINIMUM_PERIODS * rate_hz / pilot_hz
     return int(math.ceil(math.ceil(RECORD_MARGIN * shortest / repeat) * repeat))
 

@@ -306,7 +306,7 @@ def test_a_record_at_another_rate_names_it(taken, rate):
     assert "CAL" not in str(refused.value)
 
 
-@pytest.mark.parametrize("fundamental_v, reading", [(0.010, "10.0"), (0.030, "30.0")])
+@pytest.mark.parametrize("fundamental_v, reading", [(0.008, "8.0"), (0.034, "34.0")])
 def test_a_pilot_outside_the_window_is_refused(fundamental_v, reading):
     with pytest.raises(CalibrationError, match=rf"reads {reading} mV peak"):
         calibration.estimate(pilot_record(fundamental_v=fundamental_v, offset=0.0))
@@ -644,9 +644,9 @@ def test_command_line_takes_the_full_scale(tmp_path):
     path = tmp_path / "record.npy"
     np.save(path, record(230e6))
     completed = subprocess.run([sys.executable, "-m", "host.calibration", str(path), "--code", "0", "--pin", "0.9",
-                                "--full-scale", "0.02"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+                                "--full-scale", "0.014"], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert completed.returncode == 1
-    assert "reads 10.0 mV peak" in completed.stderr
+    assert "reads 7.0 mV peak" in completed.stderr
 
 
 def test_command_line_fails_on_a_garbled_file(tmp_path):

@@ -108,7 +108,7 @@ calibration, `Procedure.track` follows the cut-off with the code held, one
 record and one pin step at a time. A record without the pilot's pattern (CAL
 stuck low, no REFCLK, a clipped or garbled record), taken at another rate
 than the one given, with the pilot more than 300 ppm off its place, with a
-fundamental outside 14 to 26 mV peak at the output, or too short for 0.1%
+fundamental outside 9 to 30 mV peak at the output, or too short for 0.1%
 one sigma on the cut-off raises CalibrationError and changes nothing. The
 pilot carries a slow staircase of 64 levels that breaks the repetition of a
 quiet ADC's rounding error when its clock is locked to REFCLK. Without
