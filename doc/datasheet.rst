@@ -48,11 +48,13 @@ VCM            output    trip point of a replica inverter on VRAIL, for the sour
 OUTP, OUTN     output    differential output, 0.5 pF each
 VRAIL          output    the regulated rail of the ladder and the buffer
 VSENSE         input     the regulator's sense input, tied to VRAIL outside
-REFCLK         input     the receiver's 38.4 MHz reference clock, VDD levels. It may
+REFCLK         input     the receiver's reference clock, VDD levels, 38.4 MHz in the
+                         benches (19.2 to 52 MHz in the calibration tables). It may
                          run in every mode; with CAL low it is gated at the pilot's
                          input
-CAL            input     high: the pilot drives INP and INN (calibration). Low: the
-                         pilot is off, draws 1.6 nA and adds 38 fF to each input
+CAL            input     high: the pilot and its dither drive INP and INN
+                         (calibration). Low: the pilot is off, draws 7.5 nA and adds
+                         39 fF to each input (tt)
 PD             input     high: power-down of the regulator, the bias and the pilot;
                          the rail falls to VSS, code and pin are held
 ============== ========= ===========================================================

@@ -627,7 +627,8 @@ alone. A second flip-flop, cleared while the block is off, opens the
 divider's clock on the first falling edge of REFCLK after CAL rises, so a
 transient never starts the divider from an undefined state. While CAL is low
 or PD is high the clock is gated at the block's input, every node has a
-defined level, and the block draws 1.6 nA at tt.
+defined level, and the block draws 7.5 nA at tt (pilot bench, extracted core;
+1.6 nA before the dither was added).
 
 Q and QB drive matched buffer chains into output stages of about 180 ohm
 (NMOS) and 300 ohm (PMOS) at tt, which drive INP and INN through 2 kohm
@@ -686,8 +687,9 @@ the other blocks schematic, dither_step_uv = 38.3 uV and dither_span_mv =
 2.41 mV. The harmonic analysis takes out the staircase's ramp and its
 sawtooth line at each harmonic (remove_staircase), and settling_uv is now the
 change of the waveform over the last dwell less its mean, a period's worth.
-The same transient then steps the source to 25 and 100 ohm a side and open
-(3 periods to settle, 8 read): the fundamental at the output reads 10.1,
+With source_steps = 1, the run of make calibration and not of CI, the same
+transient then steps the source to 25 and 100 ohm a side and open (3 periods
+to settle, 8 read): the fundamental at the output reads 10.1,
 20.0, 39.0 and 539 mV (25, 50, 100 ohm, open) and the 9th to 13th harmonics'
 levels move by at most +0.012, -0.024 and -1.40 dB against 50 ohm. With the
 dither the odd harmonics read within 0.018 dB of the ac response (0.0099 dB at

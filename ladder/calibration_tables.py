@@ -68,8 +68,8 @@ def calibration_rows(root):
             cells += [f"{need(values, 'code', path):.0f}", f"{need(values, 'pin_v', path):.3f}",
                       f"{need(values, 'f3db_mhz', path):.2f}", f"{need(values, 'records', path):.0f}"]
         rows.append(cells)
-    for folder in run_folders(root / "temperature", "calibration_from_code0", "*"):
-        cells = [f"tt, {folder.name}"]
+    for folder in run_folders(root / "temperature", "calibration_from_code0", "tt_temp_*"):
+        cells = [f"tt, {float(folder.name.removeprefix('tt_temp_')):g} C"]
         for bench in ("calibration_from_code0", "calibration_from_code7"):
             path = root / "temperature" / "spec" / bench / folder.name / "command.log"
             values = figures(path)

@@ -147,8 +147,8 @@ tables and the wiring.
 | OUTP, OUTN | output | differential output, 0.5 pF each |
 | VRAIL | output | the regulated rail |
 | VSENSE | input | the regulator's sense input, tied to VRAIL outside |
-| REFCLK | input | the receiver's 38.4 MHz reference clock, VDD levels; may run in every mode |
-| CAL | input | high: the pilot drives the inputs; low: it is off and adds 38 fF to each input |
+| REFCLK | input | the receiver's reference clock, VDD levels, 38.4 MHz in the benches (19.2 to 52 MHz in the datasheet's calibration tables); may run in every mode |
+| CAL | input | high: the pilot and its dither drive the inputs; low: it is off and adds 39 fF to each input |
 | PD | input | high: power-down, 0.74 uA from VDD at tt besides IBIAS and the pin's divider |
 
 ## Using it
