@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CORNERS := ss_cold ss_hot ff_cold ff_hot
 CROSSING_BENCHES := ac im3 noise regulator_dc loop function cm_loop trim_hold
-CALIBRATION_PARTS := corners temperature mismatch drift precision source
+CALIBRATION_PARTS := corners tracking temperature mismatch drift precision source
 comma := ,
 space := $(empty) $(empty)
 
@@ -154,7 +154,6 @@ model: extracted
 # signoff/calibration_runs.py writes.
 CALIBRATION := build/calibration
 CALIBRATION_CONFIG := $(CALIBRATION)/calibration.toml
-CALIBRATION_BENCHES := calibration_from_code0 calibration_from_code7 calibration_warming calibration_cooling
 
 calibration: $(addprefix calibration-,$(CALIBRATION_PARTS))
 	@! grep -q "not measured" $(foreach part,$(CALIBRATION_PARTS),$(CALIBRATION)/$(part).log)
@@ -166,8 +165,13 @@ $(CALIBRATION_CONFIG): signoff/calibration_runs.py
 
 calibration-corners: extracted
 	@mkdir -p $(CALIBRATION)
-	set -o pipefail; signoff sim $(CONFIG) $(CALIBRATION_BENCHES) --corner $(DATASHEET_CORNERS) -j $(JOBS) \
-	  --out $(CALIBRATION)/corners | tee $(CALIBRATION)/corners.log
+	set -o pipefail; signoff sim $(CONFIG) calibration_from_code0 calibration_from_code7 \
+	  --corner $(DATASHEET_CORNERS) -j $(JOBS) --out $(CALIBRATION)/corners | tee $(CALIBRATION)/corners.log
+
+calibration-tracking: extracted
+	@mkdir -p $(CALIBRATION)
+	set -o pipefail; signoff sim $(CONFIG) calibration_warming calibration_cooling \
+	  --corner $(DATASHEET_CORNERS) -j $(JOBS) --out $(CALIBRATION)/tracking | tee $(CALIBRATION)/tracking.log
 
 calibration-temperature: extracted
 	@mkdir -p $(CALIBRATION)

@@ -84,7 +84,7 @@ def tracking_rows(root):
     for corner in CORNERS:
         cells = [corner]
         for direction in ("warming", "cooling"):
-            path = root / "corners" / "spec" / f"calibration_{direction}" / corner / "command.log"
+            path = root / "tracking" / "spec" / f"calibration_{direction}" / corner / "command.log"
             values = figures(path)
             cells += [f"{need(values, 'calibrated_at_c', path):g} to {need(values, 'tracked_at_c', path):g}",
                       f"{need(values, 'calibrated_code', path):.0f}", f"{need(values, 'moved_pct', path):+.2f}",
