@@ -121,8 +121,8 @@ pick from the first record is read at the rule's pin before the pin is
 tuned. It is done when the last record reads within 0.2% of the target.
 
 Afterwards the host keeps the procedure and tracks the die's temperature.
-Whenever the drift could reach 1% (every 1.5 K, see below) it sets CAL
-high for one record and calls ``Procedure.track(record, code, pin)`` at the
+Whenever the drift could reach 1% (every 1.5 K, see below) it sets CAL high
+for one record and calls ``Procedure.track(record, code, pin)`` at the
 calibrated code. That returns one pin step along the local slope that the
 calibration's records gave, or ``done`` when the record reads within 0.2%.
 When the step would take the pin out of 0.80 to 1.00 V, the setting
@@ -158,8 +158,11 @@ Item                        Requirement
 Rate                        any, given to the procedure, at least twice the
                             cut-off. The tables below cover 499.2, 998.4 and
                             1996.8 MS/s
-Clock                       locked to REFCLK, or off it by up to 300 ppm
-                            either way
+Clock                       locked to REFCLK, or off it by up to 200 ppm
+                            either way (synthetic records in
+                            tests/test_calibration.py; 50 ppm either way on
+                            transistor records in the precision table).
+                            Beyond 300 ppm the procedure refuses the record
 Resolution                  5 to 8 bits
 Full scale                  40 mV peak differential at the output, given as
                             ``full_scale_v``, so that the pilot's fundamental
@@ -191,8 +194,9 @@ supply's share, the cut-off against VDD at a held pin, is not bounded yet.
 
 The drift bench tunes the pin at each temperature and reads the cut-off
 2 K higher. The steepest drift of a part tuned at its own temperature sets
-the tracking interval (table below, 1% of drift in about 1.5 K at the
-steepest corner).
+the tracking interval: 0.59%/K at ss_cold near -10 C, so 1% of drift takes
+1.69 K there, against 1.87 K at tt and 3.9 K at ff_hot (drift table below).
+A tracking step every 1.5 K keeps the drift under 1% at every corner.
 
 Calibration bench
 ~~~~~~~~~~~~~~~~~

@@ -114,10 +114,10 @@ pilot carries a slow staircase of 64 levels that breaks the repetition of a
 quiet ADC's rounding error when its clock is locked to REFCLK. Without
 IBIAS the filter still runs on leakage and passes the pilot, and nothing
 refuses that record yet. The host folder is the whole procedure, for the
-receiver's firmware. doc/datasheet.rst (Calibration through the pilot) gives the steps,
-the figures over corners, temperature and mismatch, and what the receiver's
-ADC must provide. Every bench still tunes with the search of benches/tune.sp,
-which the procedure reproduces.
+receiver's firmware. doc/datasheet.rst (Calibration through the pilot) gives
+the steps, what the receiver's ADC must provide, the error budget and the
+figures over corners, temperature, receivers and sources. Every bench still
+tunes with the search of benches/tune.sp, which the procedure reproduces.
 
 ## Layout
 
