@@ -814,3 +814,63 @@ supply work and to the core's second drawing, and they are open.
      - medium
      - Open, for the core's second drawing (signoff/pending).
      - ladder_core-dummy-ring in signoff/pending.
+
+Findings of our own review of the procedure's repairs and the pilot's dither:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - The dither's ladders draw a few uA from the pilot's high level that
+       change with the code, so the level bumps by about 1 mV after each
+       step and modulates the square wave for some 30 ns: the 13th harmonic
+       reads 0.018 dB off the ac response at tt against 0.0099 dB without
+       the dither (pilot bench, tt), and settling_uv reads 15 uV.
+     - low
+     - None yet. A scratch run with the ladders on an ideal copy of the
+       high level read 1.8 uV; a rail of their own is the fix.
+     - pilot bench: error9_db to error13_db and settling_uv at every corner.
+   * - 47
+     - With CAL high the inputs' common mode shifts by -6.6 mV at
+       ss_cold_bcs (-0.17 mV at tt), against a cut-off that moves about
+       0.09% a mV of common mode, so the calibration sees a slightly
+       different filter from the one that runs with CAL low.
+     - medium
+     - None yet; the cause is not found. The calibration benches measure
+       the cut-off with CAL low after the procedure, so their rows include
+       it.
+     - pilot bench: input_cm_shift_mv at every corner; the calibration
+       benches at ss_cold_bcs in make calibration.
+   * - 48
+     - With CAL low at ff_hot 97 nA flow out of the pilot into INP (the P
+       side's ladder drivers hang on the high level, which sits at VDD
+       while the block is off), against 0.9 nA at tt.
+     - low
+     - None yet. A header on the P side like the N side's would take it
+       out.
+     - pilot bench: pilot_dc_inp_na at every corner.
+   * - 49
+     - The counter and ladders take the pilot from 125 to 334 MOS, and a
+       pilot transient of the top level runs about 2.7 times slower: a
+       calibration bench takes 15 to 17 minutes at tt.
+     - medium
+     - The tracking benches reach their calibrated state with the
+       procedure's own steps on the ac response's cut-offs, and the two
+       directions run as two benches. The source's steps left CI's pilot
+       bench for make calibration's run.
+     - CI's time.
+   * - 50
+     - The calibration bench adds the staircase to its records as an
+       ideal 64-level counter with the step that it measures over 4
+       levels. The ladders' 64 levels were read only on their first cut
+       (steps within 13% of their mean), not on the final one.
+     - low
+     - None yet. Any spread of distinct levels dithers the quantiser, so
+       the records' figures do not rest on the levels being equal.
+     - Not covered by a bench of the final ladders.

@@ -26,7 +26,7 @@ TABLE_BENCHES = [
      '--source-periods 8 --off-periods 8 --sources"',
      'as_printed = ["feedthrough_19m2_uv", "feedthrough_38m4_uv", "settling_uv", "supply_off_na", '
      '"input_cm_shift_mv", "vcm_shift_mv", "pilot_dc_inp_na", "pilot_dc_inn_na", "pilot_shift_25_db", '
-     '"pilot_shift_100_db", "pilot_shift_open_db"]'),
+     '"pilot_shift_100_db", "pilot_shift_open_db"]', "minutes = 120"),
     ("drift", 'deck = "benches/drift.sp"', 'post = "python3 -m ladder.drift_post"'),
     ("precision", 'command = "python3 -m ladder.precision"', 'cell = "ladder_core"', "minutes = 120"),
 ]
