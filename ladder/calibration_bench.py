@@ -78,7 +78,8 @@ class Pilot:
     shape: np.ndarray        # V, FINE_POINTS over one period from the window's start
     step: float              # V a dither code
     step_time: float         # s, first dither step after the window's start
-    drift: float             # V, largest difference between the halves of the window
+    drift: float             # V, largest difference between the halves of the window, after a gain
+    amplitude_change: float = 0.0   # of the window's second half against its first
 
 
 # Decks
@@ -218,15 +219,33 @@ def settled_pilot(time, output, period=PERIOD):
                          f"full scale")
 
     periods = (window - code_step * staircase(local, step_time, period, wrap=False)).reshape(SIMULATED_PERIODS, POINTS)
-    half = SIMULATED_PERIODS // 2
-    drift = float(np.max(np.abs(periods[:half].mean(axis=0) - periods[half:].mean(axis=0))))
+
+    # A dither step bumps the pilot's high level for some 30 ns by an amount
+    # that depends on the bits that flip, so the period of each step and the
+    # one after it differ from dwell to dwell even when settled. The check
+    # takes the other periods, and the shape takes every period, whose mean
+    # carries the bumps' content at the harmonics as a whole cycle does.
+    first = int(step_time // period)
+    stepped = {index for start in range(first, SIMULATED_PERIODS, DWELL) for index in (start, start + 1)}
+    quiet = np.array([index not in stepped for index in range(SIMULATED_PERIODS)])
+    half = np.arange(SIMULATED_PERIODS) < SIMULATED_PERIODS // 2
+    early, late = periods[quiet & half].mean(axis=0), periods[quiet & ~half].mean(axis=0)
+
+    # At ss and -20 C near the top of the pin window the pilot's amplitude still
+    # creeps up by a few tenths of a percent over the window, while its shape
+    # has settled. The harmonics' ratios, which the procedure reads, do not
+    # depend on the amplitude, so the halves are compared after a gain.
+    centred = early - early.mean()
+    gain = float(np.dot(late - late.mean(), centred) / np.dot(centred, centred))
+    drift = float(np.max(np.abs(late - late.mean() - gain * centred)))
     if drift > max(PERIODIC_TOLERANCE_V, PERIODIC_TOLERANCE_SHARE * np.ptp(window)):
         raise BenchError(f"the pilot has not settled, its periods differ by {drift * 1e6:.1f} uV")
 
     # finer grid of the same period, for any ADC clock
     spectrum = np.fft.rfft(periods.mean(axis=0))
     shape = np.fft.irfft(spectrum, n=FINE_POINTS) * (FINE_POINTS / POINTS)
-    return Pilot(period=period, shape=shape, step=code_step, step_time=step_time, drift=drift)
+    return Pilot(period=period, shape=shape, step=code_step, step_time=step_time, drift=drift,
+                 amplitude_change=gain - 1)
 
 
 def adc_record(pilot, receiver, seed):
@@ -303,7 +322,8 @@ def calibrate(folder, settings, procedure, receiver, code, pin, seed, temperatur
             print(f"{name}: refused: {error}", file=sys.stderr)
             return None
         print(f"{name}: code {code}, pin {pin:.4f} V, estimate {setting.f3db_hz / 1e6:.2f} MHz, next code "
-              f"{setting.code}, pin {setting.pin:.4f} V, dither step {pilot.step * 1e6:.1f} uV", file=sys.stderr)
+              f"{setting.code}, pin {setting.pin:.4f} V, dither step {pilot.step * 1e6:.1f} uV, amplitude "
+              f"{pilot.amplitude_change * 100:+.2f}% over the window", file=sys.stderr)
         code, pin = setting.code, setting.pin
         if setting.done:
             return code, pin, records, setting.f3db_hz

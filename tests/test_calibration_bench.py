@@ -59,9 +59,18 @@ def test_a_pilot_without_dither_reads_no_step(tmp_path):
     assert result.drift < 1e-9
 
 
-def test_a_pilot_that_has_not_settled_is_refused(tmp_path):
+def test_a_pilot_whose_shape_has_not_settled_is_refused(tmp_path):
+    def creeping(t):
+        return pilot(t) + 0.002 * np.sin(4 * np.pi * t / PERIOD) * t / 1e-6
+
     with pytest.raises(bench.BenchError, match="not settled"):
-        settled(tmp_path, lambda t: pilot(t) * (1 + 0.02 * t / 1e-6))
+        settled(tmp_path, creeping)
+
+
+def test_a_pilot_whose_amplitude_creeps_is_taken_with_its_change(tmp_path):
+    # 2% a microsecond over the half window's 416 ns between the halves' centres
+    result = settled(tmp_path, lambda t: pilot(t) * (1 + 0.02 * t / 1e-6))
+    assert result.amplitude_change == pytest.approx(0.02 * 8 * PERIOD / 1e-6, rel=0.1)
 
 
 def test_a_short_transient_is_refused(tmp_path):
