@@ -15,7 +15,7 @@ DRIFT_CORNERS = ["tt", "ss_cold", "ff_hot"]
 DRIFT_TEMPERATURES = [-20, -10, 0, 17, 27, 37, 50, 65, 75, 85]
 RATES = [499.2e6, 998.4e6, 1996.8e6]
 RESOLUTIONS = [5, 6, 8]
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 def figures(path):
@@ -41,6 +41,17 @@ def need(values, name, path):
     return values[name]
 
 
+def latest_log(root, part, bench, corner, name="command.log"):
+    """The log of a bench at a corner from the newest run of a part that holds its figures: the
+    part's own folder, or part-SUFFIX where some of its corners were run again."""
+    candidates = [*root.glob(f"{part}/spec/{bench}/{corner}/{name}"),
+                  *root.glob(f"{part}-*/spec/{bench}/{corner}/{name}")]
+    finished = [path for path in candidates if FIGURE.search(path.read_text())]
+    if not finished:
+        raise MeasurementError(f"{root / part}: no finished run of {bench} at {corner}")
+    return max(finished, key=lambda path: path.stat().st_mtime)
+
+
 def run_folders(root, bench, pattern):
     folders = sorted((root / "spec" / bench).glob(pattern))
     if not folders:
@@ -63,7 +74,7 @@ def calibration_rows(root):
     for corner in CORNERS:
         cells = [corner]
         for bench in ("calibration_from_code0", "calibration_from_code7"):
-            path = root / "corners" / "spec" / bench / corner / "command.log"
+            path = latest_log(root, "corners", bench, corner)
             values = figures(path)
             cells += [f"{need(values, 'code', path):.0f}", f"{need(values, 'pin_v', path):.3f}",
                       f"{need(values, 'f3db_mhz', path):.2f}", f"{need(values, 'records', path):.0f}"]
@@ -84,7 +95,7 @@ def tracking_rows(root):
     for corner in CORNERS:
         cells = [corner]
         for direction in ("warming", "cooling"):
-            path = root / "tracking" / "spec" / f"calibration_{direction}" / corner / "command.log"
+            path = latest_log(root, "tracking", f"calibration_{direction}", corner)
             values = figures(path)
             cells += [f"{need(values, 'calibrated_at_c', path):g} to {need(values, 'tracked_at_c', path):g}",
                       f"{need(values, 'calibrated_code', path):.0f}", f"{need(values, 'moved_pct', path):+.2f}",
