@@ -60,6 +60,8 @@ check: test layout extracted
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last"; exit 1;; esac; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
+	@echo "== signoff/pending: what is not met or not built yet"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # the ac bench at the other corners, outside CI
 corners:

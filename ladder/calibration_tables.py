@@ -106,14 +106,23 @@ def tracking_rows(root):
 
 
 def mismatch_summary(root):
-    cutoff, records, rail = [], [], []
-    for folder in run_folders(root / "mismatch", "calibration_from_code7", "*"):
+    """The samples' figures, and the samples whose run stopped with the first line of its error."""
+    cutoff, records, rail, failed = [], [], [], []
+    for folder in run_folders(root / "mismatch", "calibration_from_code7", "*_sample_*"):
         path = folder / "command.log"
+        if path.is_file() and not FIGURE.search(path.read_text()):
+            reason = path.read_text().strip().splitlines()
+            if not reason:
+                raise MeasurementError(f"{path}: neither figures nor an error")
+            failed.append((folder.name, reason[0].split(" (see ")[0]))
+            continue
         values = figures(path)
         cutoff.append(need(values, "f3db_mhz", path))
         records.append(need(values, "records", path))
         rail.append(need(values, "rail_v", path))
-    return cutoff, records, rail
+    if not cutoff:
+        raise MeasurementError(f"{root / 'mismatch'}: no sample gave figures")
+    return cutoff, records, rail, failed
 
 
 def drift_rows(root):
@@ -172,10 +181,14 @@ def write(root, output):
                     "Cooling (C)", "Code", "Move (%)", "f-3dB (MHz)", "Records", "Pin (V)"], tracking_rows(root))
 
     if (root / "mismatch").is_dir():
-        cutoff, records, rail = mismatch_summary(root)
-        lines += [f"In {len(cutoff)} mismatch samples at tt from code 7 the cut-off lands at "
+        cutoff, records, rail, failed = mismatch_summary(root)
+        lines += [f"In {len(cutoff)} of {len(cutoff) + len(failed)} mismatch samples at tt from code 7 the "
+                  f"cut-off lands at "
                   f"{min(cutoff):.2f} to {max(cutoff):.2f} MHz in {min(records):.0f} to {max(records):.0f} "
-                  f"records, with the rail at {min(rail):.3f} to {max(rail):.3f} V.", ""]
+                  f"records, with the rail at {min(rail):.3f} to {max(rail):.3f} V."]
+        for name, reason in failed:
+            lines += [f"The run of {name.replace('_', ' ')} gave no figures: {reason}."]
+        lines += [""]
 
     rows, slopes = drift_rows(root)
     lines += ["Cut-off (MHz) against temperature with the code and pin tuned at 27 C and held (drift bench, "
