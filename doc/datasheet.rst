@@ -162,13 +162,18 @@ Clock                       locked to REFCLK, or off it by up to 200 ppm
                             either way (synthetic records in
                             tests/test_calibration.py; 50 ppm either way on
                             transistor records in the precision table).
-                            Beyond 300 ppm the procedure refuses the record
+                            Beyond 300 ppm the procedure refuses the record.
+                            At 499.2 MS/s a locked clock misses the budget
+                            (Error budget, below)
 Resolution                  5 to 8 bits
 Full scale                  40 mV peak differential at the output, given as
                             ``full_scale_v``, so that the pilot's fundamental
                             (20 mV at tt) spans 8, 16 and 64 LSB at 5, 6 and
                             8 bits
-Noise before the quantiser  0 to 2 LSB rms
+Noise before the quantiser  0 to 2 LSB rms. A 5-bit ADC with less than
+                            0.25 LSB reads up to 0.56% off on synthetic
+                            records (a listed miss of
+                            tests/test_calibration.py)
 Record                      ``record_length(rate, bits)`` samples (table
                             below), for a pilot of 14 mV or more at the
                             output. A quieter ADC or a stronger pilot can
@@ -185,12 +190,27 @@ Error budget
 ~~~~~~~~~~~~
 
 The cut-off after a calibration or a tracking step must stay within the 3%
-of the specification's window. The estimate of one record is held within
-0.5% under every receiver condition above together (the precision table
-below), the procedure stops within 0.2% of the target, and a tracking step
-is taken before the drift reaches 1%, so 1.7% is spent. The rows of our
-own on the tracking step hold the cut-off within 197 to 203 MHz (1.5%). The
-supply's share, the cut-off against VDD at a held pin, is not bounded yet.
+of the specification's window. The budget holds the estimate of one record
+within 0.5% under every receiver condition above together, the procedure's
+stop within 0.2% of the target, and the drift within 1% between tracking
+steps, so 1.7% is spent. The rows of our own on the tracking step hold the
+cut-off within 197 to 203 MHz (1.5%). The supply's share, the cut-off
+against VDD at a held pin, is not bounded yet.
+
+The precision table below (tt, transistor records) holds the estimate
+within 0.40% at 998.4 and 1996.8 MS/s under every condition, and at
+499.2 MS/s with the clock 50 ppm off REFCLK. It misses at 499.2 MS/s on a
+clock locked to REFCLK: the worst record reads up to 1.02% high (5 bits, no
+noise) and 0.56 to 0.70% high in seven of the other eight conditions, and up
+to 4 of 10 records of the datasheet's length are refused at 2 LSB. There
+the record holds exactly 26 samples a period, the 15th and 17th harmonics
+fold onto the 11th and 9th, and the estimate leans on the response model
+at the sampling phase that the record happens to have (Design failures,
+"A locked ADC at 499.2 MS/s reads the cut-off up to 1% off"). This is a
+listed miss in signoff/pending. A receiver at 499.2 MS/s whose ADC clock is
+not locked to REFCLK (a crystal of its own) holds the budget. No precision
+run was made at the other corners; the calibration at every corner (first
+table below) lands within 198.46 to 200.82 MHz at 998.4 MS/s.
 
 The drift bench tunes the pin at each temperature and reads the cut-off
 2 K higher. The steepest drift of a part tuned at its own temperature sets

@@ -714,8 +714,11 @@ second drawing, and they are open.
        states the record for each rate and resolution. Its precision
        comes from transistor records.
      - the precision bench in make calibration (3 rates, 3 resolutions,
-       0 to 2 LSB, 0 and 50 ppm either way, 10 seeds each);
-       tests/test_calibration.py on short records.
+       0 to 2 LSB, 0 and 50 ppm either way, 10 seeds each, tt);
+       tests/test_calibration.py on short records. Still missed at
+       499.2 MS/s on a locked clock (up to 1.02%, some records refused),
+       where the 15th and 17th harmonics fold onto the 11th and 9th:
+       calibration-precision-499m2-locked in signoff/pending.
    * - S5
      - Without IBIAS the filter runs on leakage, still passes the pilot,
        and the procedure calibrates it.
@@ -874,3 +877,37 @@ Findings of our own review of the procedure's repairs and the pilot's dither:
      - None yet. Any spread of distinct levels dithers the quantiser, so
        the records' figures do not rest on the levels being equal.
      - Not covered by a bench of the final ladders.
+   * - 51
+     - Every transistor record of the precision table reads about 0.2%
+       high on average against the ac response of the same setting (tt),
+       a bias that takes 0.2% of the 0.5% of the estimate's budget before
+       any receiver condition. The pilot bench reads the 9th to 13th
+       harmonics 0.011 to 0.018 dB above the ac response (tt), of which
+       row 46's bump is a part.
+     - low
+     - None yet.
+     - the precision table (mean column); the pilot bench's error9_db to
+       error13_db.
+   * - 52
+     - At 499.2 MS/s on a locked clock the estimate depends on the
+       response model, and the filter's shape departs from the typical
+       response by 0.02 dB at the 13th and 15th harmonics at tt but by up
+       to 0.21 and 0.38 dB at the other corners (the tracking bench's ac
+       responses), so that case is likely worse away from tt, where no
+       precision run was made.
+     - medium
+     - None yet; a response model with a shape parameter that the
+       unfolded harmonics fix is one way (Design failures, A locked ADC at
+       499.2 MS/s reads the cut-off up to 1% off).
+     - calibration-precision-499m2-locked in signoff/pending; no bench at
+       the other corners.
+   * - 53
+     - One of the 30 mismatch samples of make calibration (sample 3, tt,
+       code 7) stops with ngspice's "Timestep too small" in its first
+       pilot transient, so make calibration fails and the mismatch figures
+       come from 29 samples.
+     - low
+     - None yet. Scratch copies of the deck run to the end with a smaller
+       gmin or with trapezoidal integration; the bench could retry on that
+       error.
+     - calibration-mismatch-sample-3 in signoff/pending.

@@ -544,3 +544,67 @@ by 332 uV against the 60 uV that holds a 6-bit record to 0.05 LSB, before
 the procedure saw the record. A window is now taken as settled within
 60 uV or 0.1% of its swing, and the procedure refuses the clipped record
 as it must.
+
+A quiet 5-bit ADC still reads the cut-off up to 0.56% off
+---------------------------------------------------------
+
+With less than 0.25 LSB of noise before a 5-bit quantiser the estimate
+reads up to 0.56% off on synthetic records (tests/test_calibration.py,
+listed misses), against 0.5% in the budget. The staircase spreads each
+sample over 2.4 mV, about 1 LSB at 5 bits, and a uniform spread of S LSB
+leaves the averaged quantiser a periodic error whose first term is
+sin(pi S) / (pi^2 S) LSB, about 0.013 LSB for S near 1 or 2. The pilot's
+sweep through that error lands on its harmonics, and at 5 bits the
+fundamental spans only 8 LSB, so the error is twice as large against the
+harmonics as at 6 bits. The fix is still to be made: a wider or
+non-uniform staircase (the residual falls as 1/S) costs the ADC's range,
+and a fit of the averaged quantiser's characteristic with the staircase
+measured from the record needs no wider staircase. The calculation is
+arithmetic on the staircase's span, not a run.
+
+A locked ADC at 499.2 MS/s reads the cut-off up to 1% off
+----------------------------------------------------------
+
+At 499.2 MS/s on a clock locked to REFCLK the record holds exactly 26
+samples a pilot period: the 13th harmonic sits at half the rate and shows
+only its cosine at the record's sampling phase, and the 15th and 17th
+fold onto the 11th and 9th. The fit then reads the 11th and the 15th as
+one group and depends on the response model to part them, and at some
+sampling phases on little else. On the tt transient at code 1 (the
+calibration bench's third record from code 7, 8 bits, 1 LSB, 8 seeds) the
+estimate scattered from -0.01 to +0.43% at 0 ppm against -0.02 to +0.04%
+at 50 ppm. A record built from the procedure's own model fitted to that
+transient, instead of the transient itself, read within 0.13% at 0 ppm, so
+the procedure is right on its model and the spread comes from the
+transient's departure from it, about 2 to 3 uV at the 3rd to the 23rd
+harmonic (0.03 dB and 0.3 degrees at the 15th). That departure is the
+filter's shape against the typical response: on the tracking bench's ac
+responses the shape differs from the typical by 0.02 dB at the 13th and
+15th at tt but by up to 0.21 and 0.38 dB at the other corners, so the
+precision at 499.2 MS/s on a locked clock is expected to be worse away
+from tt, where no precision run was made. Tried, on the same tt record and
+seeds: (1) a pole in the pilot's drive added to the model: fitted to the tt
+period, the pole went to infinity and the residual did not fall, so the
+departure is no edge of the pilot; (2) a shape parameter along the
+departure of the ff_hot corner's ac response from the typical one, chosen
+by the fit's residual: the spread at 0 ppm stayed at 0.00 to +0.40%.
+Taking the even harmonics out of the record changed nothing (within
+0.03%), so they are not the cause either. Still open: a pilot whose rate
+against 499.2 MS/s keeps the odd harmonics apart (a rate of p/q pilot
+periods with p odd, where odd harmonics fold only onto even ones), or a
+finer model of the pilot through the filter. The numbers here come from
+scratch scripts on the calibration bench's tt transient, not from a
+committed bench.
+
+A mismatch sample's pilot transient stopped on a time step
+----------------------------------------------------------
+
+In make calibration's 30 mismatch samples at tt, sample 3's first pilot
+record (code 7, pin 0.90 V) stopped at 886.5 ns with ngspice's "Timestep
+too small" on the regulator's probe branch, so that sample gave no
+figures and make calibration stopped before its tables; the generator was
+then run by hand and names the sample in the tables. The deck fails the
+same way when run again. Scratch copies of it ran to the end with
+``gmin=1e-15`` added to the options and with ``method=trap`` in place of
+gear; the bench has no such fallback yet, and what the circuit does at
+that instant was not looked at.

@@ -59,8 +59,9 @@ with bcs passives (ss_cold_bcs), a corner of our own.
 | Code held from 27 C: rail, noise | 0.80 to 1.00 V, 10 nV/rtHz | | 0.806 V at tt and 85 C, 8.09 nV/rtHz at ss_hot |
 | Mismatch, 30 samples at tt: rail, gain, power | as above | | 0.858 to 0.886 V, -1.54 to -0.89 dB, 10.7 to 13.5 mW |
 | Model against transistors, -3 dB frequency | at most 4% | 0.22% | 0.31% at ss_cold_bcs |
-| Cut-off after the host procedure through the pilot, from code 0 and code 7 (make calibration) | 194 to 206 MHz (own) | 199.32, 199.33 MHz | 198.50 MHz at ss_hot, 200.78 MHz at ff_cold; 198.76 MHz at tt and 85 C; 198.89 to 200.46 MHz in 30 mismatch samples |
-| Pilot records that the procedure takes (make calibration) | at most 4 (own) | 3 | 4 |
+| Cut-off after the host procedure through the pilot, from code 0 and code 7 (make calibration) | 194 to 206 MHz (own) | 199.66, 199.64 MHz | 198.46 MHz at ss_hot, 200.82 MHz at ff_cold; 199.00 to 200.08 MHz at tt, -20 and 85 C; 199.12 to 200.16 MHz in 29 of 30 mismatch samples (the 30th stopped on a time step of ngspice) |
+| Pilot records that the procedure takes (make calibration) | at most 4 (own) | 3, 4 | 4 |
+| Cut-off after a tracking step, 10 K either way from a calibrated state (tt in `.ci/run`, every corner in make calibration) | 197 to 203 MHz in at most 2 records (own) | 199.53, 199.62 MHz, 2 records | 198.38 MHz at ss_hot, 200.76 MHz at ff_cold, 2 records |
 
 The core's wiring resistance is held by signoff/ladder_core_rc.toml, which
 extracts the core with wire resistance and compares it with the
@@ -78,7 +79,12 @@ corners, and doc/model.rst describes the model.
 
 signoff/pending lists what is still missed: the core's area against the
 floorplan rule of the architecture (3.3 times its MIM and device cells
-against 1.4) and the ring of dummies around each MIM array. The stretch row
+against 1.4) and the ring of dummies around each MIM array; the host's
+estimate at 499.2 MS/s on an ADC clock locked to REFCLK, which reads up to
+1.02% off against the 0.5% of the calibration's error budget (make
+calibration's precision bench, tt); and one of make calibration's 30
+mismatch samples, whose pilot transient stops on ngspice's time step.
+`make check` prints the list at its end. The stretch row
 on the tuning reach at ss_cold (250 MHz) reads 229 MHz and the stretch row
 on IM3 (-45 dBc) reads -40.8 dBc at ss_cold_bcs. Both gate nothing.
 
