@@ -3,7 +3,8 @@ SHELL := /bin/bash
 
 CONFIG := signoff/maeladderfilter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= $(shell nproc)
+# nproc counts OMP_NUM_THREADS, which is exported as 1 below, so it is left out here
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 PYTHON ?= python3
 CORNERS := ss_cold ss_hot ff_cold ff_hot
 CROSSING_BENCHES := ac im3 noise regulator_dc loop function cm_loop trim_hold
