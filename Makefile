@@ -50,19 +50,24 @@ build/extracted/ladder_core_merged.spice: build/layout/ladder_core.gds layout/me
 	signoff extract signoff/ladder_core.toml ladder_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/ladder_core.spice $@
 
-# signoff exits 0 on PASS and OPEN (every miss listed in signoff/pending)
+# signoff exits 0 on PASS and OPEN (every miss listed in signoff/pending). The
+# configurations run side by side, since the core's checks keep only a few
+# cores busy, and their logs are printed one after another.
 check: test layout extracted
-	@mkdir -p build
+	@mkdir -p build/check
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) | tee build/signoff-run.log; \
-	  status=$${PIPESTATUS[0]}; \
-	  last=$$(tail -n 1 build/signoff-run.log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last"; exit 1;; esac; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
-	@echo "== signoff/pending: what is not met or not built yet"
-	@grep -v '^#' signoff/pending | grep -v '^$$'
+	  signoff run $$config -j $(JOBS) > build/check/$$(basename $$config .toml).log 2>&1 & \
+	done; wait
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  log=build/check/$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config"; cat $$log; \
+	  last=$$(tail -n 1 $$log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last"; status=1;; esac; \
+	done; \
+	echo "== signoff/pending: what is not met or not built yet"; \
+	grep -v '^#' signoff/pending | grep -v '^$$'; \
+	exit $$status
 
 # the ac bench at the other corners, outside CI
 corners:

@@ -608,3 +608,18 @@ same way when run again. Scratch copies of it ran to the end with
 ``gmin=1e-15`` added to the options and with ``method=trap`` in place of
 gear; the bench has no such fallback yet, and what the circuit does at
 that instant was not looked at.
+
+The open source's record failed the bench's settling check again
+-----------------------------------------------------------------
+
+Once the bench compared the window's halves after a gain, the open
+source's window read 1793 uV apart against 0.1% of its swing, and the
+bench stopped before the procedure saw the record (calibration_open_source
+in CI, tt). A 3.8 us transient at tt showed no trend: windows that start
+anywhere from 0.4 to 3 us differ by 1.2 to 3.2 mV, so the clipped output
+does not settle further (its cause, likely the staircase that no longer
+adds to a clipped output, was not looked into). With the source open the
+bench now holds the window to 1% of its swing, prints the drift, and
+requires the record to clip at least ten times the procedure's limit, so
+that the drift cannot decide the refusal: 99.4% of the codes clip at tt
+(the CI run's transient, by a scratch script).

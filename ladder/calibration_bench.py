@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from host.calibration import PILOT_HZ, CalibrationError, Procedure, record_length, typical_response
+from host.calibration import (CLIPPED_FRACTION, PILOT_HZ, CalibrationError, Procedure, record_length,
+                              typical_response)
 from ladder.measure import MeasurementError, ac_figures, read_ac, read_transient
 from ladder.model_bench import expand
 from ladder.ngspice import SimulationError, figures as log_figures, run_deck
@@ -32,9 +33,17 @@ CAL_RISE_NS = 10.0
 SETTLE_NS = 400.0
 SIMULATED_PERIODS = 16
 # A settled window's halves agree within 0.05 LSB of the benches' 6-bit ADC,
-# or within 0.1% of its swing where the source is open and the output clips.
+# or within 0.1% of its swing where the output swings wide.
 PERIODIC_TOLERANCE_V = 60e-6
 PERIODIC_TOLERANCE_SHARE = 1e-3
+# With the source open the output clips, and its periods differ by 1.2 to
+# 3.2 mV (0.1 to 0.3% of the swing) with no trend for windows that start
+# anywhere from 0.4 to 3 us (a 3.8 us transient at tt), so the window is as
+# settled as it gets. That record is only to be refused, for its clipped
+# codes, which a few mV cannot change: the bench holds it to 1% of its swing
+# and requires the record to clip ten times more than the procedure refuses.
+OPEN_TOLERANCE_SHARE = 1e-2
+OPEN_CLIPPED_MARGIN = 10
 FINE_POINTS = 8192
 
 # the pilot's dither, a level held for DWELL periods on each of LEVELS codes
@@ -185,7 +194,7 @@ def staircase(times, step_time, period=PERIOD, wrap=True):
     return codes - (LEVELS - 1) / 2
 
 
-def settled_pilot(time, output, period=PERIOD):
+def settled_pilot(time, output, period=PERIOD, share=PERIODIC_TOLERANCE_SHARE):
     """The settled pilot of a transient: its period's shape, the dither's step and when it steps.
 
     The window's periods are the shape plus one dither level each, with a step
@@ -238,7 +247,7 @@ def settled_pilot(time, output, period=PERIOD):
     centred = early - early.mean()
     gain = float(np.dot(late - late.mean(), centred) / np.dot(centred, centred))
     drift = float(np.max(np.abs(late - late.mean() - gain * centred)))
-    if drift > max(PERIODIC_TOLERANCE_V, PERIODIC_TOLERANCE_SHARE * np.ptp(window)):
+    if drift > max(PERIODIC_TOLERANCE_V, share * np.ptp(window)):
         raise BenchError(f"the pilot has not settled, its periods differ by {drift * 1e6:.1f} uV")
 
     # finer grid of the same period, for any ADC clock
@@ -266,12 +275,13 @@ def adc_record(pilot, receiver, seed):
     return np.clip(codes, -2 ** (receiver.bits - 1), 2 ** (receiver.bits - 1) - 1).astype(np.int64)
 
 
-def take_record(folder, name, settings, code, pin, receiver, seed, temperature=None, source_ohm=SOURCE_OHM):
+def take_record(folder, name, settings, code, pin, receiver, seed, temperature=None, source_ohm=SOURCE_OHM,
+                share=PERIODIC_TOLERANCE_SHARE):
     run(folder, name, record_deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], code, pin,
                                   temperature, source_ohm))
     time, output, _ = read_transient(folder / "record.txt", ["vdiff", "vrail"])
     (folder / "record.txt").rename(folder / f"{name}.txt")
-    pilot = settled_pilot(time, output)
+    pilot = settled_pilot(time, output, share=share)
     return adc_record(pilot, receiver, seed), pilot
 
 
@@ -403,14 +413,22 @@ def main():
     # the source open, one record at the start
     if arguments.source != str(SOURCE_OHM):
         source_ohm = OPEN_OHM if arguments.source == "open" else float(arguments.source)
-        record, _ = take_record(folder, "record1", settings, arguments.code, arguments.pin, receiver, seed,
-                                source_ohm=source_ohm)
+        share = OPEN_TOLERANCE_SHARE if arguments.source == "open" else PERIODIC_TOLERANCE_SHARE
+        record, pilot = take_record(folder, "record1", settings, arguments.code, arguments.pin, receiver, seed,
+                                    source_ohm=source_ohm, share=share)
+        rails = np.count_nonzero((record == -2 ** (receiver.bits - 1)) | (record == 2 ** (receiver.bits - 1) - 1))
+        clipped = rails / record.size
+        figures = {"window_drift_uv": pilot.drift * 1e6, "clipped_fraction": clipped}
+        if arguments.source == "open" and clipped < OPEN_CLIPPED_MARGIN * CLIPPED_FRACTION:
+            raise BenchError(f"with the source open only {clipped:.2e} of the codes clip, under "
+                             f"{OPEN_CLIPPED_MARGIN} times the procedure's {CLIPPED_FRACTION:g}, so the "
+                             f"window's {pilot.drift * 1e6:.0f} uV of drift could decide the verdict")
         try:
             procedure.step(record, arguments.code, arguments.pin)
-            print_figures({"pilot_found": 1})
+            print_figures({"pilot_found": 1, **figures})
         except CalibrationError as error:
             print(f"record1: refused: {error}", file=sys.stderr)
-            print_figures({"pilot_found": 0})
+            print_figures({"pilot_found": 0, **figures})
         return
 
     if not arguments.track:
