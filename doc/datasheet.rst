@@ -226,7 +226,10 @@ record starts from a transient of the top level with the extracted core,
 400 ns for the pilot to settle and then 16 pilot periods. The bench fits the
 staircase's step and timing to the periods' means, takes the staircase out,
 checks that the two halves of the window agree within 60 uV (0.05 LSB of
-the 6-bit ADC), and keeps one period of the pilot. It then builds the
+the 6-bit ADC) or 0.1% of its swing (1% with the source open, where the
+clipped output never repeats closer and the bench requires the record to
+clip ten times past the procedure's limit), and keeps one period of the
+pilot. It then builds the
 record as the receiver's ADC takes it: sampling times on the ADC's own
 clock (offset from REFCLK where asked) from a random phase of the pilot and
 of the staircase, the period interpolated at those times, the staircase

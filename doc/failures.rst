@@ -613,10 +613,11 @@ The open source's record failed the bench's settling check again
 -----------------------------------------------------------------
 
 Once the bench compared the window's halves after a gain, the open
-source's window read 1793 uV apart against 0.1% of its swing, and the
+source's window read 1793 uV apart against 0.1% of its 0.86 V swing, and the
 bench stopped before the procedure saw the record (calibration_open_source
 in CI, tt). A 3.8 us transient at tt showed no trend: windows that start
-anywhere from 0.4 to 3 us differ by 1.2 to 3.2 mV, so the clipped output
+anywhere from 0.4 to 3 us differ by 1.2 to 3.2 mV (0.14 to 0.37% of the
+swing), so the clipped output
 does not settle further (its cause, likely the staircase that no longer
 adds to a clipped output, was not looked into). With the source open the
 bench now holds the window to 1% of its swing, prints the drift, and

@@ -37,7 +37,7 @@ SIMULATED_PERIODS = 16
 PERIODIC_TOLERANCE_V = 60e-6
 PERIODIC_TOLERANCE_SHARE = 1e-3
 # With the source open the output clips, and its periods differ by 1.2 to
-# 3.2 mV (0.1 to 0.3% of the swing) with no trend for windows that start
+# 3.2 mV (0.14 to 0.37% of its 0.86 V swing) with no trend for windows that start
 # anywhere from 0.4 to 3 us (a 3.8 us transient at tt), so the window is as
 # settled as it gets. That record is only to be refused, for its clipped
 # codes, which a few mV cannot change: the bench holds it to 1% of its swing

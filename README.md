@@ -30,7 +30,12 @@ filter off between bursts and keeps the code and the pin.
 ## Results
 
 From the whole `signoff run` of each configuration in `.ci/run` (a clean
-clone). Every bench of signoff/maeladderfilter.toml simulates the drawn
+clone). The table is typed by hand: its rows up to the model's come from a
+whole run made before the pilot's dither staircase was added, and only
+the IM3 worst case was brought up to the whole run on commit c869b66, which
+met every row but whose other figures were not copied here; the
+calibration rows come from make calibration on commit 4e8d48d, after which
+the calibration bench changed only in its open-source mode. Every bench of signoff/maeladderfilter.toml simulates the drawn
 ladder core as extracted by Magic (capacitance only), with its fingers
 merged into multi-finger devices and their gate fringe kept, and the other
 three blocks as schematics. Each bench runs the tuning search first, at its
@@ -43,7 +48,7 @@ with bcs passives (ss_cold_bcs), a corner of our own.
 | -3 dB frequency | 194 to 206 MHz | 200.0 MHz | 199.9 MHz at ss_cold |
 | Gain at 10 MHz | -2.0 to 0.0 dB | -1.19 dB | -1.61 dB at ff_hot, -0.71 dB at ss_cold_bcs |
 | Attenuation at 600 MHz | at least 24 dB | 28.0 dB | 27.3 dB at ff_hot |
-| IM3, 60 and 64 MHz, 70 mV peak differential each | at most -36 dBc | -47.3 dBc | -40.8 dBc at ss_cold_bcs |
+| IM3, 60 and 64 MHz, 70 mV peak differential each | at most -36 dBc | -47.3 dBc | -40.7 dBc at ss_cold_bcs |
 | Input-referred noise at 50 MHz | at most 10 nV/rtHz | 6.85 nV/rtHz | 8.09 nV/rtHz at ss_hot |
 | Output offset, sigma of 30 mismatch samples | at most 10 mV | 2.43 mV | tt only |
 | Power, idle | at most 14 mW | 10.8 mW | tt only |
@@ -85,8 +90,9 @@ estimate at 499.2 MS/s on an ADC clock locked to REFCLK, which reads up to
 calibration's precision bench, tt); and one of make calibration's 30
 mismatch samples, whose pilot transient stops on ngspice's time step.
 `make check` prints the list at its end. The stretch row
-on the tuning reach at ss_cold (250 MHz) reads 229 MHz and the stretch row
-on IM3 (-45 dBc) reads -40.8 dBc at ss_cold_bcs. Both gate nothing.
+on the tuning reach at ss_cold (250 MHz) reads 228.4 MHz and the stretch row
+on IM3 (-45 dBc) reads -40.7 dBc at ss_cold_bcs (the whole run on commit
+c869b66, where every row was met). Both gate nothing.
 
 ## Modes
 
