@@ -103,7 +103,10 @@ response) and goes into the receiver's firmware as it is.
 2. Take a record of the output with the receiver's ADC, as long as the
    record table below gives for its rate and resolution
    (``record_length(rate, bits)``).
-3. Call ``Procedure.step(record, code, pin)``. It reads the pilot's
+3. Call ``Procedure.step(record, code, pin)``. Build the procedure as
+   ``Procedure(response=typical_response())``. Its default model, which the
+   command line of host/calibration.py also uses, is an ideal Butterworth
+   and reads this filter's cut-off high. The step reads the pilot's
    frequency against the ADC's clock from the record, then fits the record
    with the pilot's rising and falling step trains through the filter's
    typical response (host/typical_response.csv, the ac bench at tt, scaled
@@ -181,9 +184,13 @@ Record                      ``record_length(rate, bits)`` samples (table
                             longer one: ``samples_needed(rate, bits, noise,
                             fundamental_v=...)`` gives the shortest that the
                             procedure takes
-Source                      a resistance of 25 to 50 ohm a side at the
-                            filter's input while CAL is high (source table
-                            below)
+Source                      50 ohm a side at the filter's input while CAL
+                            is high. 25 ohm a side holds at tt, ss_cold_bcs
+                            and ff_hot, where the pilot bench ran it, and
+                            fails with fast transistors, wcs passives and
+                            85 C, where the pilot falls under the
+                            procedure's 9 mV and the record is refused
+                            (source table below)
 =========================== ===================================================
 
 Error budget
@@ -208,15 +215,16 @@ fold onto the 11th and 9th, and the estimate leans on the response model
 at the sampling phase that the record happens to have (Design failures,
 "A locked ADC at 499.2 MS/s reads the cut-off up to 1% off"). This is a
 listed miss in signoff/pending. A receiver at 499.2 MS/s whose ADC clock is
-not locked to REFCLK (a crystal of its own) holds the budget. No precision
-run was made at the other corners; the calibration at every corner (first
-table below) lands within 198.46 to 200.82 MHz at 998.4 MS/s.
+not locked to REFCLK (a crystal of its own) holds the budget at tt. Away
+from tt the estimate misses 0.5% as well: at ss_hot the calibration lands
+at 198.46 MHz (first table below, 998.4 MS/s).
 
 The drift bench tunes the pin at each temperature and reads the cut-off
-2 K higher. The steepest drift of a part tuned at its own temperature sets
-the tracking interval: 0.59%/K at ss_cold near -10 C, so 1% of drift takes
-1.69 K there, against 1.87 K at tt and 3.9 K at ff_hot (drift table below).
-A tracking step every 1.5 K keeps the drift under 1% at every corner.
+2 K higher. The steepest drift with the code found at 27 C held sets the
+tracking interval: 0.59%/K at ss_cold near -10 C (drift table below). A
+part calibrated at a cold temperature takes a lower code and drifts faster
+than this. A tracking step every 1.5 K keeps the drift under 1% at every
+corner.
 
 Calibration bench
 ~~~~~~~~~~~~~~~~~
@@ -359,7 +367,7 @@ Attenuation at 600 MHz              at least 24        27.3     28.0     29.2   
 IM3, worst of 2f1-f2 and 2f2-f1     at most -36        -49.9    -47.3    -40.8    dBc        whole run
 Sum products 2f1+f2, 2f2+f1         none               -48.0    -39.9    -33.2    dBc        whole run
 Input-referred noise at 50 MHz      at most 10         5.14     6.85     8.09     nV/rtHz    whole run
-Output offset, sigma of 30 samples  at most 10                  2.43              mV         whole run
+Output offset, sigma of 30 samples  at most 10                  2.94              mV         whole run
 Power, idle                         at most 14 at tt   6.17     10.8     34.5     mW         whole run
 20 MHz tone after power-up          -2.0 to 0.0        -1.60    -1.07    -0.51    dB         whole run
 600 MHz rejection after power-up    at least 24        27.4     28.1     29.1     dB         whole run

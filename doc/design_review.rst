@@ -429,7 +429,7 @@ follows and is open here.
        a dummy unit at the outer middle place of every bank. The two sides
        of each node agree within 2.1 fF of wiring. A full ring of dummies
        was not drawn, since it would have cost another fifth of the area.
-     - offset row (2.43 mV sigma); the wiring table in Sizing.
+     - offset row; the wiring table in Sizing.
    * - R5
      - P and N pins 320 um apart on opposite sides, one supply pin, TRIM
        on one side.
@@ -698,7 +698,7 @@ second drawing, and they are open.
      - ``Procedure.track``: one record and one pin step along the
        calibrated local slope, code held, and a full calibration only
        where the pin would leave 0.80 to 1.00 V. The drift bench gives the
-       slope of a part tuned at its own temperature and the datasheet the
+       slope with the code found at 27 C held and the datasheet the
        interval between tracking steps from it.
      - calibration_warming and calibration_cooling, 10 K either way:
        rows tracking_warming_cutoff and tracking_cooling_cutoff (197 to
@@ -911,3 +911,10 @@ Findings of our own review of the procedure's repairs and the pilot's dither:
        gmin or with trapezoidal integration; the bench could retry on that
        error.
      - calibration-mismatch-sample-3 in signoff/pending.
+   * - 54
+     - The README and the datasheet overstated the procedure's default
+       model, a 25 ohm source, the offset, the drift and the estimate away
+       from tt.
+     - low
+     - Restated as run.
+     - Calibration through the pilot; Results.

@@ -195,9 +195,10 @@ def write(root, output):
               "ac response):", ""]
     lines += table(["Corner"] + [f"{value} C" for value in DRIFT_TEMPERATURES], rows)
     steepest = max(slopes.items(), key=lambda item: item[1][0])
-    lines += ["A part tuned at its own temperature drifts by at most "
+    lines += ["With the code found at 27 C held, a part drifts by at most "
               + ", ".join(f"{slope:.2f}%/K ({corner}, at {at:g} C)" for corner, (slope, at, _) in slopes.items())
-              + f", so a drift of 1% takes {steepest[1][2]:.2f} K at {steepest[0]}.", ""]
+              + f", so a drift of 1% takes {steepest[1][2]:.2f} K at {steepest[0]}. A part calibrated at a cold "
+              "temperature takes a lower code and drifts faster than this.", ""]
 
     data = precision(root)
     lines += [f"Error of the estimate against the ac response of the same setting (code {data['code']:.0f}, "

@@ -11,8 +11,9 @@ COLUMNS = ["temp_C", "f3db_MHz", "pin_V", "slope_pct_per_K"]
 
 
 def drift_figures(temperature, cutoff, slope, allowed_pct=1.0):
-    """Cut-off at each temperature with code and pin held from 27 C, and the steepest drift of a part
-    tuned at its own temperature (%/K) with the temperature step that moves it by allowed_pct."""
+    """Cut-off at each temperature with code and pin held from 27 C, and the steepest drift with the
+    code found at 27 C held and the pin tuned at each temperature (%/K), with the temperature step that
+    moves it by allowed_pct."""
     order = np.argsort(temperature)
     temperature, cutoff, slope = (np.asarray(column)[order] for column in (temperature, cutoff, slope))
     if np.any(np.diff(temperature) <= 0):

@@ -31,9 +31,11 @@ filter off between bursts and keeps the code and the pin.
 
 From the whole `signoff run` of each configuration in `.ci/run` (a clean
 clone). The table is typed by hand: its rows up to the model's come from a
-whole run made before the pilot's dither staircase was added, and only
-the IM3 worst case was brought up to the whole run on commit c869b66, which
-met every row but whose other figures were not copied here; the
+whole run made before the pilot's dither staircase was added, the IM3
+worst case comes from the whole run on commit c869b66, which met every row
+but whose other figures were not copied here, and the offset row from the
+offset bench alone at tt on commit 154b290 (`signoff sim`, 30 samples);
+the
 calibration rows come from make calibration on commit 4e8d48d, after which
 the calibration bench changed only in its open-source mode. Every bench of signoff/maeladderfilter.toml simulates the drawn
 ladder core as extracted by Magic (capacitance only), with its fingers
@@ -50,7 +52,7 @@ with bcs passives (ss_cold_bcs), a corner of our own.
 | Attenuation at 600 MHz | at least 24 dB | 28.0 dB | 27.3 dB at ff_hot |
 | IM3, 60 and 64 MHz, 70 mV peak differential each | at most -36 dBc | -47.3 dBc | -40.7 dBc at ss_cold_bcs |
 | Input-referred noise at 50 MHz | at most 10 nV/rtHz | 6.85 nV/rtHz | 8.09 nV/rtHz at ss_hot |
-| Output offset, sigma of 30 mismatch samples | at most 10 mV | 2.43 mV | tt only |
+| Output offset, sigma of 30 mismatch samples | at most 10 mV | 2.94 mV | tt only |
 | Power, idle | at most 14 mW | 10.8 mW | tt only |
 | 20 MHz tone after power-up | -2.0 to 0.0 dB | -1.07 dB | -1.60 dB at ff_hot |
 | 600 MHz rejection after power-up | at least 24 dB | 28.1 dB | 27.4 dB at ss_hot |
@@ -109,11 +111,14 @@ part injects a 19.2 MHz square wave (REFCLK divided by 2), whose odd
 harmonics at 172.8, 211.2 and 249.6 MHz straddle the cut-off. The host takes
 a record of the output with the receiver's ADC and hands it, with the present
 code and pin, to `Procedure.step` in host/calibration.py, which returns the
-next code and pin. The procedure reads the pilot's frequency against the
-ADC's clock from the record, fits the record with the pilot's step train
-through the filter's typical response (host/typical_response.csv, from the
-ac bench at tt) scaled in frequency, takes the cut-off 3 dB below the gain at
-the fundamental, picks the code by the rule of the benches' tuning search
+next code and pin. Build the procedure as
+`Procedure(response=typical_response())`. Its default model, which the
+command line of host/calibration.py also uses, is an ideal Butterworth and
+reads this filter's cut-off high. The procedure reads the pilot's frequency
+against the ADC's clock from the record, fits the record with the pilot's
+step train through the filter's typical response (host/typical_response.csv,
+from the ac bench at tt) scaled in frequency, takes the cut-off 3 dB below
+the gain at the fundamental, picks the code by the rule of the benches' tuning search
 (the smallest code whose cut-off with the pin at 0.855 V is at most 200 MHz)
 and tunes the pin within 0.80 to 1.00 V. It needs at most 4 records. After a
 calibration, `Procedure.track` follows the cut-off with the code held, one
