@@ -624,3 +624,13 @@ bench now holds the window to 1% of its swing, prints the drift, and
 requires the record to clip at least ten times the procedure's limit, so
 that the drift cannot decide the refusal: 99.4% of the codes clip at tt
 (the CI run's transient, by a scratch script).
+
+The pilot bench ran past signoff's time-out
+-------------------------------------------
+
+The whole run on commit 563a779 failed on the pilot bench, not on a row:
+its transients at ff_cold and ff_hot had not finished after signoff's
+default 30 minutes, while tt and the slow corners finished in 29 to 30
+minutes. The bench alone at tt on an idle machine took 22 minutes
+(``signoff sim``), since the dither staircase needs long transients. The
+bench now has a budget of 60 minutes, as the calibration benches have.

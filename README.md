@@ -34,10 +34,10 @@ clone). The table is typed by hand: its rows up to the model's come from a
 whole run made before the pilot's dither staircase was added, the IM3
 worst case comes from the whole run on commit c869b66, which met every row
 but whose other figures were not copied here, and the offset row from the
-offset bench alone at tt on commit 154b290 (`signoff sim`, 30 samples);
-the
-calibration rows come from make calibration on commit 4e8d48d, after which
-the calibration bench changed only in its open-source mode. Every bench of signoff/maeladderfilter.toml simulates the drawn
+whole run on commit 563a779, which failed on the pilot bench's time-out and
+on no row; the calibration rows come from make calibration on commit
+4e8d48d, after which the calibration bench changed only in its open-source
+mode. Every bench of signoff/maeladderfilter.toml simulates the drawn
 ladder core as extracted by Magic (capacitance only), with its fingers
 merged into multi-finger devices and their gate fringe kept, and the other
 three blocks as schematics. Each bench runs the tuning search first, at its
