@@ -632,5 +632,7 @@ The whole run on commit 563a779 failed on the pilot bench, not on a row:
 its transients at ff_cold and ff_hot had not finished after signoff's
 default 30 minutes, while tt and the slow corners finished in 29 to 30
 minutes. The bench alone at tt on an idle machine took 22 minutes
-(``signoff sim``), since the dither staircase needs long transients. The
-bench now has a budget of 60 minutes, as the calibration benches have.
+(``signoff sim``), since the pilot's counter and ladders made its
+transients about 2.7 times slower (Design review, row 49). The bench now
+has a budget of 60 minutes, as the calibration benches have, and took 30
+to 34 minutes a corner in the whole run on commit 9400341.

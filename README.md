@@ -34,10 +34,9 @@ clone). The table is typed by hand: its rows up to the model's come from a
 whole run made before the pilot's dither staircase was added, the IM3
 worst case comes from the whole run on commit c869b66, which met every row
 but whose other figures were not copied here, and the offset row from the
-whole run on commit 563a779, which failed on the pilot bench's time-out and
-on no row; the calibration rows come from make calibration on commit
-4e8d48d, after which the calibration bench changed only in its open-source
-mode. Every bench of signoff/maeladderfilter.toml simulates the drawn
+whole run on commit 9400341, which met every row; the calibration rows come
+from make calibration on commit 4e8d48d, after which the calibration bench
+changed only in its open-source mode. Every bench of signoff/maeladderfilter.toml simulates the drawn
 ladder core as extracted by Magic (capacitance only), with its fingers
 merged into multi-finger devices and their gate fringe kept, and the other
 three blocks as schematics. Each bench runs the tuning search first, at its
@@ -118,8 +117,9 @@ reads this filter's cut-off high. The procedure reads the pilot's frequency
 against the ADC's clock from the record, fits the record with the pilot's
 step train through the filter's typical response (host/typical_response.csv,
 from the ac bench at tt) scaled in frequency, takes the cut-off 3 dB below
-the gain at the fundamental, picks the code by the rule of the benches' tuning search
-(the smallest code whose cut-off with the pin at 0.855 V is at most 200 MHz)
+the gain at the fundamental, picks the code by the rule of the benches'
+tuning search (the smallest code whose cut-off with the pin at 0.855 V is
+at most 200 MHz)
 and tunes the pin within 0.80 to 1.00 V. It needs at most 4 records. After a
 calibration, `Procedure.track` follows the cut-off with the code held, one
 record and one pin step at a time. A record without the pilot's pattern (CAL
