@@ -751,12 +751,15 @@ on Metal2 to their strap with four Via2 cuts each, and gates reach their
 strap from the gate links between the bars.
 
 Every node has a plate of TopMetal2 over its driving rows and its array, the
-P node left of the centre and the N node right of it. It is cut into
-stripes of 23 um with short bridges, below the kit's 30 um limit for metal
-without slits. Over the rows a plate stops 4 um past the devices. The drain
-straps run on Metal3 to TopMetal1 with via arrays along their whole length
-and rise to their own plate through TopVia2 arrays. Each unit's top plate
-rises to its plate through a TopVia2 array over the whole unit.
+P node left of the centre and the N node right of it, 5 um apart: the two
+run side by side for 160 to 227 um, and the kit's layout rules ask 5 um
+beside a TopMetal2 line over 5 um wide with over 50 um of run (TM2.bR). It
+is cut into stripes of 23 um with short bridges, below the kit's 30 um limit
+for metal without slits. Over the rows a plate stops 4 um past the devices.
+The drain straps run on Metal3 to TopMetal1 with via arrays along their
+whole length and rise to their own plate through TopVia2 arrays. Each
+unit's top plate rises to its plate through a TopVia2 array over the whole
+unit.
 
 Both drain straps of a row run across the whole row, so that the crossed
 gm_a of xg12 and xg23 take their inputs from trunks on Metal4 and Metal5

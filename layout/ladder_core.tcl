@@ -26,7 +26,9 @@ set stack_offset 8.0
 set stack_width 8.0
 set unit_gap 1.0
 set bank_gap 20.0
-set plate_gap 4.0
+# The P and N plates on TopMetal2 run side by side for 160 to 227 um down
+# the middle, and lines over 5 um wide with over 50 um of run need 5 um (TM2.bR).
+set plate_gap 5.0
 set trunk_pitch 3.5
 set trunk_width 2.0
 
