@@ -344,6 +344,12 @@ model run   ``make model``: the model bench at the six corners, its records    m
 body run    ``make body-bias`` (benches/body_bias.sp at five corners)          single devices, schematic
 =========== ================================================================== ==============================
 
+The whole run and the core run are those of ``.ci/run`` on commit 44d8d4c,
+which met every row. The plot, model and body runs and ``make calibration``
+were made on earlier commits, before the node plates were drawn 5 um apart,
+which took 1.0 to 1.4 fF off each node's P-to-N wiring capacitance of 128 to
+265 fF (Sizing, Symmetry); they were not run again on this drawing.
+
 The extracted core is Magic's capacitance-only extraction of the drawn
 layout with its fingers merged and their gate fringe kept (``make
 extracted``). The output buffer, the rail regulator and the bias mirror are
@@ -359,27 +365,27 @@ Parameter                           Limit              Min      Typ      Max    
 =================================== ================== ======== ======== ======== ========== ===========
 Trim code                           none               0        1        7                   whole run
 Tuned rail                          0.80 to 1.00       0.838    0.859    0.981    V          whole run
--3 dB frequency                     194 to 206         199.93   199.99   200.03   MHz        whole run
-Gain at 10 MHz                      -2.0 to 0.0        -1.61    -1.19    -0.71    dB         whole run
-Attenuation at 600 MHz              at least 24        27.3     28.0     29.2     dB         whole run
--3 dB frequency, VTUNE at 1.00 V    at least 250       229      401      401      MHz        whole run
+-3 dB frequency                     194 to 206         199.95   200.02   200.02   MHz        whole run
+Gain at 10 MHz                      -2.0 to 0.0        -1.61    -1.20    -0.71    dB         whole run
+Attenuation at 600 MHz              at least 24        27.4     28.0     29.2     dB         whole run
+-3 dB frequency, VTUNE at 1.00 V    at least 250       228      401      401      MHz        whole run
                                     (ss, stretch)
-IM3, worst of 2f1-f2 and 2f2-f1     at most -36        -49.9    -47.3    -40.8    dBc        whole run
-Sum products 2f1+f2, 2f2+f1         none               -48.0    -39.9    -33.2    dBc        whole run
+IM3, worst of 2f1-f2 and 2f2-f1     at most -36        -49.9    -47.3    -40.7    dBc        whole run
+Sum products 2f1+f2, 2f2+f1         none               -48.0    -40.0    -33.3    dBc        whole run
 Input-referred noise at 50 MHz      at most 10         5.14     6.85     8.09     nV/rtHz    whole run
 Output offset, sigma of 30 samples  at most 10                  2.94              mV         whole run
-Power, idle                         at most 14 at tt   6.17     10.8     34.5     mW         whole run
-20 MHz tone after power-up          -2.0 to 0.0        -1.60    -1.07    -0.51    dB         whole run
+Power, idle                         at most 14 at tt   6.36     11.0     34.7     mW         whole run
+20 MHz tone after power-up          -2.0 to 0.0        -1.60    -1.07    -0.52    dB         whole run
 600 MHz rejection after power-up    at least 24        27.4     28.1     29.1     dB         whole run
-Start-up, IBIAS and pin ramping     at most 1000       206      261      332      ns         whole run
-Rail overshoot at start-up          at most 50 (own)   0.000    0.000    0.001    mV         whole run
-Peak supply current at start-up     none               9.1      14.4     29.7     mA         whole run
-Regulator phase margin, tuned pin   at least 45        90.6     93.4     96.8     deg        whole run
-Regulator phase margin, pin 0.80    at least 45 (own)  58.0     90.3     95.4     deg        whole run
+Start-up, IBIAS and pin ramping     at most 1000       131      152      179      ns         whole run
+Rail overshoot at start-up          at most 50 (own)   0.025    0.057    0.209    mV         whole run
+Peak supply current at start-up     none               9.5      14.8     30.5     mA         whole run
+Regulator phase margin, tuned pin   at least 45        94.5     97.5     101.1    deg        whole run
+Regulator phase margin, pin 0.80    at least 45 (own)  63.2     94.6     98.5     deg        whole run
 to 1.00 V and tuned, least
-Rail error over the pin range       at most 5 (own)    1.87     2.96     3.61     mV         whole run
-Rail error, VDD at 1.14 V           at most 5 (own)    2.75     2.97     3.92     mV         whole run
-Rail impedance at 4 MHz             at most 3 (own)    0.78     1.52     2.01     ohm        whole run
+Rail error over the pin range       at most 5 (own)    1.84     2.91     3.54     mV         whole run
+Rail error, VDD at 1.14 V           at most 5 (own)    2.77     2.91     3.95     mV         whole run
+Rail impedance at 4 MHz             at most 3 (own)    0.84     1.66     2.20     ohm        whole run
 Core area                           none                        263,100           um2        core run
 =================================== ================== ======== ======== ======== ========== ===========
 
@@ -387,18 +393,18 @@ Where the worst case sits:
 
 - The tuned rail is lowest at ff_hot (code 7) and highest at ss_cold
   (code 0). ss_hot and ss_cold_bcs also take code 0, ff_cold code 5.
-- The gain at 10 MHz is lowest at ff_hot, and so is the attenuation at
-  600 MHz.
-- IM3 is worst at ss_cold_bcs (-40.8 dBc) and ss_cold (-42.3 dBc), where
+- The gain at 10 MHz is lowest at ff_hot. The attenuation at 600 MHz is
+  lowest at ss_hot and ff_hot (27.35 dB both).
+- IM3 is worst at ss_cold_bcs (-40.7 dBc) and ss_cold (-42.3 dBc), where
   code 0 leaves the lowest G and the inverters sit deepest in weak
   inversion. The stretch limit of -45 dBc is met at tt, ss_hot and the fast
   corners only. At every corner the lower product (56 MHz) is the worse
-  one, -47.3 dBc against -49.8 dBc at tt. The sum products at 184 and
-  188 MHz fall inside the band and are 6 to 7 dB worse than the difference
-  products at the slow corners (-33.2 dBc at ss_cold_bcs).
+  one, -47.3 dBc against -50.1 dBc at tt. The sum products at 184 and
+  188 MHz fall inside the band and are 7 to 8 dB worse than the difference
+  products at the slow corners (-33.3 dBc at ss_cold_bcs).
 - Noise is highest at ss_hot.
 - The power limit holds at tt only. The fast corners take code 5 or 7 and
-  draw 19.5 mW (ff_cold) and 34.5 mW (ff_hot).
+  draw 19.7 mW (ff_cold) and 34.7 mW (ff_hot).
 - The rail error is worst at ff_hot with VDD at 1.14 V, where the filter's
   largest current meets the smallest drop across the pass device.
 - The regulator's margin is least with the pin at 0.80 V at the slow and
@@ -406,15 +412,16 @@ Where the worst case sits:
 
 Limits marked (own) are rows of the project's own configurations, not of
 the specification. The regulator's DC loop gain is at least 28.5 dB over the
-pin window, at crossovers of 15.6 to 22.3 MHz at the tuned pin (whole run).
+pin window, at crossovers of 14.6 to 21.2 MHz at the tuned pin (whole run);
+with VDD at 1.14 V it falls to 27.2 dB at ff_hot.
 The crossings of the specification's ranges were recorded on the earlier
 drawing of the core in the Sizing document, and were not run again on this
 one.
 
 The drawn core's wiring resistance is checked on its RC extraction (core
 run): at a fixed rail near each corner's tuned pin, codes 2 and 7, the
-cut-off agrees with the capacitance-only extraction within 0.50% and the
-gain within 0.074 dB at tt, ss_cold and ff_hot, and the supply drops
+cut-off agrees with the capacitance-only extraction within 0.51% and the
+gain within 0.075 dB at tt, ss_cold and ff_hot, and the supply drops
 1.98 mV at tt. The Sizing document (Layout of the core) gives the tables.
 
 Tuning by the rail rather than the body
@@ -555,12 +562,12 @@ Corner      f-3dB, core /  Error     Gain at 10 MHz,       600 MHz,     Noise at
             model (MHz)    (%)       core / model (dB)     core / model core / model
                                                            (dB)         (nV/rtHz)
 =========== ============== ========= ===================== ============ ==============
-tt          200.01, 200.45 0.22      -1.194, -1.193        28.03, 27.93 6.847, 6.847
-ss_cold     199.94, 200.47 0.27      -0.723, -0.721        28.27, 28.13 6.582, 6.584
-ss_hot      199.99, 200.53 0.27      -1.449, -1.446        27.35, 27.21 8.088, 8.089
-ff_cold     200.01, 200.23 0.11      -0.923, -0.923        28.33, 28.29 5.141, 5.141
-ff_hot      200.04, 200.20 0.08      -1.612, -1.612        27.34, 27.32 5.872, 5.872
-ss_cold_bcs 200.00, 200.62 0.31      -0.707, -0.705        29.24, 29.09 6.859, 6.860
+tt          200.03, 200.58 0.28      -1.196, -1.193        28.03, 27.91 6.848, 6.846
+ss_cold     199.96, 200.60 0.32      -0.725, -0.721        28.27, 28.11 6.583, 6.582
+ss_hot      199.99, 200.64 0.33      -1.451, -1.446        27.35, 27.19 8.090, 8.088
+ff_cold     200.02, 200.35 0.16      -0.925, -0.923        28.34, 28.28 5.142, 5.140
+ff_hot      200.01, 200.28 0.14      -1.613, -1.612        27.35, 27.31 5.873, 5.871
+ss_cold_bcs 200.02, 200.73 0.36      -0.709, -0.705        29.24, 29.07 6.861, 6.860
 =========== ============== ========= ===================== ============ ==============
 
 These are from the whole run's model bench (model_agreement). The limit of the row is 4%. The noise agrees so closely because the model

@@ -398,11 +398,11 @@ follows and is open here.
      - Core redrawn: a TopMetal2 plate a node over its driving rows and its
        array, drain straps on Metal3 to TopMetal1 with via arrays along
        their length, gm_a inputs fed from beside their own end of the row.
-       Estimated 73, 147 and 139 mOhm at N1, N2 and N3 against 891, 443
+       Estimated 73, 147 and 140 mOhm at N1, N2 and N3 against 891, 443
        and 1783 (2% of the reactance at code 7).
      - core_wiring (signoff/ladder_core_rc.toml): RC against C-only at
-       codes 2 and 7 at tt, ss_cold and ff_hot, at most 0.50% and
-       0.074 dB. The planted fault n2_thin_strap reads 1.59% and is caught.
+       codes 2 and 7 at tt, ss_cold and ff_hot, at most 0.51% and
+       0.075 dB. The planted fault n2_thin_strap reads 1.59% and is caught.
    * - R2
      - One Via1 and a 0.8 um Metal1 rail at each row end and one 2 um
        Metal2 strap for VRAIL, over the kit's current limits; 46 mV of
@@ -445,7 +445,7 @@ follows and is open here.
      - high
      - Miller network of 11.9 pF with 1.5 kohm from the pass gate to the
        rail, a 512/2 um pair and a 13.8 pF speed-up capacitor.
-     - regulator_stability_window: at least 58.0 deg with the pin at 0.80,
+     - regulator_stability_window: at least 63.2 deg with the pin at 0.80,
        0.90 and 1.00 V and at the tuned pin, every corner; the same at
        1.14 V.
    * - R7
@@ -453,7 +453,7 @@ follows and is open here.
        started up in the bench.
      - medium
      - IBIAS and the pin ramp with the supply in the function bench.
-     - startup_overshoot (at most 0.001 mV) and startup (at most 332 ns).
+     - startup_overshoot (at most 0.21 mV) and startup (at most 179 ns).
        A pin that is live before VDD still lifts the rail, which the
        power-down work must bound.
    * - R8
@@ -492,8 +492,8 @@ Findings of our own review of the redraw:
    * - 37
      - The wiring of the redrawn core adds about 5% of capacitance at N1
        and N3 and 2% at N2. tt now tunes at code 1 with the pin 4 mV above
-       the code rule's 0.855 V, so 3 of 30 mismatch samples take code 2
-       (13.5 mW against 14), and with the code held at 85 C the rail is
+       the code rule's 0.855 V, so 2 of 30 mismatch samples take code 2
+       (13.6 mW against 14), and with the code held at 85 C the rail is
        0.806 V against 0.80.
      - medium
      - None here. Every row holds. The calibration through the pilot

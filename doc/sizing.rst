@@ -151,8 +151,9 @@ ss the rule takes code 0 and at ff code 7 (code 6 at ff_cold, where the
 bench calibrates at -20 C).
 
 The trim hold bench takes the code that the search chooses at 27 C and
-tunes the pin alone at the corner's temperature. From the whole run (rows
-of our own, extracted core):
+tunes the pin alone at the corner's temperature. From the whole run on the
+core's first drawing (rows of our own, extracted core; the present figures
+are in the datasheet):
 
 =========== ====== ========= ========= ========= ==========
 Corner      code   rail (V)  f-3dB     noise     600 MHz
@@ -172,7 +173,8 @@ trim_hold --corner tt``), which the whole run repeats.
 Tuned rail over the corners
 ---------------------------
 
-From the whole ``signoff run`` of signoff/maeladderfilter.toml, extracted
+From the whole ``signoff run`` of signoff/maeladderfilter.toml on the core's
+first drawing (the present figures are in the datasheet), extracted
 core, the ac bench after the tuning search at each corner's own temperature:
 
 =========== ====== ========= ========= ======== ========== ============
@@ -203,8 +205,9 @@ Headroom against the budgets
 ----------------------------
 
 The architecture's budget table gives targets for every corner and crossing.
-The worst figures of the whole run (extracted core) and of ``make crossings``
-stand against them here.
+The worst figures of the whole run on the core's first drawing (extracted
+core) and of ``make crossings`` stand against them here; the present
+figures of the whole run are in the datasheet.
 
 =============================== =============== ============================= ============
 Quantity                        Target          Worst                         Limit
@@ -249,8 +252,8 @@ row is unchanged.
 
 The bench also prints the supply power at the tuned point, held to 14 mW in
 every sample by a row of our own (mismatch_power), since a code step at tt
-costs about 2.9 mW. The figures below come from the whole run (extracted
-core).
+costs about 2.9 mW. The figures below come from the whole run on the core's
+first drawing (extracted core); the present ones are in the README.
 
 ============================== ============ ======== ======== ======== ========
 Figure                         Limit        min      max      mean     sigma
@@ -316,7 +319,8 @@ ff_hot      7      0.825    0.327
 ss_cold_bcs 0      0.951    0.364
 =========== ====== ======== ===========
 
-These come from the whole run (extracted core). Two scratch
+These come from the whole run on the core's first drawing (extracted core;
+the present figures are in the README and the datasheet). Two scratch
 copies of the bench at tt looked further. With the N2-N3 loop opened as well,
 the N1-N2 loop alone read 0.254, which is the 0.2 to 0.3 of the hand
 estimate. A sweep of the bench itself kept the magnitude between 0.342 and
@@ -425,8 +429,8 @@ sense divider so that the pair sees more of the rail above a few MHz. The
 narrower mirror centres the error again at the lower OTA gain of the
 shorter pair. The tables below this one were measured on the first sizing
 and are kept as its record. The present figures are in the README and the
-datasheet (whole run): at least 58.0 deg of margin over the pin window at
-every corner, a rail error of at most 3.92 mV and at most 2.01 ohm at
+datasheet (whole run): at least 63.2 deg of margin over the pin window at
+every corner, a rail error of at most 3.95 mV and at most 2.20 ohm at
 4 MHz.
 
 With the loop closed the rail differs from the pin by the pass gate's
@@ -823,7 +827,7 @@ Node   stack   plate     unit      total  limit   floating   floating half: tab
 ====== ======= ========= ========= ====== ======= ========== =========================
 N1     48      21        5         73     891     250        20 x 5.4 um, 6 TopVia2
 N2     93      51        2         147    443     78         20 x 14 um, 21 TopVia2
-N3     93      34        11        139    1783    none
+N3     93      34        13        140    1783    none
 ====== ======= ========= ========= ====== ======= ========== =========================
 
 The whole wiring is checked on the core's RC extraction instead of these
@@ -875,12 +879,12 @@ and 7. From the whole ``signoff run`` of signoff/ladder_core_rc.toml
 Corner   rail   code   f-3dB C    f-3dB RC   change    gain C      gain RC
          (V)           (MHz)      (MHz)                (dB)        (dB)
 ======== ====== ====== ========== ========== ========= =========== ===========
-tt       0.87   2      183.04     183.23     +0.10%    -0.730      -0.771
-tt       0.87   7      104.59     104.13     -0.44%    -0.731      -0.772
-ss_cold  0.96   2      117.13     117.10     -0.03%    -0.393      -0.420
-ss_cold  0.96   7      65.73      65.48      -0.38%    -0.396      -0.422
-ff_hot   0.83   2      333.82     335.49     +0.50%    -1.032      -1.105
-ff_hot   0.83   7      194.76     193.88     -0.45%    -1.021      -1.095
+tt       0.87   2      183.08     183.29     +0.11%    -0.730      -0.772
+tt       0.87   7      104.60     104.15     -0.43%    -0.731      -0.773
+ss_cold  0.96   2      117.16     117.13     -0.02%    -0.393      -0.420
+ss_cold  0.96   7      65.74      65.50      -0.37%    -0.396      -0.423
+ff_hot   0.83   2      333.90     335.62     +0.51%    -1.032      -1.106
+ff_hot   0.83   7      194.79     193.93     -0.44%    -1.021      -1.096
 ======== ====== ====== ========== ========== ========= =========== ===========
 
 The rows bound the cut-off to 1% and the gain to 0.1 dB. Two effects pull
@@ -904,12 +908,12 @@ extraction (``make extracted``):
 Node  side    to VSS    to VRAIL  P to N       all nets
               (fF)      (fF)      (fF)         (fF)
 ===== ======= ========= ========= ============ ============
-N1    P       498.8     254.2     266.0        1199.5
-N1    N       403.6     350.9     266.0        1200.8
-N2    P       374.3     147.7     199.0        946.8
-N2    N       322.0     201.8     199.0        947.6
-N3    P       347.7     134.8     129.5        712.7
-N3    N       299.2     186.5     129.5        714.8
+N1    P       498.5     254.2     264.6        1197.8
+N1    N       403.3     350.9     264.6        1199.0
+N2    P       374.0     147.7     197.6        944.9
+N2    N       321.6     201.8     197.6        945.7
+N3    P       347.4     134.8     128.5        711.1
+N3    N       298.9     186.5     128.5        713.2
 ===== ======= ========= ========= ============ ============
 
 The two sides of each node agree within 2.1 fF. The P side sees more of

@@ -29,57 +29,56 @@ filter off between bursts and keeps the code and the pin.
 
 ## Results
 
-From the whole `signoff run` of each configuration in `.ci/run` (a clean
-clone). The table is typed by hand: its rows up to the model's come from a
-whole run made before the pilot's dither staircase was added, the IM3
-worst case comes from the whole run on commit c869b66, which met every row
-but whose other figures were not copied here, and the offset row from the
-whole run on commit 9400341, which met every row; the calibration rows come
-from make calibration on commit 4e8d48d, after which the calibration bench
-changed only in its open-source mode. Every bench of signoff/maeladderfilter.toml simulates the drawn
-ladder core as extracted by Magic (capacitance only), with its fingers
-merged into multi-finger devices and their gate fringe kept, and the other
-three blocks as schematics. Each bench runs the tuning search first, at its
+From the whole `signoff run` of each configuration in `.ci/run` on a clean
+clone of commit 44d8d4c, which met every row. The table is typed by hand
+from that run's tables. The calibration rows' tt figures come from the same
+run; their other corners, temperatures and mismatch samples come from make
+calibration on commit 4e8d48d, before the node plates were drawn 5 um
+apart, and were not run again on this drawing. Every bench of
+signoff/maeladderfilter.toml simulates the drawn ladder core as extracted
+by Magic (capacitance only), with its fingers merged into multi-finger
+devices and their gate fringe kept, and the other three blocks as
+schematics. Each bench runs the tuning search first, at its
 own corner. The corners are the five of the specification and slow and cold
 with bcs passives (ss_cold_bcs), a corner of our own.
 
 | Row | Limit | tt | Worst of six corners |
 |---|---|---|---|
 | Tuned rail | 0.80 to 1.00 V | 0.859 V (trim code 1) | 0.838 V at ff_hot, 0.981 V at ss_cold |
-| -3 dB frequency | 194 to 206 MHz | 200.0 MHz | 199.9 MHz at ss_cold |
-| Gain at 10 MHz | -2.0 to 0.0 dB | -1.19 dB | -1.61 dB at ff_hot, -0.71 dB at ss_cold_bcs |
-| Attenuation at 600 MHz | at least 24 dB | 28.0 dB | 27.3 dB at ff_hot |
+| -3 dB frequency | 194 to 206 MHz | 200.02 MHz | 199.95 MHz at ss_cold |
+| Gain at 10 MHz | -2.0 to 0.0 dB | -1.20 dB | -1.61 dB at ff_hot, -0.71 dB at ss_cold_bcs |
+| Attenuation at 600 MHz | at least 24 dB | 28.0 dB | 27.4 dB at ss_hot and ff_hot |
 | IM3, 60 and 64 MHz, 70 mV peak differential each | at most -36 dBc | -47.3 dBc | -40.7 dBc at ss_cold_bcs |
 | Input-referred noise at 50 MHz | at most 10 nV/rtHz | 6.85 nV/rtHz | 8.09 nV/rtHz at ss_hot |
 | Output offset, sigma of 30 mismatch samples | at most 10 mV | 2.94 mV | tt only |
-| Power, idle | at most 14 mW | 10.8 mW | tt only |
+| Power, idle | at most 14 mW | 11.0 mW | tt only |
 | 20 MHz tone after power-up | -2.0 to 0.0 dB | -1.07 dB | -1.60 dB at ff_hot |
 | 600 MHz rejection after power-up | at least 24 dB | 28.1 dB | 27.4 dB at ss_hot |
-| Start-up, IBIAS and pin ramping with the supply | at most 1000 ns | 261 ns | 332 ns at ss_cold |
-| Rail overshoot at start-up | at most 50 mV | 0.00 mV | 0.001 mV at ss_hot |
-| Regulator phase margin, tuned pin | at least 45 deg | 93.4 deg | 90.6 deg at ss_cold_bcs |
-| Regulator phase margin, pin at 0.80, 0.90, 1.00 V and tuned | at least 45 deg | 90.3 deg | 58.0 deg at ss_cold_bcs |
-| Rail against the pin, whole pin range | at most 5 mV | 2.96 mV | 3.61 mV at ss_hot, 3.92 mV at ff_hot and 1.14 V |
-| Rail impedance at 4 MHz | at most 3 ohm | 1.52 ohm | 2.01 ohm at ss_hot |
+| Start-up, IBIAS and pin ramping with the supply | at most 1000 ns | 152 ns | 179 ns at ss_hot |
+| Rail overshoot at start-up | at most 50 mV | 0.06 mV | 0.21 mV at ss_cold_bcs |
+| Regulator phase margin, tuned pin | at least 45 deg | 97.5 deg | 94.5 deg at ss_cold_bcs |
+| Regulator phase margin, pin at 0.80, 0.90, 1.00 V and tuned | at least 45 deg | 94.6 deg | 63.2 deg at ss_cold_bcs |
+| Rail against the pin, whole pin range | at most 5 mV | 2.91 mV | 3.54 mV at ss_hot, 3.95 mV at ff_hot and 1.14 V |
+| Rail impedance at 4 MHz | at most 3 ohm | 1.66 ohm | 2.20 ohm at ss_hot |
 | Common-mode loop gain of a gyrator | at most 0.5 | 0.34 | 0.36 at ss_cold_bcs |
 | Code held from 27 C: rail, noise | 0.80 to 1.00 V, 10 nV/rtHz | | 0.806 V at tt and 85 C, 8.09 nV/rtHz at ss_hot |
-| Mismatch, 30 samples at tt: rail, gain, power | as above | | 0.858 to 0.886 V, -1.54 to -0.89 dB, 10.7 to 13.5 mW |
-| Model against transistors, -3 dB frequency | at most 4% | 0.22% | 0.31% at ss_cold_bcs |
-| Cut-off after the host procedure through the pilot, from code 0 and code 7 (make calibration) | 194 to 206 MHz (own) | 199.66, 199.64 MHz | 198.46 MHz at ss_hot, 200.82 MHz at ff_cold; 199.00 to 200.08 MHz at tt, -20 and 85 C; 199.12 to 200.16 MHz in 29 of 30 mismatch samples (the 30th stopped on a time step of ngspice) |
-| Pilot records that the procedure takes (make calibration) | at most 4 (own) | 3, 4 | 4 |
-| Cut-off after a tracking step, 10 K either way from a calibrated state (tt in `.ci/run`, every corner in make calibration) | 197 to 203 MHz in at most 2 records (own) | 199.53, 199.62 MHz, 2 records | 198.38 MHz at ss_hot, 200.76 MHz at ff_cold, 2 records |
+| Mismatch, 30 samples at tt: rail, gain, power | as above | | 0.858 to 0.885 V, -1.49 to -0.91 dB, 10.8 to 13.6 mW |
+| Model against transistors, -3 dB frequency | at most 4% | 0.28% | 0.36% at ss_cold_bcs |
+| Cut-off after the host procedure through the pilot, from code 0 and code 7 (tt in `.ci/run`, the rest in make calibration) | 194 to 206 MHz (own) | 199.64, 199.63 MHz | 198.46 MHz at ss_hot, 200.82 MHz at ff_cold; 199.00 to 200.08 MHz at tt, -20 and 85 C; 199.12 to 200.16 MHz in 29 of 30 mismatch samples (the 30th stopped on a time step of ngspice) |
+| Pilot records that the procedure takes (tt in `.ci/run`, the rest in make calibration) | at most 4 (own) | 3, 4 | 4 |
+| Cut-off after a tracking step, 10 K either way from a calibrated state (tt in `.ci/run`, every corner in make calibration) | 197 to 203 MHz in at most 2 records (own) | 199.52, 199.60 MHz, 2 records | 198.38 MHz at ss_hot, 200.76 MHz at ff_cold, 2 records |
 
 The core's wiring resistance is held by signoff/ladder_core_rc.toml, which
 extracts the core with wire resistance and compares it with the
 capacitance-only extraction at a fixed rail, codes 2 and 7, at tt, ss_cold
-and ff_hot: the cut-off agrees within 0.50% and the gain within 0.074 dB
+and ff_hot: the cut-off agrees within 0.51% and the gain within 0.075 dB
 (rows of 1% and 0.1 dB), and the supply drops 1.98 mV at tt (row of 5 mV).
 signoff/ladder_core.toml holds DRC, LVS, the core alone and the merged
 netlist against Magic's (within 0.001%).
 
 The Python model of the ladder (ladder/model.py) takes its parameters from
 block testbenches at each corner and predicts the -3 dB frequency of the
-extracted core within 0.08 to 0.31% at all six corners, against 4%. The
+extracted core within 0.14 to 0.36% at all six corners, against 4%. The
 datasheet (doc/datasheet.rst) gives the electrical characteristics over the
 corners, and doc/model.rst describes the model.
 
@@ -90,10 +89,10 @@ estimate at 499.2 MS/s on an ADC clock locked to REFCLK, which reads up to
 1.02% off against the 0.5% of the calibration's error budget (make
 calibration's precision bench, tt); and one of make calibration's 30
 mismatch samples, whose pilot transient stops on ngspice's time step.
-`make check` prints the list at its end. The stretch row
-on the tuning reach at ss_cold (250 MHz) reads 228.4 MHz and the stretch row
-on IM3 (-45 dBc) reads -40.7 dBc at ss_cold_bcs (the whole run on commit
-c869b66, where every row was met). Both gate nothing.
+`make check` prints the list at its end. The stretch row on the tuning
+reach at ss_cold (250 MHz) reads 228.4 MHz and the stretch row on IM3
+(-45 dBc) reads -40.7 dBc at ss_cold_bcs (the whole run on commit
+44d8d4c). Both gate nothing.
 
 ## Modes
 
