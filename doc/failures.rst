@@ -607,7 +607,11 @@ then run by hand and names the sample in the tables. The deck fails the
 same way when run again. Scratch copies of it ran to the end with
 ``gmin=1e-15`` added to the options and with ``method=trap`` in place of
 gear; the bench has no such fallback yet, and what the circuit does at
-that instant was not looked at.
+that instant was not looked at. With the node plates drawn 5 um apart the
+same sample runs to the end (199.25 MHz in 3 records); that a change of
+about 1 fF a node removes the stop suggests ngspice's step control rather
+than the circuit, but this was not looked into, and make calibration's 30
+samples were not run again.
 
 The open source's record failed the bench's settling check again
 -----------------------------------------------------------------
