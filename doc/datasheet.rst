@@ -260,31 +260,33 @@ pilot records.
 
 The procedure's response model and the filter's response side by side at
 tt, as levels of the odd harmonics against the fundamental in dB with the
-square wave's 1/k divided out (the model bench, ``signoff sim`` at tt:
+square wave's 1/k divided out (the whole run's model bench at tt:
 transistors' ac response of the top level with the extracted core, the
 Python model of the ladder from block benches, the procedure's typical
 response and an ideal Butterworth, each at the transistors' cut-off of
-200.02 MHz; and the pilot bench at tt, the spectrum of a pilot transient):
+200.03 MHz; and the whole run's pilot bench at tt, the spectrum of a pilot
+transient):
 
 =========== ========== ============ ======== ============ ===========
 Harmonic    Pilot      Transistors  Model    Procedure's  Butterworth
 (MHz)       transient  (ac)                  model
 =========== ========== ============ ======== ============ ===========
-3 (57.6)    -0.034     -0.032       -0.031   -0.032       -0.002
-5 (96.0)    -0.157     -0.155       -0.154   -0.155       -0.053
-7 (134.4)   -0.570     -0.572       -0.569   -0.572       -0.382
-9 (172.8)   -1.654     -1.662       -1.647   -1.662       -1.510
-11 (211.2)  -3.660     -3.674       -3.638   -3.673       -3.777
-13 (249.6)  -6.357     -6.371       -6.313   -6.370       -6.791
-15 (288.0)  -9.301     -9.308       -9.233   -9.307       -9.962
+3 (57.6)    -0.035     -0.032       -0.031   -0.031       -0.002
+5 (96.0)    -0.157     -0.156       -0.154   -0.155       -0.053
+7 (134.4)   -0.570     -0.573       -0.568   -0.572       -0.382
+9 (172.8)   -1.651     -1.663       -1.646   -1.661       -1.510
+11 (211.2)  -3.655     -3.672       -3.634   -3.672       -3.776
+13 (249.6)  -6.350     -6.368       -6.307   -6.369       -6.790
+15 (288.0)  -9.293     -9.303       -9.226   -9.306       -9.960
 =========== ========== ============ ======== ============ ===========
 
-The pilot transient agrees with the ac response within 0.015 dB, so the
+The pilot transient agrees with the ac response within 0.018 dB, so the
 injection and the divider add nothing that the procedure would misread. The
 model sits 0.06 dB above the transistors at the 13th harmonic, about 0.4%
-of cut-off, in line with its 0.26% agreement on the cut-off itself. The
-Butterworth differs by up to 0.42 dB, which is why the procedure uses the
-filter's own response.
+of cut-off, in line with its 0.28% agreement on the cut-off itself. The
+Butterworth differs by up to 0.42 dB through the 13th harmonic and by
+0.66 dB at the 15th, which is why the procedure uses the filter's own
+response.
 
 Power-down
 ----------
